@@ -1,0 +1,1 @@
+"""gigaslice: generated APCDP domino cells for IHP SG13G2."""

@@ -1,0 +1,123 @@
+"""Command line: python -m gigaslice {cells,drc,lvs,report} [names...]"""
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import cells, gds, kit, params, report, schematic
+from .errors import GigasliceError
+from .rules import pdk_root
+
+BUILD = gds.BUILD
+RESULTS = BUILD / "results"
+SIGNED = cells.NAMES + [gds.SLICE]            # LVS targets
+CHECKED = cells.NAMES + [gds.SLICE, gds.ARRAY]  # DRC targets
+
+
+def jobs():
+    return int(os.environ.get("JOBS", os.cpu_count() or 2))
+
+
+def write_cdl(name):
+    path = BUILD / "cdl" / f"{name}.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if name == gds.SLICE:
+        text = "".join(schematic.render(c, params.load(c)) for c in cells.NAMES)
+        text += (schematic.SCHEMATICS / f"{gds.SLICE}.cdl").read_text()
+    else:
+        text = schematic.render(name, params.load(name))
+    path.write_text(text)
+    return path
+
+
+def cmd_cells(names):
+    pdk_root()
+    for n in names:
+        gds.check_name(n)
+    gds.build_all()
+    for n in SIGNED:
+        write_cdl(n)
+
+
+def _save(kind, name, data):
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / f"{kind}_{name}.json").write_text(json.dumps(data, indent=1))
+
+
+def _need_gds(name):
+    path = gds.GDS_DIR / f"{name}.gds"
+    if not path.is_file():
+        raise GigasliceError(f"{path} missing: run 'make cells' first")
+    return path
+
+
+def _parallel(label, names, fn):
+    done, total = [0], len(names)
+    t0 = time.time()
+
+    def one(n):
+        res = fn(n)
+        done[0] += 1
+        print(f"[{done[0]}/{total}] {label} {n}: {res['summary']} ({res['seconds']:.1f} s)", flush=True)
+        return res
+
+    with ThreadPoolExecutor(max_workers=jobs()) as ex:
+        results = list(ex.map(one, names))
+    print(f"{label}: {total} runs in {time.time() - t0:.1f} s on {jobs()} workers")
+    return results
+
+
+def cmd_drc(names):
+    names = names or CHECKED
+
+    def one(n):
+        count, by_rule, dt = kit.run_drc(_need_gds(n), n, BUILD / "drc" / n)
+        res = {"cell": n, "errors": count, "by_rule": by_rule, "seconds": round(dt, 1),
+               "summary": "clean" if count == 0 else f"{count} errors {by_rule}"}
+        _save("drc", n, res)
+        return res
+
+    results = _parallel("DRC", names, one)
+    report.write_signoff()
+    return sum(r["errors"] for r in results) == 0
+
+
+def cmd_lvs(names):
+    names = names or SIGNED
+
+    def one(n):
+        cdl = write_cdl(n)
+        outcome, ok, dt = kit.run_lvs(_need_gds(n), cdl, n, BUILD / "lvs" / n, deep=(n == gds.SLICE))
+        res = {"cell": n, "outcome": outcome, "match": ok, "seconds": round(dt, 1),
+               "summary": "match" if ok else f"MISMATCH: {outcome}"}
+        _save("lvs", n, res)
+        return res
+
+    results = _parallel("LVS", names, one)
+    report.write_signoff()
+    return all(r["match"] for r in results)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="gigaslice")
+    ap.add_argument("command", choices=["cells", "drc", "lvs", "report"])
+    ap.add_argument("names", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        for n in a.names:
+            gds.check_name(n)
+        if a.command == "cells":
+            cmd_cells(a.names)
+            return 0
+        if a.command == "report":
+            report.write_signoff()
+            return 0
+        ok = {"drc": cmd_drc, "lvs": cmd_lvs}[a.command](a.names)
+        if not ok:
+            print(f"gigaslice: {a.command} failed, see reports/signoff.md", file=sys.stderr)
+        return 0 if ok else 1
+    except GigasliceError as e:
+        print(f"gigaslice: error: {e}", file=sys.stderr)
+        return 2

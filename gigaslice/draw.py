@@ -1,0 +1,75 @@
+"""Drawing primitives shared by every generator: rectangles, contacts, rails, taps, pins."""
+import gdstk
+
+from .floorplan import floorplan, snap
+from .rules import LAYERS, r
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    lay, dt = LAYERS[layer]
+    cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)), layer=lay, datatype=dt))
+
+
+def label(cell, layer, text, x, y):
+    lay, dt = LAYERS[layer]
+    cell.add(gdstk.Label(text, (round(x, 4), round(y, 4)), layer=lay, texttype=dt))
+
+
+def contact(cell, x, y):
+    h = r("Cnt_a") / 2
+    rect(cell, "Cont", x - h, y - h, x + h, y + h)
+
+
+def contact_column(cell, x, y0, y1):
+    """As many contacts as fit in Activ [y0, y1], centred, at minimum spacing."""
+    pitch = r("Cnt_a") + r("Cnt_b")
+    usable = y1 - y0 - 2 * r("Cnt_c")
+    n = int((usable - r("Cnt_a")) / pitch + 1e-6) + 1
+    if n < 1:
+        raise ValueError(f"Activ {y1 - y0:.3f} um too narrow for a contact")
+    span = (n - 1) * pitch
+    yc = (y0 + y1) / 2 - span / 2
+    ys = [snap(yc + i * pitch, up=False) for i in range(n)]
+    for y in ys:
+        contact(cell, x, y)
+    return ys[0] - r("Cnt_a") / 2, ys[-1] + r("Cnt_a") / 2
+
+
+def via1(cell, x, y):
+    fp = floorplan()
+    h = r("V1_a") / 2
+    rect(cell, "Via1", x - h, y - h, x + h, y + h)
+    rect(cell, "Metal1", x - fp.via_pad_half_w, y - fp.via_pad_half_h, x + fp.via_pad_half_w, y + fp.via_pad_half_h)
+
+
+def bridge_pads(cell, x, ys):
+    """Fill between Via1 pads stacked on one lane closer than M1.b: a notch otherwise."""
+    fp = floorplan()
+    ys = sorted(set(ys))
+    for a, b in zip(ys, ys[1:]):
+        if (b - fp.via_pad_half_h) - (a + fp.via_pad_half_h) < r("M1_b"):
+            rect(cell, "Metal1", x - fp.via_pad_half_w, a, x + fp.via_pad_half_w, b)
+
+
+def rails_and_taps(cell, width):
+    """VSS/VDD Metal1 rails centred on the row edges, each over a tap Activ strip with contacts."""
+    fp = floorplan()
+    h = fp.height
+    for yc in (0.0, h):
+        rect(cell, "Metal1", 0, yc - fp.rail_half, width, yc + fp.rail_half)
+    site = fp.site
+    xs = [round(site * k, 4) for k in range(1, int(round(width / site)))]
+    enc = r("Cnt_a") / 2 + r("Cnt_c")
+    for yc in (0.0, h):
+        rect(cell, "Activ", xs[0] - enc, yc - fp.tap_half, xs[-1] + enc, yc + fp.tap_half)
+        for x in xs:
+            contact(cell, x, yc)
+    rect(cell, "pSD", 0, -fp.sub_psd_top, width, fp.sub_psd_top)
+    rect(cell, "NWell", 0, fp.y_well, width, fp.nwell_top)
+    rect(cell, "pSD", 0, fp.y_well, width, fp.psd_top)
+    rect(cell, "prBoundary", 0, 0, width, h)
+
+
+def pin(cell, net, x0, y0, x1, y1, layer="Metal1"):
+    rect(cell, f"{layer}.pin", x0, y0, x1, y1)
+    label(cell, f"{layer}.text", net, (x0 + x1) / 2, (y0 + y1) / 2)

@@ -1,0 +1,2 @@
+class GigasliceError(Exception):
+    """A user-facing error: printed as one line, exit code 2."""

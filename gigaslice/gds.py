@@ -1,0 +1,142 @@
+"""GDS view: each cell alone, the bit slice (instances of every cell) and the slice array."""
+import datetime
+import math
+import os
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from . import cells, params, slice_route
+from .draw import label
+from .errors import GigasliceError
+from .floorplan import floorplan
+
+BUILD = params.ROOT / "build"
+GDS_DIR = BUILD / "gds"
+
+# Left to right: the order a stage's signals flow through a multiplier column.
+SLICE_ORDER = ["gs_dom_and2", "gs_s2d", "gs_slg_and2", "gs_slgl_and2", "gs_cd", "gs_c2", "gs_ctree"]
+SLICE = "gs_slice"
+ARRAY = "gs_slice_array"
+ARRAY_SHAPE = (4, 4)  # columns x rows
+_EPOCH = datetime.datetime(2000, 1, 1)  # fixed GDS timestamp: rebuilding gives identical bytes
+
+
+def check_name(name):
+    if name not in cells.NAMES and name not in (SLICE, ARRAY):
+        raise GigasliceError(f"unknown cell '{name}' (known: {', '.join(cells.NAMES + [SLICE, ARRAY])})")
+
+
+def build_cell(name, param_path=None):
+    check_name(name)
+    return cells.module(name).build(params.load(name, param_path))
+
+
+def write_library(cell_list, path):
+    """Write atomically: a failed build never leaves a partial GDS behind."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for c in cell_list:
+        lib.add(c)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".gds.tmp")
+    os.close(fd)
+    try:
+        lib.write_gds(tmp, timestamp=_EPOCH)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+
+
+# The slice's wiring (Metal3) and its ports; schematics/gs_slice.cdl says the same by hand.
+SLICE_WIRES = {
+    "PCB": [("gs_dom_and2", "PCB"), ("gs_s2d", "PCB"), ("gs_slg_and2", "PCB"), ("gs_slgl_and2", "PCB")],
+    "PP": [("gs_dom_and2", "Y"), ("gs_s2d", "A")],
+    "PP_T": [("gs_s2d", "Y_T"), ("gs_slgl_and2", "B_T")],
+    "PP_F": [("gs_s2d", "Y_F"), ("gs_slgl_and2", "B_F")],
+    "C_T": [("gs_slg_and2", "Y_T"), ("gs_slgl_and2", "EN_T"), ("gs_cd", "D_T")],
+    "C_F": [("gs_slg_and2", "Y_F"), ("gs_slgl_and2", "EN_F"), ("gs_cd", "D_F")],
+    "CQ": [("gs_c2", "Q"), ("gs_ctree", "A")],
+}
+SLICE_PORTS = {
+    "A": ("gs_dom_and2", "A"), "B": ("gs_dom_and2", "B"), "PCB": ("gs_dom_and2", "PCB"),
+    "CA_T": ("gs_slg_and2", "A_T"), "CA_F": ("gs_slg_and2", "A_F"),
+    "CB_T": ("gs_slg_and2", "B_T"), "CB_F": ("gs_slg_and2", "B_F"),
+    "SA_T": ("gs_slgl_and2", "A_T"), "SA_F": ("gs_slgl_and2", "A_F"),
+    "Y_T": ("gs_slgl_and2", "Y_T"), "Y_F": ("gs_slgl_and2", "Y_F"), "DONE": ("gs_cd", "Y"),
+    "CA": ("gs_c2", "A"), "CB": ("gs_c2", "B"), "TB": ("gs_ctree", "B"), "TC": ("gs_ctree", "C"),
+    "TQ": ("gs_ctree", "Q"),
+}
+
+
+def build_slice(leaf):
+    """Cells abutted in one row, wired on Metal3, ports labelled at the top level."""
+    top = gdstk.Cell(SLICE)
+    x, origin, lanes = 0.0, {}, {}
+    for name in SLICE_ORDER:
+        c = leaf[name]
+        top.add(gdstk.Reference(c, (x, 0)))
+        origin[name] = x
+        for pin, choices in slice_route.pin_lanes(c).items():
+            lanes[(name, pin)] = [(round(x + px, 4), y0, y1) for px, y0, y1 in choices]
+        x += _width(c)
+    width = round(x, 4)
+    slice_route.route_slice(top, {n: [lanes[p] for p in pins] for n, pins in SLICE_WIRES.items()}, width)
+    for port, key in SLICE_PORTS.items():
+        px, y0, y1 = lanes[key][0]
+        label(top, "Metal1.text", port, px, (y0 + y1) / 2)
+    fp = floorplan()
+    label(top, "Metal1.text", "VSS", width / 2, 0)
+    label(top, "Metal1.text", "VDD", width / 2, fp.height)
+    return top
+
+
+def _width(cell):
+    """Cell width from its prBoundary."""
+    for poly in cell.polygons:
+        if (poly.layer, poly.datatype) == (189, 4):
+            (x0, _), (x1, _) = poly.bounding_box()
+            return round(x1 - x0, 4)
+    raise GigasliceError(f"{cell.name}: no prBoundary")
+
+
+def build_array(slice_cell):
+    """Columns abut, odd columns mirrored in x; odd rows mirrored in y so rails are shared."""
+    top = gdstk.Cell(ARRAY)
+    w, h = _width_of_slice(slice_cell), floorplan().height
+    ncol, nrow = ARRAY_SHAPE
+    for i in range(ncol):
+        for j in range(nrow):
+            mx, my = i % 2, j % 2
+            # x_reflection mirrors about the x axis; a 180 degree rotation then gives a y mirror
+            if mx and my:
+                ref = gdstk.Reference(slice_cell, (i * w + w, j * h + h), rotation=math.pi)
+            elif mx:
+                ref = gdstk.Reference(slice_cell, (i * w + w, j * h), rotation=math.pi, x_reflection=True)
+            elif my:
+                ref = gdstk.Reference(slice_cell, (i * w, j * h + h), x_reflection=True)
+            else:
+                ref = gdstk.Reference(slice_cell, (i * w, j * h))
+            top.add(ref)
+    return top
+
+
+def _width_of_slice(slice_cell):
+    return round(sum(_width(r.cell) for r in slice_cell.references), 4)
+
+
+def build_all(progress=print):
+    leaf = {}
+    for k, name in enumerate(cells.NAMES, 1):
+        progress(f"[{k}/{len(cells.NAMES)}] generate {name}")
+        leaf[name] = build_cell(name)
+        write_library([leaf[name]], GDS_DIR / f"{name}.gds")
+    sl = build_slice(leaf)
+    write_library([sl] + list(leaf.values()), GDS_DIR / f"{SLICE}.gds")
+    progress(f"slice {SLICE}: {_width_of_slice(sl)} um x {floorplan().height} um")
+    arr = build_array(sl)
+    write_library([arr, sl] + list(leaf.values()), GDS_DIR / f"{ARRAY}.gds")
+    progress(f"array {ARRAY}: {ARRAY_SHAPE[0]} x {ARRAY_SHAPE[1]} slices")
+    return leaf
