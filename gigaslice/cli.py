@@ -5,6 +5,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import cells, gds, kit, params, report, schematic
 from .errors import GigasliceError
@@ -20,25 +21,26 @@ def jobs():
     return int(os.environ.get("JOBS", os.cpu_count() or 2))
 
 
-def write_cdl(name):
-    path = BUILD / "cdl" / f"{name}.cdl"
+def write_cdl(name, out_dir=BUILD / "cdl", param_dir=None):
+    def sizes(c):
+        return params.load(c, f"{param_dir}/{c}.json" if param_dir else None)
+
+    path = Path(out_dir) / f"{name}.cdl"
     path.parent.mkdir(parents=True, exist_ok=True)
     if name == gds.SLICE:
-        text = "".join(schematic.render(c, params.load(c)) for c in cells.NAMES)
+        text = "".join(schematic.render(c, sizes(c)) for c in cells.NAMES)
         text += (schematic.SCHEMATICS / f"{gds.SLICE}.cdl").read_text()
     else:
-        text = schematic.render(name, params.load(name))
+        text = schematic.render(name, sizes(name))
     path.write_text(text)
     return path
 
 
-def cmd_cells(names):
+def cmd_cells(out, param_dir):
     pdk_root()
-    for n in names:
-        gds.check_name(n)
-    gds.build_all()
+    gds.build_all(out or gds.GDS_DIR, param_dir)
     for n in SIGNED:
-        write_cdl(n)
+        write_cdl(n, Path(out).parent / "cdl" if out else BUILD / "cdl", param_dir)
 
 
 def _save(kind, name, data):
@@ -103,13 +105,15 @@ def cmd_lvs(names):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
     ap.add_argument("command", choices=["cells", "drc", "lvs", "report"])
-    ap.add_argument("names", nargs="*")
+    ap.add_argument("names", nargs="*", help="cells to check (default: all)")
+    ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
+    ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
     a = ap.parse_args(argv)
     try:
         for n in a.names:
             gds.check_name(n)
         if a.command == "cells":
-            cmd_cells(a.names)
+            cmd_cells(a.out, a.params)
             return 0
         if a.command == "report":
             report.write_signoff()

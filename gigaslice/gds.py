@@ -28,9 +28,10 @@ def check_name(name):
         raise GigasliceError(f"unknown cell '{name}' (known: {', '.join(cells.NAMES + [SLICE, ARRAY])})")
 
 
-def build_cell(name, param_path=None):
+def build_cell(name, param_dir=None):
     check_name(name)
-    return cells.module(name).build(params.load(name, param_path))
+    path = f"{param_dir}/{name}.json" if param_dir else None
+    return cells.module(name).build(params.load(name, path))
 
 
 def write_library(cell_list, path):
@@ -127,16 +128,18 @@ def _width_of_slice(slice_cell):
     return round(sum(_width(r.cell) for r in slice_cell.references), 4)
 
 
-def build_all(progress=print):
+def build_all(out_dir=GDS_DIR, param_dir=None, progress=print):
+    """Generate everything in memory first: a cell that fails writes no GDS at all."""
     leaf = {}
     for k, name in enumerate(cells.NAMES, 1):
         progress(f"[{k}/{len(cells.NAMES)}] generate {name}")
-        leaf[name] = build_cell(name)
-        write_library([leaf[name]], GDS_DIR / f"{name}.gds")
+        leaf[name] = build_cell(name, param_dir)
     sl = build_slice(leaf)
-    write_library([sl] + list(leaf.values()), GDS_DIR / f"{SLICE}.gds")
-    progress(f"slice {SLICE}: {_width_of_slice(sl)} um x {floorplan().height} um")
     arr = build_array(sl)
-    write_library([arr, sl] + list(leaf.values()), GDS_DIR / f"{ARRAY}.gds")
+    for name, c in leaf.items():
+        write_library([c], f"{out_dir}/{name}.gds")
+    write_library([sl] + list(leaf.values()), f"{out_dir}/{SLICE}.gds")
+    progress(f"slice {SLICE}: {_width_of_slice(sl)} um x {floorplan().height} um")
+    write_library([arr, sl] + list(leaf.values()), f"{out_dir}/{ARRAY}.gds")
     progress(f"array {ARRAY}: {ARRAY_SHAPE[0]} x {ARRAY_SHAPE[1]} slices")
     return leaf

@@ -1,0 +1,33 @@
+# gigaslice: generated APCDP domino cells for IHP SG13G2.
+#   make all    set up, generate every cell, slice and array, run the kit's DRC and LVS
+#   make test   the test suite (CI runs this through .ci/run)
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+VENV := .venv
+PY := $(VENV)/bin/python
+
+.PHONY: all setup cells drc lvs report test clean
+
+all: setup cells drc lvs
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+cells: setup
+	$(PY) -m gigaslice cells
+drc: setup
+	$(PY) -m gigaslice drc
+lvs: setup
+	$(PY) -m gigaslice lvs
+report: setup
+	$(PY) -m gigaslice report
+
+test: setup
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

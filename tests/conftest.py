@@ -1,0 +1,35 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+os.environ["PDK"] = "ihp-sg13g2"
+sys.path.insert(0, str(ROOT))
+
+
+def gigaslice(*args, env=None):
+    """Run the command line as a user would; returns the CompletedProcess."""
+    return subprocess.run([sys.executable, "-m", "gigaslice", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def signoff():
+    """make cells drc lvs, once per session: {kind: {cell: result}}."""
+    runs = {}
+    for step in ("cells", "drc", "lvs"):
+        p = gigaslice(step)
+        print(p.stdout)
+        runs[step] = p
+        assert p.returncode in (0, 1), f"{step} crashed: {p.stderr}"
+    res = {"drc": {}, "lvs": {}}
+    for f in (ROOT / "build/results").glob("*.json"):
+        kind, cell = f.stem.split("_", 1)
+        res[kind][cell] = json.loads(f.read_text())
+    res["runs"] = runs
+    return res

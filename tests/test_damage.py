@@ -1,0 +1,51 @@
+"""The checks bite: damaged copies of good cells must fail the kit's DRC or LVS."""
+import gdstk
+
+from conftest import ROOT
+from gigaslice import draw, kit, params, schematic
+from gigaslice.floorplan import floorplan
+from gigaslice.rules import r
+
+
+def _copy(signoff, name, tmp_path):
+    lib = gdstk.read_gds(str(ROOT / f"build/gds/{name}.gds"))
+    return lib, lib.top_level()[0], tmp_path / f"{name}.gds"
+
+
+def test_spacing_cut_below_rule_fails_drc(signoff, tmp_path):
+    lib, top, out = _copy(signoff, "gs_cd", tmp_path)
+    fp = floorplan()
+    lane_left = fp.x0 - r("M1_a") / 2
+    gap = r("M1_b") - 0.06  # a Metal1 strip closer to the first lane than M1.b allows
+    draw.rect(top, "Metal1", lane_left - gap - r("M1_a"), 1.0, lane_left - gap, 1.6)
+    lib.write_gds(str(out))
+    errors, by_rule, _ = kit.run_drc(out, "gs_cd", tmp_path / "drc")
+    assert by_rule.get("M1.b", 0) >= 1, by_rule
+
+
+def test_removed_gate_contact_fails_lvs(signoff, tmp_path):
+    """Gate B of the domino AND keeps a single contact: without it B reaches no transistor."""
+    lib, top, out = _copy(signoff, "gs_dom_and2", tmp_path)
+    fp = floorplan()
+    x, y = fp.col_x(3), fp.y_well
+    conts = [p for p in top.polygons if (p.layer, p.datatype) == (6, 0)
+             and abs(p.bounding_box()[0][0] + r("Cnt_a") / 2 - x) < 1e-6
+             and abs(p.bounding_box()[0][1] + r("Cnt_a") / 2 - y) < 1e-6]
+    assert len(conts) == 1
+    top.remove(conts[0])
+    lib.write_gds(str(out))
+    cdl = tmp_path / "gs_dom_and2.cdl"
+    cdl.write_text(schematic.render("gs_dom_and2", params.load("gs_dom_and2")))
+    outcome, ok, _ = kit.run_lvs(out, cdl, "gs_dom_and2", tmp_path / "lvs")
+    assert not ok, outcome
+
+
+def test_swapped_outputs_fail_lvs(signoff, tmp_path):
+    """The converter's rails exchanged in the schematic: LVS must see the asymmetry."""
+    text = schematic.render("gs_s2d", params.load("gs_s2d"))
+    body = [l.replace("Y_T", "@").replace("Y_F", "Y_T").replace("@", "Y_F") if l.startswith("M") else l
+            for l in text.splitlines()]
+    cdl = tmp_path / "gs_s2d.cdl"
+    cdl.write_text("\n".join(body) + "\n")
+    outcome, ok, _ = kit.run_lvs(ROOT / "build/gds/gs_s2d.gds", cdl, "gs_s2d", tmp_path / "lvs")
+    assert not ok, outcome
