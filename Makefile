@@ -7,9 +7,9 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup cells drc lvs report test clean
+.PHONY: all setup cells drc lvs report pictures test clean
 
-all: setup cells drc lvs
+all: setup cells drc lvs pictures
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -25,6 +25,8 @@ lvs: setup
 	$(PY) -m gigaslice lvs
 report: setup
 	$(PY) -m gigaslice report
+pictures: setup
+	$(PY) -m gigaslice pictures
 
 test: setup
 	$(PY) -m pytest -q tests

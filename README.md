@@ -1,0 +1,44 @@
+# gigaslice
+
+Sizes, lays out and re-measures one pipeline-stage bit slice of a latch-free asynchronous
+domino pipeline with a constructed critical path (APCDP), as a small full-custom cell
+library for the IHP SG13G2 open kit.
+
+## Two commands
+```
+make all     # set up (venv with gdstk, numpy, scipy), generate every cell, the slice and the
+             # array, run the kit's DRC and LVS, write reports/signoff.md and layout PNGs
+make test    # the test suite; .ci/run calls this on a clean clone
+```
+Needs `PDK_ROOT` pointing at the folder holding `ihp-sg13g2` (default `/opt/pdk`), KLayout
+with the kit's Python at `/opt/eda/bin/python` (override with `KIT_PYTHON`), and Icarus
+Verilog for the model tests.
+
+## Where things are
+| what | where |
+|---|---|
+| rule table (kit JSON + the few values it lacks) | `gigaslice/rules.py` |
+| floorplan derived from the rules | `gigaslice/floorplan.py`, reasons in `docs/floorplan.md` |
+| drawing primitives (rects, contacts, rails, taps, pins) | `gigaslice/draw.py` |
+| device rows, lanes and in-cell Metal2 routing | `gigaslice/rowcell.py`, `gigaslice/router.py` |
+| one generator per cell | `gigaslice/cells/<cell>.py` |
+| sizes (one parameter set per cell) | `params/<cell>.json` |
+| hand-written schematics (CDL templates, sizes filled in) | `schematics/<cell>.cdl` |
+| behavioural Verilog models | `models/<cell>.v` |
+| GDS view, bit slice and array | `gigaslice/gds.py`, `gigaslice/slice_route.py` |
+| the kit's DRC and LVS runners | `gigaslice/kit.py` |
+| reports written by runs | `reports/` (short, committed); PNGs and all build output in `build/` |
+
+## Cells
+| cell | pins | function |
+|---|---|---|
+| `gs_slg_and2` | A_T A_F B_T B_F PCB -> Y_T Y_F | synchronizing AND (SLG), one equal-depth path per valid pattern |
+| `gs_slgl_and2` | A_T A_F B_T B_F EN_T EN_F PCB -> Y_T Y_F | SLG with latch enable |
+| `gs_dom_and2` | A B PCB -> Y | single-rail footed domino AND with keeper |
+| `gs_s2d` | A PCB -> Y_T Y_F | single-rail to dual-rail converter (APCDP Fig. 11b) |
+| `gs_cd` | D_T D_F -> Y | static NOR completion detector + even buffer chain |
+| `gs_c2` | A B -> Q | two-input C-element |
+| `gs_ctree` | A B C -> Q | three-input C-element, the node of a completion tree |
+
+`PCB` low precharges, high evaluates. Step by step: `make cells`, `make drc`, `make lvs`,
+`make pictures`; `python -m gigaslice drc gs_c2` checks one cell.
