@@ -8,7 +8,8 @@ from pathlib import Path
 import gdstk
 
 from . import cells, params, slice_route
-from .draw import label
+from . import draw
+from .rules import r
 from .errors import GigasliceError
 from .floorplan import floorplan
 
@@ -85,12 +86,13 @@ def build_slice(leaf):
         x += _width(c)
     width = round(x, 4)
     slice_route.route_slice(top, {n: [lanes[p] for p in pins] for n, pins in SLICE_WIRES.items()}, width)
+    hw = r("M1_a") / 2
     for port, key in SLICE_PORTS.items():
         px, y0, y1 = lanes[key][0]
-        label(top, "Metal1.text", port, px, (y0 + y1) / 2)
+        draw.pin(top, port, px - hw, y0, px + hw, y1)
     fp = floorplan()
-    label(top, "Metal1.text", "VSS", width / 2, 0)
-    label(top, "Metal1.text", "VDD", width / 2, fp.height)
+    for net, yc in (("VSS", 0.0), ("VDD", fp.height)):
+        draw.pin(top, net, 0, yc - fp.rail_half, width, yc + fp.rail_half)
     return top
 
 

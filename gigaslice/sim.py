@@ -1,0 +1,137 @@
+"""ngspice benches on extracted netlists, compared event by event with the Verilog model."""
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import gds
+from .errors import GigasliceError
+from .params import ROOT
+from .rules import pdk_root
+
+SIM_DIR = gds.BUILD / "sim"
+CORNERS = {  # the kit Liberty corners
+    "typ": ("mos_tt", 1.20, 25),
+    "slow": ("mos_ss", 1.08, 125),
+    "fast": ("mos_ff", 1.32, -40),
+}
+STEP = 1.5e-9     # time per stimulus step
+RAMP = 50e-12     # input edge
+LOAD = 5e-15      # on every output
+HIGH, LOW = 0.8, 0.2  # a sample is a logic level only beyond these fractions of VDD
+
+
+@dataclass
+class Run:
+    time: np.ndarray
+    v: dict       # node -> waveform
+    vdd: float
+    ivdd: np.ndarray
+
+
+def subckt_ports(netlist, name):
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt {re.escape(name)}\b(.*?)$(?!\n\+)", text, re.M | re.S)
+    if not m:
+        raise GigasliceError(f"{netlist}: no subckt {name}")
+    body = re.sub(r"\n\+", " ", m.group(0))
+    return body.split()[2:]
+
+
+def pwl(levels, vdd, step=STEP, ramp=RAMP):
+    pts = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = k * step
+            pts += [(t, levels[k - 1] * vdd), (t + ramp, levels[k] * vdd)]
+    return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
+
+
+def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra=""):
+    """sources: {node: PWL text}; probes: nodes to save. connect maps a port to a node."""
+    lib, vdd, temp = CORNERS[corner]
+    ports = subckt_ports(netlist, cell)
+    connect = connect or {}
+    nodes = [{"VDD": "vdd", "VSS": "0"}.get(p, connect.get(p, p)) for p in ports]
+    lines = [f"* {cell} at {corner}", f".lib cornerMOSlv.lib {lib}", f".include {Path(netlist).resolve()}",
+             f".temp {temp}", f"VDD vdd 0 {vdd}"]
+    lines += [f"V_{n} {n} 0 {w}" for n, w in sources.items()]
+    lines.append(f"Xdut {' '.join(nodes)} {cell}")
+    lines += extra.splitlines()
+    lines += [f"C_{p} {p} 0 {LOAD}" for p in probes if "." not in p]
+    lines += [f".tran 5p {tstop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata out.dat " + " ".join(f"v({p})" for p in probes) + " i(VDD)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, run_dir):
+    run_dir = Path(run_dir)
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
+    (run_dir / "bench.sp").write_text(text)
+    env = {**__import__("os").environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root().parent)}
+    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
+    out = run_dir / "out.dat"
+    if p.returncode != 0 or not out.is_file():
+        raise GigasliceError(f"ngspice failed in {run_dir} (exit {p.returncode}); see ngspice.log")
+    with open(out) as f:
+        head = f.readline().split()
+    data = np.loadtxt(out, skiprows=1, ndmin=2)
+    cols = {h: data[:, i] for i, h in enumerate(head)}
+    vdd = float(re.search(r"^VDD vdd 0 (\S+)", text, re.M).group(1))
+    v = {h[2:-1]: c for h, c in cols.items() if h.startswith("v(")}
+    return Run(cols["time"], v, vdd, cols[[h for h in head if h.lower().startswith("i(")][0]])
+
+
+def sample(run, node, t):
+    """Logic level of node at time t: 0, 1, or 'x' between LOW and HIGH."""
+    v = float(np.interp(t, run.time, run.v[node]))
+    return 1 if v >= HIGH * run.vdd else 0 if v <= LOW * run.vdd else "x"
+
+
+def spice_steps(stim, netlist, cell, corner, run_dir, connect=None):
+    """Simulate the stimulus; returns the sampled outputs per step and the Run."""
+    vdd = CORNERS[corner][1]
+    n = len(stim.steps)
+    sources = {p: pwl([s[1][p] for s in stim.steps], vdd) for p in stim.inputs}
+    run = run_deck(deck(netlist, cell, corner, sources, stim.outputs, n * STEP, connect), run_dir)
+    samples = [{o: sample(run, o, (k + 1) * STEP - 0.05 * STEP) for o in stim.outputs} for k in range(n)]
+    return samples, run
+
+
+def model_steps(stim, cell, run_dir):
+    """The same steps through the Verilog model in Icarus; returns outputs per step."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    regs = "".join(f"  reg {p};\n" for p in stim.inputs)
+    wires = "".join(f"  wire {o};\n" for o in stim.outputs)
+    conns = ", ".join(f".{p}({p})" for p in stim.inputs + stim.outputs)
+    body = ""
+    for k, (_, vals) in enumerate(stim.steps):
+        body += "    " + " ".join(f"{p} = {vals[p]};" for p in stim.inputs) + " #10;\n"
+        body += f'    $display("S {k} ' + " ".join("%b" for _ in stim.outputs) + '", ' + ", ".join(stim.outputs) + ");\n"
+    tb = f"`timescale 1ns/1ps\nmodule tb;\n{regs}{wires}  {cell} dut ({conns});\n  initial begin\n{body}    $finish;\n  end\nendmodule\n"
+    (run_dir / "tb.v").write_text(tb)
+    models = sorted(str(p) for p in (ROOT / "models").glob("*.v"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(run_dir / "tb.vvp"), str(run_dir / "tb.v"), *models],
+                   check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(run_dir / "tb.vvp")], capture_output=True, text=True).stdout
+    rows = [l.split()[2:] for l in out.splitlines() if l.startswith("S ")]
+    return [{o: (int(v) if v in "01" else "x") for o, v in zip(stim.outputs, row)} for row in rows]
+
+
+def compare(cell, corner, stim, spice, model):
+    """Mismatch messages naming cell, corner, step and pin (empty when they agree)."""
+    errs = []
+    for k, ((label, _), s, m) in enumerate(zip(stim.steps, spice, model)):
+        for pin in stim.outputs:
+            if m[pin] == "x":
+                continue  # the model has no defined value yet (state before the first set)
+            if s[pin] != m[pin]:
+                errs.append(f"{cell} {corner} step {k} ({label}): {pin} is {s[pin]}, model says {m[pin]}")
+    return errs
