@@ -7,9 +7,9 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup cells drc lvs report pictures test clean
+.PHONY: all setup cells drc lvs report pictures pex sim test clean
 
-all: setup cells drc lvs pictures
+all: setup cells drc lvs pex sim pictures
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -23,6 +23,10 @@ drc: setup
 	$(PY) -m gigaslice drc
 lvs: setup
 	$(PY) -m gigaslice lvs
+pex: setup
+	$(PY) -m gigaslice pex
+sim: setup
+	$(PY) -m gigaslice sim
 report: setup
 	$(PY) -m gigaslice report
 pictures: setup

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, gds, kit, params, png, report, schematic
+from . import cells, gds, kit, params, png, report, schematic, simulate
 from .errors import GigasliceError
 from .rules import pdk_root
 
@@ -104,7 +104,7 @@ def cmd_lvs(names):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
-    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures"])
+    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
     ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
@@ -118,6 +118,12 @@ def main(argv=None):
         if a.command == "report":
             report.write_signoff()
             return 0
+        if a.command == "pex":
+            simulate.run_pex(a.names or simulate.TARGETS, jobs())
+            return 0
+        if a.command == "sim":
+            ok = simulate.run_sim(a.names or simulate.TARGETS, simulate.SIM_CORNERS, jobs())
+            return 0 if ok else 1
         if a.command == "pictures":
             png.render_all()
             return 0

@@ -1,4 +1,5 @@
 """ngspice benches on extracted netlists, compared event by event with the Verilog model."""
+import os
 import re
 import shutil
 import subprocess
@@ -21,6 +22,7 @@ CORNERS = {  # the kit Liberty corners
 STEP = 1.5e-9     # time per stimulus step
 RAMP = 50e-12     # input edge
 LOAD = 5e-15      # on every output
+TSTEP, TMAX = "10p", "20p"  # print step and largest solver step: edges stay resolved
 HIGH, LOW = 0.8, 0.2  # a sample is a logic level only beyond these fractions of VDD
 
 
@@ -34,19 +36,27 @@ class Run:
 
 def subckt_ports(netlist, name):
     text = Path(netlist).read_text()
-    m = re.search(rf"^\.subckt {re.escape(name)}\b(.*?)$(?!\n\+)", text, re.M | re.S)
+    m = re.search(rf"^\.subckt {re.escape(name)}\b(.*?)$(?!\n\+)", text, re.M | re.S | re.I)
     if not m:
         raise GigasliceError(f"{netlist}: no subckt {name}")
     body = re.sub(r"\n\+", " ", m.group(0))
     return body.split()[2:]
 
 
-def pwl(levels, vdd, step=STEP, ramp=RAMP):
+def step_times(steps):
+    """Start time of each step and the end of the last; a step may carry its own length."""
+    starts, t = [], 0.0
+    for s in steps:
+        starts.append(t)
+        t += s[2] if len(s) > 2 else STEP
+    return starts, t
+
+
+def pwl(levels, starts, vdd, ramp=RAMP):
     pts = [(0.0, levels[0] * vdd)]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            t = k * step
-            pts += [(t, levels[k - 1] * vdd), (t + ramp, levels[k] * vdd)]
+            pts += [(starts[k], levels[k - 1] * vdd), (starts[k] + ramp, levels[k] * vdd)]
     return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
 
 
@@ -61,8 +71,8 @@ def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra=""):
     lines += [f"V_{n} {n} 0 {w}" for n, w in sources.items()]
     lines.append(f"Xdut {' '.join(nodes)} {cell}")
     lines += extra.splitlines()
-    lines += [f"C_{p} {p} 0 {LOAD}" for p in probes if "." not in p]
-    lines += [f".tran 5p {tstop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f"C_{p} {p} 0 {LOAD}" for p in probes if "." not in p and p in ports]
+    lines += [f".tran {TSTEP} {tstop:.4e} 0 {TMAX}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata out.dat " + " ".join(f"v({p})" for p in probes) + " i(VDD)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -71,9 +81,11 @@ def run_deck(text, run_dir):
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
+    init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (run_dir / "bench.sp").write_text(text)
-    env = {**__import__("os").environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root().parent)}
+    # one thread each: the benches already run side by side, one per core
+    env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root().parent), "OMP_NUM_THREADS": "1"}
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
     (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
     out = run_dir / "out.dat"
@@ -94,13 +106,14 @@ def sample(run, node, t):
     return 1 if v >= HIGH * run.vdd else 0 if v <= LOW * run.vdd else "x"
 
 
-def spice_steps(stim, netlist, cell, corner, run_dir, connect=None):
+def spice_steps(stim, netlist, cell, corner, run_dir, connect=None, probes=()):
     """Simulate the stimulus; returns the sampled outputs per step and the Run."""
     vdd = CORNERS[corner][1]
-    n = len(stim.steps)
-    sources = {p: pwl([s[1][p] for s in stim.steps], vdd) for p in stim.inputs}
-    run = run_deck(deck(netlist, cell, corner, sources, stim.outputs, n * STEP, connect), run_dir)
-    samples = [{o: sample(run, o, (k + 1) * STEP - 0.05 * STEP) for o in stim.outputs} for k in range(n)]
+    starts, end = step_times(stim.steps)
+    sources = {p: pwl([s[1][p] for s in stim.steps], starts, vdd) for p in stim.inputs}
+    run = run_deck(deck(netlist, cell, corner, sources, list(dict.fromkeys(stim.outputs + list(probes))), end, connect), run_dir)
+    ends = starts[1:] + [end]
+    samples = [{o: sample(run, o, t - 0.05 * STEP) for o in stim.outputs} for t in ends]
     return samples, run
 
 
@@ -112,7 +125,7 @@ def model_steps(stim, cell, run_dir):
     wires = "".join(f"  wire {o};\n" for o in stim.outputs)
     conns = ", ".join(f".{p}({p})" for p in stim.inputs + stim.outputs)
     body = ""
-    for k, (_, vals) in enumerate(stim.steps):
+    for k, (_, vals, *_) in enumerate(stim.steps):
         body += "    " + " ".join(f"{p} = {vals[p]};" for p in stim.inputs) + " #10;\n"
         body += f'    $display("S {k} ' + " ".join("%b" for _ in stim.outputs) + '", ' + ", ".join(stim.outputs) + ");\n"
     tb = f"`timescale 1ns/1ps\nmodule tb;\n{regs}{wires}  {cell} dut ({conns});\n  initial begin\n{body}    $finish;\n  end\nendmodule\n"
@@ -128,10 +141,35 @@ def model_steps(stim, cell, run_dir):
 def compare(cell, corner, stim, spice, model):
     """Mismatch messages naming cell, corner, step and pin (empty when they agree)."""
     errs = []
-    for k, ((label, _), s, m) in enumerate(zip(stim.steps, spice, model)):
+    for k, ((label, *_), s, m) in enumerate(zip(stim.steps, spice, model)):
         for pin in stim.outputs:
             if m[pin] == "x":
                 continue  # the model has no defined value yet (state before the first set)
             if s[pin] != m[pin]:
                 errs.append(f"{cell} {corner} step {k} ({label}): {pin} is {s[pin]}, model says {m[pin]}")
     return errs
+
+
+def crossing(run, node, after, rising=True):
+    """First time after `after` that node crosses VDD/2 in the given direction."""
+    v, t, half = run.v[node], run.time, run.vdd / 2
+    idx = np.nonzero(t > after)[0]
+    for i in idx[1:]:
+        if (v[i - 1] < half <= v[i]) if rising else (v[i - 1] > half >= v[i]):
+            return t[i - 1] + (half - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    raise GigasliceError(f"{node} never crosses VDD/2 after {after * 1e9:.2f} ns")
+
+
+def transition_delays(stim, run):
+    """Delay of every output change from the step's input edge (50 %), in ps."""
+    starts, _ = step_times(stim.steps)
+    out = []
+    for k in range(1, len(stim.steps)):
+        t_in = starts[k] + RAMP / 2
+        for o in stim.outputs:
+            before = np.interp(starts[k], run.time, run.v[o]) > run.vdd / 2
+            end = starts[k + 1] if k + 1 < len(starts) else run.time[-1]
+            after = np.interp(end - 0.05 * STEP, run.time, run.v[o]) > run.vdd / 2
+            if before != after:
+                out.append((k, o, (crossing(run, o, starts[k], rising=after) - t_in) * 1e12))
+    return out

@@ -88,19 +88,23 @@ def gs_ctree():
                                        (0, 0, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 0)])
 
 
+SLICE_STEP = 4e-9  # three gates in series (AND, converter, SLGL) settle within a step at slow
+
+
 def gs_slice():
     ins = ["A", "B", "PCB", "CA_T", "CA_F", "CB_T", "CB_F", "SA_T", "SA_F", "CA", "CB", "TB", "TC"]
     steps = []
     for k, (a, b, ca, cb, sa) in enumerate([(1, 1, 1, 1, 1), (1, 0, 0, 1, 1), (0, 1, 1, 0, 0), (1, 1, 0, 0, 1)]):
         idle = {**{p: 0 for p in ins}, "PCB": 0}
         c = {"CA": k % 2, "CB": k % 2, "TB": k % 2, "TC": k % 2}
-        steps.append((f"precharge {k}", {**idle, **c}))
-        steps.append((f"evaluate spacer {k}", {**idle, **c, "PCB": 1}))
-        steps.append((f"evaluate data {k}", {**idle, **c, "PCB": 1, "A": a, "B": b,
-                                              **{f"C{n}": v for n, v in dual("A", ca).items()},
-                                              **{f"C{n}": v for n, v in dual("B", cb).items()},
-                                              **{f"S{n}": v for n, v in dual("A", sa).items()}}))
-        steps.append((f"hold {k}", {**idle, **c, "PCB": 1, "CA": 1 - k % 2}))
+        data = {**idle, **c, "PCB": 1, "A": a, "B": b,
+                **{f"C{n}": v for n, v in dual("A", ca).items()},
+                **{f"C{n}": v for n, v in dual("B", cb).items()},
+                **{f"S{n}": v for n, v in dual("A", sa).items()}}
+        steps += [(f"precharge {k}", {**idle, **c}, SLICE_STEP),
+                  (f"evaluate spacer {k}", {**idle, **c, "PCB": 1}, SLICE_STEP),
+                  (f"evaluate data {k}", data, SLICE_STEP),
+                  (f"hold {k}", {**idle, **c, "PCB": 1, "CA": 1 - k % 2}, SLICE_STEP)]
     return Stimulus(ins, ["Y_T", "Y_F", "DONE", "TQ"], steps)
 
 

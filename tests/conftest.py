@@ -28,8 +28,20 @@ def signoff():
         runs[step] = p
         assert p.returncode in (0, 1), f"{step} crashed: {p.stderr}"
     res = {"drc": {}, "lvs": {}}
-    for f in (ROOT / "build/results").glob("*.json"):
+    for f in [*(ROOT / "build/results").glob("drc_*.json"), *(ROOT / "build/results").glob("lvs_*.json")]:
         kind, cell = f.stem.split("_", 1)
         res[kind][cell] = json.loads(f.read_text())
     res["runs"] = runs
     return res
+
+
+@pytest.fixture(scope="session")
+def simulation(signoff):
+    """make pex sim, after the cells are built: the results of build/results/sim.json."""
+    for step in ("pex", "sim"):
+        p = gigaslice(step)
+        print(p.stdout)
+        assert p.returncode in (0, 1), f"{step} crashed: {p.stderr}"
+    data = json.loads((ROOT / "build/results/sim.json").read_text())
+    data["rc"] = p.returncode
+    return data

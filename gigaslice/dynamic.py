@@ -1,0 +1,119 @@
+"""Dynamic-node checks of the domino cells: the keeper holds through a long evaluate with
+inputs low, and the worst charge-sharing sequence does not flip an output.
+
+Thresholds (stated here and in the report):
+- keeper: the dynamic node droops by no more than KEEPER_DROOP of VDD over HOLD;
+- charge sharing: the dynamic node stays above SHARE_MIN of VDD and every output that
+  should be low stays below the logic-low threshold sim.LOW of VDD."""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import sim
+from .stimuli import Stimulus, dual, spacer
+
+KEEPER_DROOP = 0.10
+SHARE_MIN = 0.70
+HOLD = 100e-9
+WINDOW = 10e-9
+PRE = 2e-9
+
+# cell -> {dynamic node label: ("gate_of", output) or ("node", output)}
+DYNAMIC = {
+    "gs_dom_and2": {"X": ("gate_of", "Y")},
+    "gs_s2d": {"Y_F": ("node", "Y_F")},
+    "gs_slg_and2": {"XT": ("gate_of", "Y_T"), "XF": ("gate_of", "Y_F")},
+    "gs_slgl_and2": {"XT": ("gate_of", "Y_T"), "XF": ("gate_of", "Y_F")},
+}
+STAYS_HIGH = {"gs_s2d": {"Y_F"}}  # outputs that rest high in precharge
+
+
+def gate_of(netlist, out):
+    """Inverter input node as extracted: the gate of the NMOS whose drain or source is out."""
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if len(tok) > 5 and tok[0].startswith("X") and tok[5] == "sg13_lv_nmos":
+            if out in (tok[1].split(".")[0], tok[3].split(".")[0]):
+                return tok[2]
+    raise ValueError(f"{netlist}: no NMOS drives {out}")
+
+
+def probe(netlist, how):
+    kind, out = how
+    return out if kind == "node" else f"xdut.{gate_of(netlist, out).lower()}"
+
+
+def _idle(cell, pcb):
+    base = {"gs_dom_and2": {"A": 0, "B": 0}, "gs_s2d": {"A": 0},
+            "gs_slg_and2": spacer("A", "B"), "gs_slgl_and2": spacer("A", "B", "EN")}[cell]
+    return {**base, "PCB": pcb}
+
+
+def keeper_stimulus(cell, stim):
+    return Stimulus(stim.inputs, stim.outputs, [("precharge", _idle(cell, 0), PRE),
+                                                ("long evaluate, inputs low", _idle(cell, 1), HOLD)])
+
+
+def share_stimulus(cell, stim):
+    """Discharge the stack's inner nodes, then evaluate with only the top device on."""
+    ev = lambda **v: {**_idle(cell, 1), **v}  # noqa: E731
+    pre = ("precharge", _idle(cell, 0), PRE)
+    if cell == "gs_dom_and2":
+        seq = [pre, ("discharge", ev(A=1, B=1), PRE), ("precharge, B high", {**_idle(cell, 0), "B": 1}, PRE),
+               ("share: A=1, B=0", ev(A=1), WINDOW)]
+    elif cell == "gs_s2d":
+        seq = [pre, ("discharge", ev(A=1), PRE), pre, ("share: A=0", ev(), WINDOW)]
+    else:
+        en = dual("EN", 1) if cell == "gs_slgl_and2" else {}
+        seq = [pre]
+        for a, b in ((1, 1), (1, 0), (0, 1)):
+            seq += [(f"discharge A={a},B={b}", ev(**dual("A", a), **dual("B", b), **en), PRE), pre]
+        seq += [("share: A_T only", ev(A_T=1, **en), WINDOW), pre, ("share: A_F only", ev(A_F=1, **en), WINDOW)]
+    return Stimulus(stim.inputs, stim.outputs, seq)
+
+
+def _window(run, starts, end, steps, k):
+    t0 = starts[k] + sim.RAMP
+    t1 = starts[k + 1] if k + 1 < len(steps) else end
+    return (run.time >= t0) & (run.time <= t1)
+
+
+def check(cell, corner, netlist, run_dir):
+    """Returns (result dict, list of failure messages)."""
+    stim = sim_stimulus(cell)
+    probes = {name: probe(netlist, how) for name, how in DYNAMIC[cell].items()}
+    res, errs = {}, []
+    ks = keeper_stimulus(cell, stim)
+    _, run = sim.spice_steps(ks, netlist, cell, corner, Path(run_dir) / "keeper", probes=probes.values())
+    starts, end = sim.step_times(ks.steps)
+    w = _window(run, starts, end, ks.steps, 1)
+    for name, node in probes.items():
+        droop = (run.vdd - run.v[node][w].min()) / run.vdd
+        res[f"keeper droop {name}"] = round(droop, 4)
+        if droop > KEEPER_DROOP:
+            errs.append(f"{cell} {corner}: keeper lets {name} droop {droop:.1%} of VDD (limit {KEEPER_DROOP:.0%})")
+    ss = share_stimulus(cell, stim)
+    _, run = sim.spice_steps(ss, netlist, cell, corner, Path(run_dir) / "share", probes=probes.values())
+    starts, end = sim.step_times(ss.steps)
+    for k, (label, *_) in enumerate(ss.steps):
+        if not label.startswith("share"):
+            continue
+        w = _window(run, starts, end, ss.steps, k)
+        for name, node in probes.items():
+            low = run.v[node][w].min() / run.vdd
+            res[f"share min {name} ({label})"] = round(low, 4)
+            if low < SHARE_MIN:
+                errs.append(f"{cell} {corner} {label}: {name} falls to {low:.1%} of VDD (limit {SHARE_MIN:.0%})")
+        for out in stim.outputs:
+            if out in STAYS_HIGH.get(cell, ()):
+                continue
+            high = run.v[out][w].max() / run.vdd
+            if high > sim.LOW:
+                errs.append(f"{cell} {corner} {label}: output {out} rises to {high:.1%} of VDD")
+    return res, errs
+
+
+def sim_stimulus(cell):
+    from . import stimuli
+    return stimuli.for_cell(cell)

@@ -1,0 +1,116 @@
+"""make pex / make sim: extraction of every cell and the slice, then every bench at every
+corner in parallel, with a progress line per cell and corner; writes reports/simulation.md."""
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import cells, dynamic, gds, pex, sim, spread, stimuli
+from .errors import GigasliceError
+from .params import ROOT
+
+TARGETS = cells.NAMES + [gds.SLICE]
+SIM_CORNERS = ["typ", "slow", "fast"]
+RESULTS = gds.BUILD / "results"
+REPORT = ROOT / "reports" / "simulation.md"
+
+
+def run_pex(names, jobs):
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for k, (path, dt) in enumerate(ex.map(pex.extract, names), 1):
+            print(f"[{k}/{len(names)}] extract {path.name} ({dt:.1f} s)", flush=True)
+    print(f"pex: {len(names)} netlists in {time.time() - t0:.1f} s")
+
+
+def functional(cell, corner):
+    net = pex.netlist_path(cell)
+    if not net.is_file():
+        raise GigasliceError(f"{net} missing: run 'make pex' first")
+    stim = stimuli.for_cell(cell)
+    run_dir = sim.SIM_DIR / cell / corner
+    spice, run = sim.spice_steps(stim, net, cell, corner, run_dir / "func")
+    model = sim.model_steps(stim, cell, run_dir / "model")
+    errs = sim.compare(cell, corner, stim, spice, model)
+    d = sim.transition_delays(stim, run) if not errs else []
+    res = {"cell": cell, "corner": corner, "steps": len(stim.steps), "mismatches": errs,
+           "max_delay_ps": round(max((x[2] for x in d), default=0.0), 1),
+           "slowest": next((f"step {k} {o}" for k, o, t in d if t == max(x[2] for x in d)), "")}
+    if cell in dynamic.DYNAMIC:
+        res["dynamic"], derr = dynamic.check(cell, corner, net, run_dir / "dyn")
+        res["mismatches"] += derr
+    return res
+
+
+def run_spread(corner):
+    slg_sch, ref = spread.write_netlists(sim.SIM_DIR / "spread")
+    out = {}
+    for label, net, cell in (("SLG extracted", pex.netlist_path("gs_slg_and2"), "gs_slg_and2"),
+                             ("SLG schematic", slg_sch, "gs_slg_and2"),
+                             ("traditional dual-rail AND schematic", ref, "ref_dr_and2")):
+        d = spread.delays(net, cell, corner, sim.SIM_DIR / "spread" / corner / label.replace(" ", "_"))
+        out[label] = {"delays_ps": d, "spread_ps": spread.spread(d)}
+    return out
+
+
+def run_sim(names, corners, jobs):
+    tasks = [(c, k) for c in names for k in corners]
+    t0, done, results = time.time(), [0], []
+
+    def one(task):
+        res = functional(*task)
+        done[0] += 1
+        state = "ok" if not res["mismatches"] else f"FAIL ({len(res['mismatches'])})"
+        print(f"[{done[0]}/{len(tasks)}] sim {task[0]} {task[1]}: {state}, slowest {res['max_delay_ps']} ps",
+              flush=True)
+        for m in res["mismatches"][:5]:
+            print(f"    {m}", flush=True)
+        return res
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        results = list(ex.map(one, tasks))
+        spreads = dict(zip(["typ", "slow"], ex.map(run_spread, ["typ", "slow"])))
+    for c, s in spreads.items():
+        print(f"SLG spread at {c}: " + ", ".join(f"{k} {v['spread_ps']} ps" for k, v in s.items()))
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    wall = round(time.time() - t0, 1)
+    (RESULTS / "sim.json").write_text(json.dumps({"results": results, "spread": spreads, "seconds": wall}, indent=1))
+    write_report(results, spreads, wall, jobs)
+    print(f"sim: {len(tasks)} cell-corner runs in {wall} s on {jobs} workers")
+    return all(not r["mismatches"] for r in results)
+
+
+def _verdict(r):
+    return "match" if not r["mismatches"] else f"{len(r['mismatches'])} failures"
+
+
+def write_report(results, spreads, wall, jobs):
+    lines = ["# Extracted cells against their Verilog models",
+             "",
+             "Written by `make sim`. Magic extraction with R and C, `pre_layout=0`; ngspice, "
+             f"{sim.LOAD * 1e15:.0f} fF on every output, {sim.RAMP * 1e12:.0f} ps input edges, "
+             f"{sim.STEP * 1e9:.1f} ns steps. A sample is a logic level only beyond "
+             f"{sim.LOW:.0%}/{sim.HIGH:.0%} of VDD. Corners: " +
+             ", ".join(f"{k} ({v[0]}, {v[1]:.2f} V, {v[2]} C)" for k, v in sim.CORNERS.items()) + ".",
+             "",
+             f"Dynamic nodes: keeper droop limit {dynamic.KEEPER_DROOP:.0%} of VDD over "
+             f"{dynamic.HOLD * 1e9:.0f} ns of evaluate with inputs low; charge sharing: node above "
+             f"{dynamic.SHARE_MIN:.0%} of VDD and outputs below {sim.LOW:.0%} of VDD.",
+             "",
+             "| cell | corner | steps | vs model | slowest output change ps | worst keeper droop | lowest shared node |",
+             "|---|---|---|---|---|---|---|"]
+    for r in results:
+        dyn = r.get("dynamic", {})
+        droop = max((v for k, v in dyn.items() if k.startswith("keeper")), default=None)
+        share = min((v for k, v in dyn.items() if k.startswith("share")), default=None)
+        lines.append(f"| {r['cell']} | {r['corner']} | {r['steps']} | "
+                     f"{_verdict(r)} | "
+                     f"{r['max_delay_ps']} | {'-' if droop is None else f'{droop:.1%}'} | "
+                     f"{'-' if share is None else f'{share:.1%} of VDD'} |")
+    lines += ["", "## SLG: evaluation delay over the four valid patterns", "",
+              "| corner | netlist | A0B0 | A0B1 | A1B0 | A1B1 | spread ps |", "|---|---|---|---|---|---|---|"]
+    for corner, s in spreads.items():
+        for label, v in s.items():
+            d = v["delays_ps"]
+            lines.append(f"| {corner} | {label} | " + " | ".join(str(d[k]) for k in sorted(d)) + f" | {v['spread_ps']} |")
+    lines += ["", f"Wall time {wall} s on {jobs} workers."]
+    REPORT.write_text("\n".join(lines) + "\n")
