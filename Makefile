@@ -11,10 +11,17 @@ PY := $(VENV)/bin/python
 
 all: setup cells drc lvs pex sim pictures
 
-setup: $(VENV)/.done
+# klayout-pex needs Python 3.12 (the machine's pyenv has it); it cross-checks Magic's extraction
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+
+setup: $(VENV)/.done .venv-kpex/.done
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+.venv-kpex/.done:
+	$(KPEX_PYTHON) -m venv .venv-kpex
+	.venv-kpex/bin/pip install -q --disable-pip-version-check klayout-pex==0.6.12
 	touch $@
 
 cells: setup

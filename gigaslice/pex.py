@@ -55,3 +55,34 @@ def extract(name, gds_path=None, out_dir=None):
     out = run / f"{name}.pex.spice"
     out.write_text(text)
     return out, time.time() - t0
+
+
+KPEX = Path(__import__("os").environ.get("KPEX", gds.BUILD.parent / ".venv-kpex/bin/kpex"))
+
+
+def kpex_path(name):
+    return PEX_DIR / name / "kpex" / f"{name}.kpex.spice"
+
+
+def kpex_extract(name, cdl):
+    """klayout-pex 2.5D RC extraction, the cross-check of Magic's. Returns (netlist, seconds)."""
+    if not KPEX.is_file():
+        raise GigasliceError(f"klayout-pex not installed at {KPEX}: run 'make setup'")
+    run = PEX_DIR / name / "kpex"
+    shutil.rmtree(run, ignore_errors=True)
+    run.mkdir(parents=True)
+    env = {**__import__("os").environ, "PDK_ROOT": str(pdk_root().parent), "PDK": "ihp-sg13g2"}
+    t0 = time.time()
+    with open(run / "kpex.log", "w") as log:
+        subprocess.run([str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.GDS_DIR / f"{name}.gds"),
+                        "--schematic", str(cdl), "--cell", name, "--2.5D", "--mode", "RC", "--out-dir", str(run)],
+                       stdout=log, stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
+    found = list(run.glob("*/*_k25d_pex_netlist.spice"))
+    if not found:
+        raise GigasliceError(f"klayout-pex wrote no netlist for {name}; see {run}/kpex.log")
+    # '$' opens a comment in ngspice: rename KLayout's generated net names
+    text = found[0].read_text().replace("\\$", "n_").replace("$", "n_")
+    text = re.sub(r"^(X\S* .*sg13_lv_[np]mos .*)$", r"\1 pre_layout=0", text, flags=re.M)
+    out = kpex_path(name)
+    out.write_text(text)
+    return out, time.time() - t0

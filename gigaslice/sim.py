@@ -10,6 +10,7 @@ import numpy as np
 
 from . import gds
 from .errors import GigasliceError
+from .stimuli import Stimulus
 from .params import ROOT
 from .rules import pdk_root
 
@@ -60,7 +61,7 @@ def pwl(levels, starts, vdd, ramp=RAMP):
     return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
 
 
-def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra=""):
+def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra="", control=None, tmax=None):
     """sources: {node: PWL text}; probes: nodes to save. connect maps a port to a node."""
     lib, vdd, temp = CORNERS[corner]
     ports = subckt_ports(netlist, cell)
@@ -72,25 +73,60 @@ def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra=""):
     lines.append(f"Xdut {' '.join(nodes)} {cell}")
     lines += extra.splitlines()
     lines += [f"C_{p} {p} 0 {LOAD}" for p in probes if "." not in p and p in ports]
-    lines += [f".tran {TSTEP} {tstop:.4e} 0 {TMAX}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata out.dat " + " ".join(f"v({p})" for p in probes) + " i(VDD)", ".endc", ".end"]
+    if control is None:
+        lines += [f".tran {TSTEP} {tstop:.4e} 0 {tmax or TMAX}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                  "wrdata out.dat " + " ".join(f"v({p})" for p in probes) + " i(VDD)", ".endc"]
+    else:
+        lines += [".control", *control, ".endc"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run_deck(text, run_dir):
-    run_dir = Path(run_dir)
+LEAK_HOLD = 20e-9  # each input state is held this long before its static power is read
+
+
+
+def leakage(stim, netlist, cell, corner, run_dir):
+    """Mean static supply power (W) over the stimulus' input states, in order: each state is
+    held LEAK_HOLD and read over its last nanosecond, so held states keep the value the
+    sequence gave them (a DC operating point may land on a C-element's metastable point)."""
+    steps = [(label, vals, LEAK_HOLD) for label, vals, *_ in stim.steps]
+    held = Stimulus(stim.inputs, stim.outputs, steps)
+    # settled states: coarse steps, and Gear integration so the supply current does not ring
+    _, run = spice_steps(held, netlist, cell, corner, run_dir, tmax="100p", extra=".option method=gear")
+    starts, end = step_times(steps)
+    power = -run.ivdd * run.vdd
+    vals = []
+    for t in starts[1:] + [end]:
+        w = (run.time > t - 1e-9) & (run.time < t - 0.1e-9)
+        vals.append(power[w].mean())
+    return float(np.mean(vals))
+
+
+def _prepare(run_dir, text):
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (run_dir / "bench.sp").write_text(text)
+
+
+def _ngspice(run_dir):
     # one thread each: the benches already run side by side, one per core
     env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root().parent), "OMP_NUM_THREADS": "1"}
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
     (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
-    out = run_dir / "out.dat"
-    if p.returncode != 0 or not out.is_file():
+    if p.returncode != 0:
         raise GigasliceError(f"ngspice failed in {run_dir} (exit {p.returncode}); see ngspice.log")
+
+
+def run_deck(text, run_dir):
+    run_dir = Path(run_dir)
+    _prepare(run_dir, text)
+    _ngspice(run_dir)
+    out = run_dir / "out.dat"
+    if not out.is_file():
+        raise GigasliceError(f"ngspice wrote no waveforms in {run_dir}; see ngspice.log")
     with open(out) as f:
         head = f.readline().split()
     data = np.loadtxt(out, skiprows=1, ndmin=2)
@@ -106,12 +142,13 @@ def sample(run, node, t):
     return 1 if v >= HIGH * run.vdd else 0 if v <= LOW * run.vdd else "x"
 
 
-def spice_steps(stim, netlist, cell, corner, run_dir, connect=None, probes=()):
+def spice_steps(stim, netlist, cell, corner, run_dir, connect=None, probes=(), tmax=None, extra=""):
     """Simulate the stimulus; returns the sampled outputs per step and the Run."""
     vdd = CORNERS[corner][1]
     starts, end = step_times(stim.steps)
     sources = {p: pwl([s[1][p] for s in stim.steps], starts, vdd) for p in stim.inputs}
-    run = run_deck(deck(netlist, cell, corner, sources, list(dict.fromkeys(stim.outputs + list(probes))), end, connect), run_dir)
+    run = run_deck(deck(netlist, cell, corner, sources, list(dict.fromkeys(stim.outputs + list(probes))), end, connect,
+                             extra=extra, tmax=tmax), run_dir)
     ends = starts[1:] + [end]
     samples = [{o: sample(run, o, t - 0.05 * STEP) for o in stim.outputs} for t in ends]
     return samples, run

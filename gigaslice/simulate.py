@@ -4,7 +4,7 @@ import json
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, dynamic, gds, pex, sim, spread, stimuli
+from . import cells, dynamic, gds, kitcompare, pex, sim, spread, stimuli
 from .errors import GigasliceError
 from .params import ROOT
 
@@ -14,12 +14,34 @@ RESULTS = gds.BUILD / "results"
 REPORT = ROOT / "reports" / "simulation.md"
 
 
+def _kpex(name):
+    from .cli import write_cdl
+    return pex.kpex_extract(name, write_cdl(name))
+
+
 def run_pex(names, jobs):
+    """Magic for every target; klayout-pex as the cross-check for the cells (the slice's
+    hierarchy of wiring is left to Magic alone)."""
     t0 = time.time()
+    tasks = [(pex.extract, n) for n in names] + [(_kpex, n) for n in names if n in cells.NAMES]
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        for k, (path, dt) in enumerate(ex.map(pex.extract, names), 1):
-            print(f"[{k}/{len(names)}] extract {path.name} ({dt:.1f} s)", flush=True)
-    print(f"pex: {len(names)} netlists in {time.time() - t0:.1f} s")
+        futures = [ex.submit(f, n) for f, n in tasks]
+        for k, fut in enumerate(futures, 1):
+            path, dt = fut.result()
+            print(f"[{k}/{len(tasks)}] extract {path.name} ({dt:.1f} s)", flush=True)
+    print(f"pex: {len(tasks)} netlists in {time.time() - t0:.1f} s")
+
+
+def kpex_delay(cell):
+    """Slowest output change at typ on the klayout-pex netlist, beside Magic's."""
+    net = pex.kpex_path(cell)
+    if not net.is_file():
+        raise GigasliceError(f"{net} missing: run 'make pex' first")
+    stim = stimuli.for_cell(cell)
+    spice, run = sim.spice_steps(stim, net, cell, "typ", sim.SIM_DIR / cell / "typ" / "kpex")
+    errs = sim.compare(cell, "typ", stim, spice, sim.model_steps(stim, cell, sim.SIM_DIR / cell / "typ" / "model"))
+    return {"cell": cell, "kpex_delay_ps": round(max(t for _, _, t in sim.transition_delays(stim, run)), 1),
+            "kpex_mismatches": errs}
 
 
 def functional(cell, corner):
@@ -69,21 +91,33 @@ def run_sim(names, corners, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         results = list(ex.map(one, tasks))
         spreads = dict(zip(["typ", "slow"], ex.map(run_spread, ["typ", "slow"])))
+        kit_rows = list(ex.map(kitcompare.compare_cell, [c for c in names if c in kitcompare.KIT_EQUIV]))
+        cross = list(ex.map(kpex_delay, [c for c in names if c in cells.NAMES]))
+    for c in cross:
+        magic = next(r["max_delay_ps"] for r in results if r["cell"] == c["cell"] and r["corner"] == "typ")
+        c["magic_delay_ps"] = magic
+        c["difference"] = round((c["kpex_delay_ps"] - magic) / magic, 4)
+        print(f"klayout-pex {c['cell']}: {c['kpex_delay_ps']} ps vs Magic {magic} ps ({c['difference']:+.1%})")
+    if kit_rows:
+        kitcompare.write_report(kit_rows)
+        kitcompare.chart(kit_rows, gds.BUILD / "png" / "kit_comparison.png")
+        print(f"kit comparison: {len(kit_rows)} cells, reports/kit_comparison.md, build/png/kit_comparison.png")
     for c, s in spreads.items():
         print(f"SLG spread at {c}: " + ", ".join(f"{k} {v['spread_ps']} ps" for k, v in s.items()))
     RESULTS.mkdir(parents=True, exist_ok=True)
     wall = round(time.time() - t0, 1)
-    (RESULTS / "sim.json").write_text(json.dumps({"results": results, "spread": spreads, "seconds": wall}, indent=1))
-    write_report(results, spreads, wall, jobs)
+    (RESULTS / "sim.json").write_text(json.dumps({"results": results, "spread": spreads, "kpex": cross,
+                                                  "seconds": wall}, indent=1))
+    write_report(results, spreads, cross, wall, jobs)
     print(f"sim: {len(tasks)} cell-corner runs in {wall} s on {jobs} workers")
-    return all(not r["mismatches"] for r in results)
+    return all(not r["mismatches"] for r in results) and all(not c["kpex_mismatches"] for c in cross)
 
 
 def _verdict(r):
     return "match" if not r["mismatches"] else f"{len(r['mismatches'])} failures"
 
 
-def write_report(results, spreads, wall, jobs):
+def write_report(results, spreads, cross, wall, jobs):
     lines = ["# Extracted cells against their Verilog models",
              "",
              "Written by `make sim`. Magic extraction with R and C, `pre_layout=0`; ngspice, "
@@ -112,5 +146,10 @@ def write_report(results, spreads, wall, jobs):
         for label, v in s.items():
             d = v["delays_ps"]
             lines.append(f"| {corner} | {label} | " + " | ".join(str(d[k]) for k in sorted(d)) + f" | {v['spread_ps']} |")
+    lines += ["", "## Magic against klayout-pex (2.5D RC), slowest output change at typ", "",
+              "| cell | Magic ps | klayout-pex ps | difference | kpex netlist vs model |", "|---|---|---|---|---|"]
+    for c in cross:
+        lines.append(f"| {c['cell']} | {c['magic_delay_ps']} | {c['kpex_delay_ps']} | {c['difference']:+.1%} | "
+                     f"{'match' if not c['kpex_mismatches'] else 'FAIL'} |")
     lines += ["", f"Wall time {wall} s on {jobs} workers."]
     REPORT.write_text("\n".join(lines) + "\n")

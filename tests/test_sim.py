@@ -55,3 +55,23 @@ def test_simulation_report_written(simulation):
     text = (ROOT / "reports/simulation.md").read_text()
     for cell in TARGETS:
         assert f"| {cell} | typ |" in text and f"| {cell} | slow |" in text
+
+
+@pytest.mark.parametrize("cell", cells.NAMES)
+def test_klayout_pex_cross_check(simulation, cell):
+    c = next(c for c in simulation["kpex"] if c["cell"] == cell)
+    assert not c["kpex_mismatches"], c["kpex_mismatches"]
+    assert c["kpex_delay_ps"] > 0 and c["magic_delay_ps"] > 0
+
+
+def test_kit_comparison_written(simulation):
+    import json
+    rows = json.loads((ROOT / "build/results/kit_comparison.json").read_text())
+    assert {r["cell"] for r in rows} == set(cells.NAMES)
+    for r in rows:
+        for side in ("ours", "kit"):
+            assert r[side]["area_um2"] > 0 and r[side]["fets"] > 0 and r[side]["energy_fJ_per_op"] > 0
+            assert r[side]["delay_ps"] > 0 and r[side]["leakage_nW"] > 0
+    assert (ROOT / "build/png/kit_comparison.png").stat().st_size > 10000
+    text = (ROOT / "reports/kit_comparison.md").read_text()
+    assert all(f"| {c} |" in text for c in cells.NAMES)

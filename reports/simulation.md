@@ -42,4 +42,16 @@ Dynamic nodes: keeper droop limit 10% of VDD over 100 ns of evaluate with inputs
 | slow | SLG schematic | 298.3 | 288.5 | 292.6 | 278.7 | 19.6 |
 | slow | traditional dual-rail AND schematic | 125.8 | 161.7 | 161.7 | 278.7 | 152.9 |
 
-Wall time 12.0 s on 8 workers.
+## Magic against klayout-pex (2.5D RC), slowest output change at typ
+
+| cell | Magic ps | klayout-pex ps | difference | kpex netlist vs model |
+|---|---|---|---|---|
+| gs_slg_and2 | 238.9 | 220.8 | -7.6% | match |
+| gs_slgl_and2 | 568.9 | 523.1 | -8.1% | match |
+| gs_dom_and2 | 199.1 | 192.6 | -3.3% | match |
+| gs_s2d | 361.3 | 245.7 | -32.0% | match |
+| gs_cd | 132.6 | 134.1 | +1.1% | match |
+| gs_c2 | 169.6 | 158.8 | -6.4% | match |
+| gs_ctree | 239.9 | 226.5 | -5.6% | match |
+
+Wall time 19.1 s on 8 workers.

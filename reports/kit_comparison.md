@@ -1,0 +1,13 @@
+# Cells beside their nearest sg13g2_stdcell counterparts
+
+Written by `make sim`. Same stimulus as the model check, 5 fF per output, 50 ps edges, typ corner. Ours: Magic extraction (R, C, pre_layout=0). Kit: its SPICE netlists with the model's default pre_layout=1 estimated parasitics. Delay: slowest output change in the sequence; energy: supply energy over the sequence per input event; leakage: mean static supply power over the sequence's input states, each a DC operating point. The kit equivalents are static: they neither precharge nor hold, so they do less work; the domino cells pay for the precharge clock on every operation.
+
+| cell | kit equivalent | area um2 ours / kit | delay ps ours / kit | energy fJ/op ours / kit | leakage nW ours / kit | FETs ours / kit | total W um ours / kit |
+|---|---|---|---|---|---|---|---|
+| gs_slg_and2 | sg13g2_and2_1 + sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 | 45.36 / 34.47 | 238.9 / 152.6 | 8.28 / 10.64 | 1.203 / 2.041 | 17 / 22 | 9.1 / 18.76 |
+| gs_slgl_and2 | sg13g2_or2_1 + sg13g2_and3_1 + sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_and2_1 | 54.43 / 56.25 | 568.9 / 189.4 | 11.07 / 15.17 | 5.664 / 3.581 | 18 / 36 | 9.3 / 29.7 |
+| gs_dom_and2 | sg13g2_and2_1 | 21.77 / 9.07 | 199.1 / 91.8 | 2.2 / 1.54 | 0.458 / 0.618 | 7 / 6 | 3.8 / 4.82 |
+| gs_s2d | sg13g2_nand2_1 + sg13g2_inv_1 | 19.96 / 12.7 | 361.3 / 112.3 | 8.15 / 3.68 | 0.25 / 0.483 | 6 / 6 | 3.0 / 5.58 |
+| gs_cd | sg13g2_nor2_1 + sg13g2_buf_1 | 19.96 / 14.52 | 132.6 / 129.1 | 13.57 / 14.1 | 0.338 / 0.425 | 8 / 8 | 6.1 / 6.97 |
+| gs_c2 | sg13g2_or2_1 + sg13g2_and2_1 + sg13g2_a21o_1 | 25.4 / 30.84 | 169.6 / 232.5 | 7.3 / 15.64 | 0.706 / 2.406 | 12 / 20 | 5.9 / 16.24 |
+| gs_ctree | sg13g2_or3_1 + sg13g2_and3_1 + sg13g2_a21o_1 | 27.22 / 38.1 | 239.9 / 280.0 | 6.05 / 13.48 | 0.43 / 2.791 | 16 / 24 | 7.9 / 19.59 |
