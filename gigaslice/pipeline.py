@@ -37,11 +37,18 @@ def _inst(name, cell, pins, ports, vdd="vdd"):
     return f"X{name} {' '.join(nets)} {cell}"
 
 
+POWER_UP = 1e-9  # supplies ramp from 0: the operating point at t=0 is the trivial one
+
+
+def _power_up(vdd):
+    return f"PWL(0 0 {POWER_UP:.1e} {vdd})"
+
+
 def source_data(pattern, vdd):
     """Netlist lines that put the source's data bits on nodes src0..srcW."""
     lines = []
     if pattern in ("all-zero", "all-one"):
-        v = vdd if pattern == "all-one" else 0
+        v = _power_up(vdd) if pattern == "all-one" else 0
         return [f"Vsrc{k} src{k} 0 {v}" for k in range(len(DATA_TAPS))]
     # LFSR clocked when PCB_0 falls (the data set was taken by stage 1)
     lines += ["aclk [pcb0] [dpcb0] adc_src", ".model adc_src adc_bridge(in_low=0.3 in_high=0.7)",
@@ -58,20 +65,23 @@ def source_data(pattern, vdd):
     return lines
 
 
-def netlist(nets, corner, pattern, tstop):
-    """nets: {cell: extracted netlist path}. Returns the deck text."""
+STYLES = ("apcdp", "ps0")
+
+
+def netlist(nets, corner, pattern, tstop, style="apcdp"):
+    """nets: {cell: extracted netlist path}. Returns the deck text. style "ps0" builds the
+    reference: every bit dual-rail (SLGs) and each stage's completion detected on all bits,
+    a NOR (gs_cd) per bit joined by the C-element tree (gs_ctree, then gs_c2)."""
     lib, vdd, temp = sim.CORNERS[corner]
     ports = {c: sim.subckt_ports(p, c) for c, p in nets.items()}
-    L = [f"* APCDP pipeline, {STAGES} stages x (1 dual-rail + {W} single-rail bits), {corner}, {pattern}",
-         f".lib cornerMOSlv.lib {lib}", *[f".include {Path(p).resolve()}" for p in nets.values()],
-         f".temp {temp}", f"VDD vdd 0 {vdd}", f"VSRC vsrc 0 {vdd}"]
+    L = [f"* {style} pipeline, {STAGES} stages x (1 dual-rail + {W} single-rail bits), {corner}, {pattern}",
+         f"* vdd={vdd}", f".lib cornerMOSlv.lib {lib}", *[f".include {Path(p).resolve()}" for p in nets.values()],
+         f".temp {temp}", f"VDD vdd 0 {_power_up(vdd)}", f"VSRC vsrc 0 {_power_up(vdd)}"]
     L += source_data(pattern, vdd)
+    if style == "ps0":
+        return "\n".join(L + _ps0_body(ports, vdd) + _tail(corner, tstop, style)) + "\n"
     # source stage 0 on its own supply: constants become precharged domino data
-    for k, node in ((0, "c0"), (1, "b0")):
-        L.append(f"Esrcn{k} src{k}n 0 vol='{vdd} - v(src{k})'")
-        L.append(_inst(f"SRC_{node}", "gs_slg_and2", {"A_T": f"src{k}", "A_F": f"src{k}n", "B_T": "vsrc", "B_F": "0",
-                                                    "PCB": "pcb0", "Y_T": f"{node}t", "Y_F": f"{node}f"},
-                       ports["gs_slg_and2"], "vsrc"))
+    L += _dual_src(0, "c0", ports, vdd) + _dual_src(1, "b0", ports, vdd)
     for j in range(W):
         L.append(_inst(f"SRC_D{j}", "gs_dom_and2", {"A": f"src{j + 2}", "B": "vsrc", "PCB": "pcb0", "Y": f"d0_{j}"},
                        ports["gs_dom_and2"], "vsrc"))
@@ -99,12 +109,58 @@ def netlist(nets, corner, pattern, tstop):
     L.append(_inst("SINK", "gs_cd", {"D_T": f"c{n}t", "D_F": f"c{n}f", "Y": f"pcb{n}"}, ports["gs_cd"], "vsrc"))
     L += [f"C_d{n}_{j} d{n}_{j} 0 {sim.LOAD}" for j in range(W)]
     L += [f"C_b{n}{r} b{n}{r} 0 {sim.LOAD}" for r in "tf"]
+    return "\n".join(L + _tail(corner, tstop, style)) + "\n"
+
+
+def _dual_src(k, node, ports, vdd):
+    """A source SLG holding LFSR bit k as dual-rail data on node{t,f}, precharged by PCB_0."""
+    return [f"Esrcn{k} src{k}n 0 vol='{vdd} - v(src{k})'",
+            _inst(f"SRC_{node}", "gs_slg_and2", {"A_T": f"src{k}", "A_F": f"src{k}n", "B_T": "vsrc", "B_F": "0",
+                                                "PCB": "pcb0", "Y_T": f"{node}t", "Y_F": f"{node}f"},
+                  ports["gs_slg_and2"], "vsrc")]
+
+
+def _completion(name, bits, out, ports, vdd="vdd"):
+    """PS0 completion: a NOR per dual-rail bit, joined by gs_ctree (three) and gs_c2."""
+    assert len(bits) == 4
+    L = [_inst(f"{name}N{k}", "gs_cd", {"D_T": f"{b}t", "D_F": f"{b}f", "Y": f"{name}_n{k}"}, ports["gs_cd"], vdd)
+         for k, b in enumerate(bits)]
+    L.append(_inst(f"{name}T", "gs_ctree", {"A": f"{name}_n0", "B": f"{name}_n1", "C": f"{name}_n2",
+                                             "Q": f"{name}_m"}, ports["gs_ctree"], vdd))
+    L.append(_inst(f"{name}C", "gs_c2", {"A": f"{name}_m", "B": f"{name}_n3", "Q": out}, ports["gs_c2"], vdd))
+    return L
+
+
+def _ps0_body(ports, vdd):
+    L = _dual_src(0, "c0", ports, vdd)
+    for j in range(W):
+        L += _dual_src(j + 2, f"d0_{j}", ports, vdd)
+    for i in range(1, STAGES + 1):
+        p = f"pcb{i}"
+        L.append(_inst(f"CRIT{i}", "gs_slg_and2", {"A_T": f"c{i - 1}t", "A_F": f"c{i - 1}f", "B_T": f"d{i - 1}_0t",
+                                                   "B_F": f"d{i - 1}_0f", "PCB": p, "Y_T": f"c{i}t", "Y_F": f"c{i}f"},
+                       ports["gs_slg_and2"]))
+        for j in range(W):
+            a, b = f"d{i - 1}_{j}", f"d{i - 1}_{(j + 1) % W}"
+            L.append(_inst(f"DR{i}_{j}", "gs_slg_and2", {"A_T": f"{a}t", "A_F": f"{a}f", "B_T": f"{b}t",
+                                                         "B_F": f"{b}f", "PCB": p, "Y_T": f"d{i}_{j}t",
+                                                         "Y_F": f"d{i}_{j}f"}, ports["gs_slg_and2"]))
+        L += _completion(f"CD{i}", [f"c{i}"] + [f"d{i}_{j}" for j in range(W)], f"pcb{i - 1}", ports)
+    n = STAGES
+    L += _completion("SINK", [f"c{n}"] + [f"d{n}_{j}" for j in range(W)], f"pcb{n}", ports, "vsrc")
+    return L
+
+
+def _tail(corner, tstop, style):
+    n = STAGES
     probes = [f"pcb{i}" for i in range(n + 1)] + [f"c{i}{r}" for i in range(n + 1) for r in "tf"]
-    probes += [f"d{i}_{j}" for i in range(n + 1) for j in range(W)] + [f"b{i}{r}" for i in range(n + 1) for r in "tf"]
-    probes += ["a1t", "a1f"]
-    L += [f".tran {sim.TSTEP} {tstop:.4e} 0 {sim.TMAX}", ".control", "set wr_singlescale", "set wr_vecnames",
-          "run", "wrdata out.dat " + " ".join(f"v({p})" for p in probes) + " i(VDD)", ".endc", ".end"]
-    return "\n".join(L) + "\n"
+    if style == "ps0":
+        probes += [f"d{i}_{j}{r}" for i in range(n + 1) for j in range(W) for r in "tf"]
+    else:
+        probes += [f"d{i}_{j}" for i in range(n + 1) for j in range(W)]
+        probes += [f"b{i}{r}" for i in range(n + 1) for r in "tf"] + ["a1t", "a1f"]
+    return [f".tran {sim.TSTEP} {tstop:.4e} 0 {sim.TMAX}", ".control", "set wr_singlescale", "set wr_vecnames",
+            "run", "wrdata out.dat " + " ".join(f"v({p})" for p in probes) + " i(VDD)", ".endc", ".end"]
 
 
 # ---- measurements on a pipeline run -------------------------------------------------
@@ -130,8 +186,15 @@ def _after(times, t):
     return s[0] if len(s) else None
 
 
-def expected(src, stages=STAGES):
-    """(C_i, b_i, d_i[0..W-1]) of each stage for one source set (C_0, b_0, d_0...)."""
+def expected(src, style="apcdp", stages=STAGES):
+    """apcdp: (C_i, b_i, d_i[0..W-1]) of each stage for one source set (C_0, b_0, d_0...);
+    ps0: (C_i, d_i...) with C_i = C_{i-1} AND d_{i-1}[0], from (C_0, d_0...)."""
+    if style == "ps0":
+        c, d, out = src[0], list(src[1:]), []
+        for _ in range(stages):
+            c, d = c & d[0], [d[j] & d[(j + 1) % W] for j in range(W)]
+            out.append((c, *d))
+        return out
     c, b, d, older = src[0], src[1], list(src[2:]), None
     out = []
     for i in range(1, stages + 1):
@@ -148,7 +211,7 @@ def _sample(run, nodes, t):
     return tuple(int(np.interp(t, run.time, run.v[n]) > run.vdd / 2) for n in nodes)
 
 
-def measure(run):
+def measure(run, style="apcdp"):
     """Cycle, stage timings, robustness margins, data check and energy of one run."""
     import numpy as np
     n = STAGES
@@ -174,7 +237,7 @@ def measure(run):
                 cd.append(tf - tc)
             tp = _before(pr[i], tc)
             end = _after(pf[i], tc)
-            late = [r for node in noncritical(i) for r in edges(run, node, True) if tp <= r <= (end or t1)]
+            late = [r for node in noncritical(i, style) for r in edges(run, node, True) if tp <= r <= (end or t1)]
             if tf is not None:
                 margin.append((tf - tc) - (max(late) - tc if late else 0.0))
         for tp in pf[i][(pf[i] > t0) & (pf[i] < t1)]:
@@ -191,27 +254,34 @@ def measure(run):
     return {"cycles": cycles, "cycle_ps": 1e12 * cycle, "energy_fJ": energy * 1e15, "stages": stages,
             "t_eval_ps": float(t_eval), "t_cd_ps": float(t_cd), "t_prech_ps": float(t_pre),
             "ps0_ps": float(3 * t_eval + 2 * t_cd + t_pre), "margin_ps": min(s["margin_ps"] for s in stages),
-            "data_errors": check_data(run, pf)}
+            "data_errors": check_data(run, pf, style)}
 
 
-def noncritical(i):
+def noncritical(i, style="apcdp"):
     """Outputs of stage i that travel beside its critical bit."""
+    if style == "ps0":
+        return [f"d{i}_{j}{r}" for j in range(W) for r in "tf"]
     return [f"d{i}_{j}" for j in range(W)] + [f"b{i}t", f"b{i}f"] + (["a1t", "a1f"] if i == 1 else [])
 
 
-def _stage_values(run, i, t):
+def _stage_values(run, i, t, style="apcdp"):
+    def dual(x, y):
+        return x if x != y else None
+    if style == "ps0":
+        v = _sample(run, [f"c{i}t", f"c{i}f"] + [f"d{i}_{j}{r}" for j in range(W) for r in "tf"], t)
+        return tuple(dual(v[k], v[k + 1]) for k in range(0, len(v), 2))
     ct, cf, bt, bf, *d = _sample(run, [f"c{i}t", f"c{i}f", f"b{i}t", f"b{i}f"] + [f"d{i}_{j}" for j in range(W)], t)
-    return (ct if ct != cf else None, bt if bt != bf else None, *d)
+    return (dual(ct, cf), dual(bt, bf), *d)
 
 
-def check_data(run, pf):
+def check_data(run, pf, style="apcdp"):
     """Each stage's outputs, sampled as the next stage takes them (its PCB falls), against
     the source's, sampled as stage 1 took them. Returns error messages."""
-    src = [_stage_values(run, 0, t - 20e-12) for t in pf[0]]
+    src = [_stage_values(run, 0, t - 20e-12, style) for t in pf[0]]
     errs = []
     for i in range(1, STAGES + 1):
-        got = [_stage_values(run, i, t - 20e-12) for t in pf[i]]
-        want = [expected(s_)[i - 1] if None not in s_ else None for s_ in src]
+        got = [_stage_values(run, i, t - 20e-12, style) for t in pf[i]]
+        want = [expected(s_, style)[i - 1] if None not in s_ else None for s_ in src]
         best = None
         for off in range(0, 3):  # stage i's k-th set is the source's (k + offset)-th after start-up
             pairs = list(zip(got[START_CYCLES:], want[START_CYCLES + off:]))
@@ -222,5 +292,5 @@ def check_data(run, pf):
         if bad or total < 3:
             k, g, w_ = bad[0] if bad else (0, None, None)
             errs.append(f"stage {i}: {len(bad)} of {total} data sets wrong, first at set {k + START_CYCLES}: "
-                        f"got (C, b, d) = {g}, expected {w_}")
+                        f"got {g}, expected {w_}")
     return errs

@@ -67,7 +67,7 @@ def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra="", 
     ports = subckt_ports(netlist, cell)
     connect = connect or {}
     nodes = [{"VDD": "vdd", "VSS": "0"}.get(p, connect.get(p, p)) for p in ports]
-    lines = [f"* {cell} at {corner}", f".lib cornerMOSlv.lib {lib}", f".include {Path(netlist).resolve()}",
+    lines = [f"* {cell} at {corner}", f"* vdd={vdd}", f".lib cornerMOSlv.lib {lib}", f".include {Path(netlist).resolve()}",
              f".temp {temp}", f"VDD vdd 0 {vdd}"]
     lines += [f"V_{n} {n} 0 {w}" for n, w in sources.items()]
     lines.append(f"Xdut {' '.join(nodes)} {cell}")
@@ -131,7 +131,7 @@ def run_deck(text, run_dir):
         head = f.readline().split()
     data = np.loadtxt(out, skiprows=1, ndmin=2)
     cols = {h: data[:, i] for i, h in enumerate(head)}
-    vdd = float(re.search(r"^VDD vdd 0 (\S+)", text, re.M).group(1))
+    vdd = float(re.search(r"^\* vdd=(\S+)", text, re.M).group(1))
     v = {h[2:-1]: c for h, c in cols.items() if h.startswith("v(")}
     return Run(cols["time"], v, vdd, cols[[h for h in head if h.lower().startswith("i(")][0]])
 
