@@ -102,12 +102,30 @@ def cmd_lvs(names):
     return all(r["match"] for r in results)
 
 
+def cmd_tune(a):
+    from . import tune, tune_report
+    names = a.vars.split(",") if a.vars else list(tune.VARIABLES)
+    unknown = [n for n in names if n not in tune.VARIABLES]
+    if unknown:
+        raise GigasliceError(f"unknown tuning variables {unknown} (known: {', '.join(tune.VARIABLES)})")
+    summary, tuned, start = tune.run(names, a.popsize, a.maxiter, jobs(), a.cycle_bound, not a.no_final,
+                                     not a.no_apply)
+    tune_report.write(summary, tuned, start)
+    return 0 if summary["chosen"] else 1
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
-    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim"])
+    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
     ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
+    ap.add_argument("--vars", help="tune: comma-separated variables (default: all)")
+    ap.add_argument("--popsize", type=int, default=1, help="tune: population per variable")
+    ap.add_argument("--maxiter", type=int, default=5, help="tune: generations")
+    ap.add_argument("--cycle-bound", type=float, help="tune: slowest cycle allowed, ps (default: the hand-sized start's)")
+    ap.add_argument("--no-final", action="store_true", help="tune: skip slow-corner, report benches and sign-off")
+    ap.add_argument("--no-apply", action="store_true", help="tune: never write params/")
     a = ap.parse_args(argv)
     try:
         for n in a.names:
@@ -124,6 +142,8 @@ def main(argv=None):
         if a.command == "sim":
             ok = simulate.run_sim(a.names or simulate.TARGETS, simulate.SIM_CORNERS, jobs())
             return 0 if ok else 1
+        if a.command == "tune":
+            return cmd_tune(a)
         if a.command == "pictures":
             png.render_all()
             return 0

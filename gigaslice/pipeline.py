@@ -237,8 +237,8 @@ def measure(run, style="apcdp"):
                 cd.append(tf - tc)
             tp = _before(pr[i], tc)
             end = _after(pf[i], tc)
-            late = [r for node in noncritical(i, style) for r in edges(run, node, True) if tp <= r <= (end or t1)]
-            if tf is not None:
+            late = [r for node in noncritical(i, style) for r in edges(run, node, True) if end and tp <= r <= end]
+            if tf is not None and end is not None:
                 margin.append((tf - tc) - (max(late) - tc if late else 0.0))
         for tp in pf[i][(pf[i] > t0) & (pf[i] < t1)]:
             ts = _after(fall[i], tp)
@@ -261,7 +261,8 @@ def noncritical(i, style="apcdp"):
     """Outputs of stage i that travel beside its critical bit."""
     if style == "ps0":
         return [f"d{i}_{j}{r}" for j in range(W) for r in "tf"]
-    return [f"d{i}_{j}" for j in range(W)] + [f"b{i}t", f"b{i}f"] + (["a1t", "a1f"] if i == 1 else [])
+    # a converter's output turns valid when its true rail rises (data 1); data 0 it holds from precharge
+    return [f"d{i}_{j}" for j in range(W)] + [f"b{i}t"] + (["a1t"] if i == 1 else [])
 
 
 def _stage_values(run, i, t, style="apcdp"):

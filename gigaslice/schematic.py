@@ -4,7 +4,7 @@ The topology is typed by hand from the circuit; only W/L values come from the
 parameter set, so LVS still compares the layout against the designer's intent."""
 import re
 
-from .cells.gs_cd import stage_nets
+from .cells.gs_cd import nor_net, stage_nets
 from .errors import GigasliceError
 from .params import ROOT
 
@@ -18,6 +18,8 @@ def _fmt(v):
 def render(cell, params):
     text = (SCHEMATICS / f"{cell}.cdl").read_text()
     scalars = {k: _fmt(v) for k, v in params.items() if not isinstance(v, list)}
+    if "buf_wn" in params:
+        scalars["nd"] = nor_net(len(params["buf_wn"]))
     out = []
     for line in text.splitlines():
         if line.startswith("*@stage "):

@@ -59,7 +59,7 @@ def test_malformed_parameter_file(tmp_path):
 
 def test_odd_buffer_chain(tmp_path):
     out = tmp_path / "gds"
-    d = _params(tmp_path, "gs_cd", buf_wn=[0.4, 0.6, 0.8], buf_wp=[0.8, 1.0, 1.2])
+    d = _params(tmp_path, "gs_cd", buf_wn=[0.4, 0.6, 0.8], buf_wp=[0.8, 1.0, 1.2])  # three stages: odd
     _fails_cleanly(gigaslice("cells", "--out", str(out), "--params", str(d)), out, "gs_cd", "even")
 
 

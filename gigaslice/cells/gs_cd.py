@@ -1,25 +1,34 @@
 """Completion detector: static NOR of the critical dual-rail pair, then an even chain of
 inverters that drives the previous stage's PCB. Y = NOR(D_T, D_F). The chain length and
-each stage's widths are parameters (buf_wn, buf_wp: one entry per stage)."""
+each stage's widths are parameters (buf_wn, buf_wp: one entry per stage; an empty
+chain lets the NOR drive Y itself)."""
 from ..errors import GigasliceError
 from ..rowcell import RowCell, island
 
 PINS = ["D_T", "D_F", "Y", "VDD", "VSS"]
 
 
+def nor_net(stages):
+    """The NOR's output: Y itself when the chain is empty."""
+    return "nd" if stages else "Y"
+
+
 def stage_nets(stages):
     """Input and output net of each buffer stage; the last output is Y."""
+    if not stages:
+        return []
     nets = ["nd"] + [f"b{k}" for k in range(1, stages)] + ["Y"]
     return list(zip(nets[:-1], nets[1:]))
 
 
 def build(p):
     stages = len(p.get("buf_wn", []))
-    if stages < 2 or stages % 2 or len(p.get("buf_wp", [])) != stages:
-        raise GigasliceError("gs_cd: buf_wn and buf_wp must list the same even number (>= 2) of stage widths")
+    if stages % 2 or len(p.get("buf_wp", [])) != stages:
+        raise GigasliceError("gs_cd: buf_wn and buf_wp must list the same even number of stage widths")
     flat = dict(p)
-    n_isl = [island(0, "nd D_T@wn VSS D_F@wn nd")]
-    p_isl = [island(0, "VDD D_T@wp pm D_F@wp nd")]
+    nd = nor_net(stages)
+    n_isl = [island(0, f"{nd} D_T@wn VSS D_F@wn {nd}")]
+    p_isl = [island(0, f"VDD D_T@wp pm D_F@wp {nd}")]
     pairs = stage_nets(stages)
     for j in range(0, stages, 2):
         (i1, o1), (_, o2) = pairs[j], pairs[j + 1]
