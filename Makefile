@@ -1,5 +1,6 @@
 # gigaslice: generated APCDP domino cells for IHP SG13G2.
-#   make all    set up, generate every cell, slice and array, run the kit's DRC and LVS
+#   make all    set up, tune the sizes (the main job), then generate every cell, the slice
+#               and the array, run the kit's DRC and LVS, extract and simulate
 #   make test   the test suite (CI runs this through .ci/run)
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -7,9 +8,9 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup cells drc lvs report pictures pex sim test clean
+.PHONY: all setup tune cells drc lvs report pictures pex sim originality test clean
 
-all: setup cells drc lvs pex sim pictures
+all: setup tune cells drc lvs pex sim originality pictures
 
 # klayout-pex needs Python 3.12 (the machine's pyenv has it); it cross-checks Magic's extraction
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
@@ -24,6 +25,8 @@ $(VENV)/.done: requirements.txt
 	.venv-kpex/bin/pip install -q --disable-pip-version-check klayout-pex==0.6.12
 	touch $@
 
+tune: setup
+	$(PY) -m gigaslice tune
 cells: setup
 	$(PY) -m gigaslice cells
 drc: setup
@@ -34,6 +37,8 @@ pex: setup
 	$(PY) -m gigaslice pex
 sim: setup
 	$(PY) -m gigaslice sim
+originality: setup
+	$(PY) -m gigaslice originality
 report: setup
 	$(PY) -m gigaslice report
 pictures: setup

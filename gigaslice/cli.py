@@ -116,7 +116,7 @@ def cmd_tune(a):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
-    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune"])
+    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune", "originality"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
     ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
@@ -142,6 +142,12 @@ def main(argv=None):
         if a.command == "sim":
             ok = simulate.run_sim(a.names or simulate.TARGETS, simulate.SIM_CORNERS, jobs())
             return 0 if ok else 1
+        if a.command == "originality":
+            from . import originality
+            rows = originality.run()
+            for r in rows:
+                print(f"{r['cell']}: closest {r['closest_kit_cell']} ({r['orientation']}), XOR {r['xor_area_um2']} um2")
+            return 0 if all(r["xor_area_um2"] > 0 for r in rows) else 1
         if a.command == "tune":
             return cmd_tune(a)
         if a.command == "pictures":

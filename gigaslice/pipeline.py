@@ -68,10 +68,11 @@ def source_data(pattern, vdd):
 STYLES = ("apcdp", "ps0")
 
 
-def netlist(nets, corner, pattern, tstop, style="apcdp"):
+def netlist(nets, corner, pattern, tstop, style="apcdp", swap_rails=False):
     """nets: {cell: extracted netlist path}. Returns the deck text. style "ps0" builds the
     reference: every bit dual-rail (SLGs) and each stage's completion detected on all bits,
-    a NOR (gs_cd) per bit joined by the C-element tree (gs_ctree, then gs_c2)."""
+    a NOR (gs_cd) per bit joined by the C-element tree (gs_ctree, then gs_c2).
+    swap_rails damages the bench: stage 1's SLG gets its A input's rails exchanged."""
     lib, vdd, temp = sim.CORNERS[corner]
     ports = {c: sim.subckt_ports(p, c) for c, p in nets.items()}
     L = [f"* {style} pipeline, {STAGES} stages x (1 dual-rail + {W} single-rail bits), {corner}, {pattern}",
@@ -97,8 +98,9 @@ def netlist(nets, corner, pattern, tstop, style="apcdp"):
                             "EN_T": "c1t", "EN_F": "c1f", "PCB": p, "Y_T": "c2t", "Y_F": "c2f"},
                            ports["gs_slgl_and2"]))
         else:
+            at, af = (f"c{i - 1}f", f"c{i - 1}t") if swap_rails and i == 1 else (f"c{i - 1}t", f"c{i - 1}f")
             L.append(_inst(f"CRIT{i}", "gs_slg_and2",
-                           {"A_T": f"c{i - 1}t", "A_F": f"c{i - 1}f", "B_T": f"b{i - 1}t", "B_F": f"b{i - 1}f",
+                           {"A_T": at, "A_F": af, "B_T": f"b{i - 1}t", "B_F": f"b{i - 1}f",
                             "PCB": p, "Y_T": f"c{i}t", "Y_F": f"c{i}f"}, ports["gs_slg_and2"]))
         for j in range(W):
             L.append(_inst(f"DOM{i}_{j}", "gs_dom_and2",

@@ -79,9 +79,10 @@ def check_device(cell, kind, g: Gate):
     wmin = 2 * r("Cnt_c") + r("Cnt_a")  # a contacted source/drain beside it
     lmax = 2 * (fp.col - r("Cnt_a") / 2 - r("Cnt_f"))
     grid = r("grid")
-    for what, v in (("W", g.w), ("L", g.l)):
-        if abs(round(v / grid) * grid - v) > 1e-9:
-            raise GigasliceError(f"{cell}: gate {g.net} {what}={v} um is off the {grid} um grid")
+    # W grows from the row's aligned edge; L is centred on its column, so each half must be on grid
+    for what, v, step in (("W", g.w, grid), ("L", g.l, 2 * grid)):
+        if abs(round(v / step) * step - v) > 1e-9:
+            raise GigasliceError(f"{cell}: gate {g.net} {what}={v} um is off the {step:g} um grid")
     if not (wmin - 1e-9 <= g.w <= wmax + 1e-9):
         raise GigasliceError(f"{cell}: gate {g.net} W={g.w} um outside [{wmin}, {wmax}] for a {kind}MOS row")
     if not (r("Gat_a") - 1e-9 <= g.l <= lmax + 1e-9):

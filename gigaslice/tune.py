@@ -50,14 +50,28 @@ VARIABLES = {
 }
 
 
-def bounds(names):
-    """Rule limits of each variable: a contacted width up to the row's band, or a gate
-    length from Gat.a up to what the contacts beside it allow (Cnt.f)."""
+SPAN = 2.0  # the search looks within [start / SPAN, start * SPAN] of each size
+
+
+def rule_limits(name):
+    """A contacted width up to the row's band, or a gate length from Gat.a up to what the
+    contacts beside it allow (Cnt.f)."""
     fp = floorplan()
     wmin = 2 * r("Cnt_c") + r("Cnt_a")
     lmax = snap(2 * (fp.col - r("Cnt_a") / 2 - r("Cnt_f")), up=False)
-    limits = {"n": (wmin, fp.wn_max), "p": (wmin, fp.wp_max), "l": (r("Gat_a"), lmax)}
-    return [limits[VARIABLES[n][1]] for n in names]
+    return {"n": (wmin, fp.wn_max), "p": (wmin, fp.wp_max), "l": (r("Gat_a"), lmax)}[VARIABLES[name][1]]
+
+
+def bounds(names, start):
+    """Around the start, clipped to the rule limits: a strong keeper a few times the start
+    only stalls the pipeline, so the search spends no candidates there."""
+    out = []
+    for n, v in zip(names, start):
+        lo, hi = (round(b, 4) for b in rule_limits(n))
+        if not lo <= v <= hi:
+            raise GigasliceError(f"start size {n}={v} lies outside its rule limits [{lo}, {hi}]")
+        out.append((max(lo, v / SPAN), min(hi, v * SPAN)))
+    return out
 
 
 def load_set(folder=None):
@@ -68,13 +82,19 @@ def apply(base, names, x):
     """Parameter sets with the variables set, each width snapped to the rule grid."""
     out = json.loads(json.dumps(base))
     for n, v in zip(names, x):
-        v = snap(float(v), up=False)
+        v = snap_var(n, v)
         for cell, key in VARIABLES[n][0]:
             if isinstance(key, tuple):
                 out[cell][key[0]][key[1]] = v
             else:
                 out[cell][key] = v
     return out
+
+
+def snap_var(name, v):
+    """Widths on the rule grid; gate lengths, centred on their column, on twice the grid."""
+    step = r("grid") * (2 if VARIABLES[name][1] == "l" else 1)
+    return round(np.floor(float(v) / step + 1e-6) * step, 4)
 
 
 def current(base, names):
@@ -176,7 +196,7 @@ class Search:
         if not why and not res.get("failed"):
             why += dynamic_ok(psets)
         energy = res.get("energy_fJ", float("nan"))
-        rec = {"x": [snap(float(v), up=False) for v in x], "energy_fJ": energy, "cycle_ps": res.get("cycle_ps"),
+        rec = {"x": [snap_var(n, v) for n, v in zip(self.names, x)], "energy_fJ": energy, "cycle_ps": res.get("cycle_ps"),
                "margin_ps": res.get("margin_ps"), "ps0_ps": res.get("ps0_ps"), "why": why,
                "seconds": round(time.time() - t0, 1)}
         self.history.append(rec)
@@ -208,9 +228,10 @@ def run(names=tuple(VARIABLES), popsize=1, maxiter=5, jobs=2, cycle_bound=None, 
     if cycle_bound is not None and cycle_bound <= 0:
         raise GigasliceError(f"cycle bound {cycle_bound} ps is not a time")
     search = Search(start, names, bound, log)
-    x0 = np.clip(current(start, names), *np.array(bounds(names)).T)
+    x0 = current(start, names)
+    box = bounds(names, x0)
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        differential_evolution(search, bounds(names), x0=x0, popsize=popsize, maxiter=maxiter, seed=7,
+        differential_evolution(search, box, x0=x0, popsize=popsize, maxiter=maxiter, seed=7,
                                polish=False, updating="deferred", workers=ex.map, init="latinhypercube", tol=0)
     feas = sorted((h for h in search.history if not h["why"]), key=lambda h: h["energy_fJ"])
     log(f"tuner: {len(search.history)} candidates in {time.time() - t_start:.0f} s, {len(feas)} feasible")

@@ -42,6 +42,7 @@ def test_unknown_cell(tmp_path):
     ({"wn": 0.503}, ["gs_slg_and2", "off the 0.005 um grid"]),
     ({"wf": 2.0}, ["gs_slg_and2", "W=2.0", "outside"]),           # does not fit the row
     ({"lk": 0.1}, ["gs_slg_and2", "L=0.1", "Gat.a"]),
+    ({"lk": 0.225}, ["gs_slg_and2", "L=0.225", "off the 0.01 um grid"]),  # half of it off grid
     ({"wn": "wide"}, ["gs_slg_and2", "must be a number"]),
 ])
 def test_parameter_breaking_a_rule(tmp_path, change, words):

@@ -6,8 +6,10 @@ library for the IHP SG13G2 open kit.
 
 ## Two commands
 ```
-make all     # set up (venv with gdstk, numpy, scipy), generate every cell, the slice and the
-             # array, run the kit's DRC and LVS, write reports/signoff.md and layout PNGs
+make all     # set up (venvs with gdstk, numpy, scipy, matplotlib; klayout-pex), run the tuner
+             # (sizes for the least energy per data set, written to params/), then generate
+             # every cell, the slice and the array, run the kit's DRC and LVS, extract and
+             # simulate them; reports in reports/ and tests/cases/, PNGs in build/png/
 make test    # the test suite; .ci/run calls this on a clean clone
 ```
 Needs `PDK_ROOT` pointing at the folder holding `ihp-sg13g2` (default `/opt/pdk`), KLayout
@@ -27,6 +29,11 @@ Verilog for the model tests.
 | behavioural Verilog models | `models/<cell>.v` |
 | GDS view, bit slice and array | `gigaslice/gds.py`, `gigaslice/slice_route.py` |
 | the kit's DRC and LVS runners | `gigaslice/kit.py` |
+| extraction (Magic; klayout-pex cross-check) | `gigaslice/pex.py` |
+| benches: stimuli, ngspice decks, model comparison | `gigaslice/stimuli.py`, `gigaslice/sim.py`, `gigaslice/dynamic.py`, `gigaslice/spread.py` |
+| kit comparison | `gigaslice/kitcompare.py` |
+| pipeline bench (APCDP and PS0 reference) | `gigaslice/pipeline.py` |
+| tuner and its reports | `gigaslice/tune.py`, `gigaslice/tune_report.py` |
 | reports written by runs | `reports/` (short, committed); PNGs and all build output in `build/` |
 
 ## Cells
@@ -40,5 +47,7 @@ Verilog for the model tests.
 | `gs_c2` | A B -> Q | two-input C-element |
 | `gs_ctree` | A B C -> Q | three-input C-element, the node of a completion tree |
 
-`PCB` low precharges, high evaluates. Step by step: `make cells`, `make drc`, `make lvs`,
-`make pictures`; `python -m gigaslice drc gs_c2` checks one cell.
+`PCB` low precharges, high evaluates. Step by step: `make tune`, `make cells`, `make drc`,
+`make lvs`, `make pex`, `make sim`, `make pictures`; `python -m gigaslice drc gs_c2` checks
+one cell; `python -m gigaslice tune --help` lists the tuner's options (variables, population,
+generations, cycle bound, `--no-apply`). `JOBS=n` limits the parallel workers.
