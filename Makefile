@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup tune cells drc lvs report pictures pex sim originality test clean
+.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check test clean
 
 all: setup tune cells drc lvs pex sim originality pictures
 
@@ -37,6 +37,10 @@ pex: setup
 	$(PY) -m gigaslice pex
 sim: setup
 	$(PY) -m gigaslice sim
+views: setup
+	$(PY) -m gigaslice views
+views-check: setup
+	$(PY) -m gigaslice views-check
 originality: setup
 	$(PY) -m gigaslice originality
 report: setup

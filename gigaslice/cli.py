@@ -18,7 +18,8 @@ CHECKED = cells.NAMES + [gds.SLICE, gds.ARRAY]  # DRC targets
 
 
 def jobs():
-    return int(os.environ.get("JOBS", os.cpu_count() or 2))
+    """Workers: JOBS, else the cores this process may run on (taskset counts)."""
+    return int(os.environ.get("JOBS", len(os.sched_getaffinity(0))))
 
 
 def write_cdl(name, out_dir=BUILD / "cdl", param_dir=None):
@@ -116,7 +117,8 @@ def cmd_tune(a):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
-    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune", "originality"])
+    ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune", "originality", "views",
+                                        "views-check"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
     ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
@@ -142,6 +144,18 @@ def main(argv=None):
         if a.command == "sim":
             ok = simulate.run_sim(a.names or simulate.TARGETS, simulate.SIM_CORNERS, jobs())
             return 0 if ok else 1
+        if a.command == "views":
+            from . import views
+            for p in views.write():
+                print(f"wrote {p}")
+            return 0
+        if a.command == "views-check":
+            from . import views
+            diffs = views.check()
+            for d in diffs:
+                print(d)
+            print("views: equal to the committed ones" if not diffs else f"views: {len(diffs)} differ")
+            return 0 if not diffs else 1
         if a.command == "originality":
             from . import originality
             rows = originality.run()

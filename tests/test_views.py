@@ -1,0 +1,36 @@
+"""The LEF view: equal to the committed one, read by OpenROAD, and true to the layout."""
+import re
+import subprocess
+
+from conftest import ROOT, gigaslice
+from gigaslice import cells, gds, lef
+from gigaslice.rules import pdk_root
+
+
+def test_views_equal_committed():
+    p = gigaslice("views-check")
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def test_openroad_reads_lef(tmp_path):
+    tech = pdk_root() / "libs.ref/sg13g2_stdcell/lef"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_lef {tech}/sg13g2_tech.lef\nread_lef {tech}/sg13g2_stdcell.lef\n"
+                      f"read_lef {ROOT / 'views/gigaslice.lef'}\n"
+                      "foreach lib [[ord::get_db] getLibs] { puts \"LIB [$lib getName] [llength [$lib getMasters]]\" }\n"
+                      "exit\n")
+    p = subprocess.run(["openroad", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert f"LIB gigaslice {len(cells.NAMES)}" in p.stdout, p.stdout + p.stderr
+    assert "ERROR" not in p.stdout + p.stderr
+
+
+def test_lef_pins_lie_on_their_labelled_shapes():
+    layouts = {n: gds.build_cell(n) for n in cells.NAMES}
+    text = (ROOT / "views/gigaslice.lef").read_text()
+    assert lef.check_against_layout(text, layouts) == []
+    # damage: one pin rectangle moved off its shape must be caught, naming the pin
+    moved = re.sub(r"(PIN A_F\n(?:.*\n)*?\s+RECT )(\S+)", lambda m: m.group(1) + f"{float(m.group(2)) + 0.39:.3f}",
+                   text, count=1)
+    assert moved != text
+    errs = lef.check_against_layout(moved, layouts)
+    assert errs and "pin A_F" in errs[0], errs

@@ -1,0 +1,738 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO gs_slg_and2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_slg_and2 0 0 ;
+  SIZE 12 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.305 2.5 2.515 2.79 ;
+        RECT 2.33 0.4 2.49 3.38 ;
+        RECT 6.985 2.5 7.195 2.79 ;
+        RECT 7.01 0.4 7.17 3.38 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.79 0.4 7.95 3.38 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.525 1.66 1.735 1.95 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+        RECT 9.325 1.66 9.535 1.95 ;
+        RECT 9.35 0.4 9.51 3.38 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.205 2.08 6.415 2.37 ;
+        RECT 6.23 0.4 6.39 3.38 ;
+        RECT 8.545 2.08 8.755 2.37 ;
+        RECT 8.57 0.4 8.73 3.38 ;
+    END
+  END B_F
+  PIN PCB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.08 0.955 2.37 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+        RECT 5.425 2.08 5.635 2.37 ;
+        RECT 5.45 0.4 5.61 3.38 ;
+    END
+  END PCB
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.085 0.82 3.295 1.11 ;
+        RECT 3.11 0.4 3.27 3.38 ;
+        RECT 4.255 0.82 4.465 1.11 ;
+        RECT 4.28 0.4 4.44 3.38 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.105 1.66 10.315 1.95 ;
+        RECT 10.13 0.4 10.29 3.38 ;
+        RECT 11.275 1.66 11.485 1.95 ;
+        RECT 11.3 0.4 11.46 3.38 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 12 4 ;
+        RECT 0.38 1.715 0.54 3.78 ;
+        RECT 10.52 1.715 10.68 3.78 ;
+        RECT 3.5 1.715 3.66 3.78 ;
+        RECT 5.06 1.715 5.22 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 12 0.22 ;
+        RECT 0.38 0 0.54 1.535 ;
+        RECT 10.52 0 10.68 1.535 ;
+        RECT 3.5 0 3.66 1.535 ;
+        RECT 5.06 0 5.22 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+        RECT 1.135 1.24 1.345 1.53 ;
+        RECT 1.16 1.24 1.32 3.265 ;
+        RECT 10.885 2.92 11.095 3.21 ;
+        RECT 10.91 1.495 11.07 3.21 ;
+        RECT 2.695 1.24 2.905 1.53 ;
+        RECT 2.72 0.6 2.88 3.25 ;
+        RECT 3.865 1.24 4.075 1.53 ;
+        RECT 3.89 1.24 4.05 1.805 ;
+        RECT 5.815 1.24 6.025 1.53 ;
+        RECT 5.815 2.92 6.025 3.21 ;
+        RECT 5.84 0.58 6 1.53 ;
+        RECT 5.84 2.815 6 3.38 ;
+        RECT 7.375 2.92 7.585 3.21 ;
+        RECT 7.4 0.6 7.56 3.21 ;
+        RECT 8.155 0.82 8.365 1.11 ;
+        RECT 8.18 0.6 8.34 1.165 ;
+        RECT 8.935 1.24 9.145 1.53 ;
+        RECT 8.96 0.6 9.12 1.53 ;
+        RECT 9.715 0.82 9.925 1.11 ;
+        RECT 9.715 2.92 9.925 3.21 ;
+        RECT 9.74 0.6 9.9 1.165 ;
+        RECT 9.74 2.815 9.9 3.38 ;
+    LAYER Metal2 ;
+        RECT 0.705 2.125 5.675 2.325 ;
+        RECT 1.095 1.285 4.115 1.485 ;
+        RECT 1.485 1.705 9.575 1.905 ;
+        RECT 10.065 1.705 11.525 1.905 ;
+        RECT 2.265 2.545 7.235 2.745 ;
+        RECT 3.045 0.865 4.505 1.065 ;
+        RECT 5.775 1.285 9.185 1.485 ;
+        RECT 5.775 2.965 11.135 3.165 ;
+        RECT 6.165 2.125 8.795 2.325 ;
+        RECT 8.115 0.865 9.965 1.065 ;
+  END
+END gs_slg_and2
+
+MACRO gs_slgl_and2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_slgl_and2 0 0 ;
+  SIZE 14.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.085 0.82 3.295 1.11 ;
+        RECT 3.11 0.4 3.27 3.38 ;
+        RECT 7.765 0.82 7.975 1.11 ;
+        RECT 7.79 0.4 7.95 3.38 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.57 0.4 8.73 3.38 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.105 2.08 10.315 2.37 ;
+        RECT 10.13 0.4 10.29 3.38 ;
+        RECT 2.305 2.08 2.515 2.37 ;
+        RECT 2.33 0.4 2.49 3.38 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.985 2.92 7.195 3.21 ;
+        RECT 7.01 0.4 7.17 3.38 ;
+        RECT 9.325 2.92 9.535 3.21 ;
+        RECT 9.35 0.4 9.51 3.38 ;
+    END
+  END B_F
+  PIN EN_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+    END
+  END EN_T
+  PIN EN_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.23 0.4 6.39 3.38 ;
+    END
+  END EN_F
+  PIN PCB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.66 0.955 1.95 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+        RECT 10.885 1.66 11.095 1.95 ;
+        RECT 10.91 0.4 11.07 3.38 ;
+    END
+  END PCB
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.865 0.4 4.075 0.69 ;
+        RECT 3.89 0.4 4.05 3.38 ;
+        RECT 5.035 0.4 5.245 0.69 ;
+        RECT 5.06 0.4 5.22 3.38 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.055 1.66 12.265 1.95 ;
+        RECT 12.08 0.4 12.24 3.38 ;
+        RECT 13.225 1.66 13.435 1.95 ;
+        RECT 13.25 0.4 13.41 3.38 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 14.4 4 ;
+        RECT 0.38 1.715 0.54 3.78 ;
+        RECT 11.3 1.715 11.46 3.78 ;
+        RECT 12.86 0.4 13.02 3.78 ;
+        RECT 4.28 1.715 4.44 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 14.4 0.22 ;
+        RECT 0.38 0 0.54 1.535 ;
+        RECT 11.3 0 11.46 1.535 ;
+        RECT 4.28 0 4.44 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+        RECT 1.135 1.24 1.345 1.53 ;
+        RECT 1.135 2.92 1.345 3.21 ;
+        RECT 1.16 0.58 1.32 1.53 ;
+        RECT 1.16 2.815 1.32 3.38 ;
+        RECT 1.915 2.5 2.125 2.79 ;
+        RECT 1.94 0.6 2.1 2.79 ;
+        RECT 10.495 1.24 10.705 1.53 ;
+        RECT 10.495 2.5 10.705 2.79 ;
+        RECT 10.52 0.6 10.68 1.53 ;
+        RECT 10.52 2.5 10.68 3.265 ;
+        RECT 11.665 0.4 11.875 0.69 ;
+        RECT 11.665 2.5 11.875 2.79 ;
+        RECT 11.69 0.4 11.85 2.79 ;
+        RECT 13.615 0.4 13.825 0.69 ;
+        RECT 13.64 0.4 13.8 3.25 ;
+        RECT 3.475 2.92 3.685 3.21 ;
+        RECT 3.5 0.6 3.66 3.25 ;
+        RECT 4.645 2.92 4.855 3.21 ;
+        RECT 4.67 1.495 4.83 3.21 ;
+        RECT 5.815 1.24 6.025 1.53 ;
+        RECT 5.84 0.6 6 1.53 ;
+        RECT 6.595 2.5 6.805 2.79 ;
+        RECT 6.62 0.6 6.78 2.79 ;
+        RECT 8.155 0.4 8.365 0.69 ;
+        RECT 8.18 0.4 8.34 0.965 ;
+        RECT 8.935 1.24 9.145 1.53 ;
+        RECT 8.96 0.6 9.12 1.53 ;
+        RECT 9.715 2.5 9.925 2.79 ;
+        RECT 9.74 0.6 9.9 2.79 ;
+    LAYER Metal2 ;
+        RECT 0.705 1.705 11.135 1.905 ;
+        RECT 1.095 1.285 6.065 1.485 ;
+        RECT 1.095 2.965 4.895 3.165 ;
+        RECT 1.875 2.545 9.965 2.745 ;
+        RECT 10.455 2.545 11.915 2.745 ;
+        RECT 12.015 1.705 13.475 1.905 ;
+        RECT 2.265 2.125 10.355 2.325 ;
+        RECT 3.045 0.865 8.015 1.065 ;
+        RECT 3.825 0.445 5.285 0.645 ;
+        RECT 6.945 2.965 9.575 3.165 ;
+        RECT 8.115 0.445 13.865 0.645 ;
+        RECT 8.895 1.285 10.745 1.485 ;
+  END
+END gs_slgl_and2
+
+MACRO gs_dom_and2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_dom_and2 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+    END
+  END B
+  PIN PCB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.33 0.4 2.49 3.38 ;
+    END
+  END PCB
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.475 2.08 3.685 2.37 ;
+        RECT 3.5 0.4 3.66 3.38 ;
+        RECT 4.645 2.08 4.855 2.37 ;
+        RECT 4.67 0.4 4.83 3.38 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 2.72 1.715 2.88 3.78 ;
+        RECT 4.28 0.4 4.44 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 2.72 0 2.88 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+        RECT 0.355 1.66 0.565 1.95 ;
+        RECT 0.38 0.65 0.54 1.95 ;
+        RECT 1.915 1.66 2.125 1.95 ;
+        RECT 1.94 1.66 2.1 3.265 ;
+        RECT 3.085 1.66 3.295 1.95 ;
+        RECT 3.11 1.495 3.27 2.06 ;
+        RECT 5.035 1.66 5.245 1.95 ;
+        RECT 5.06 1.66 5.22 3.25 ;
+    LAYER Metal2 ;
+        RECT 0.315 1.705 5.285 1.905 ;
+        RECT 3.435 2.125 4.895 2.325 ;
+  END
+END gs_dom_and2
+
+MACRO gs_s2d
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_s2d 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+    END
+  END A
+  PIN PCB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+    END
+  END PCB
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.695 2.08 2.905 2.37 ;
+        RECT 2.72 0.4 2.88 3.38 ;
+        RECT 3.865 2.08 4.075 2.37 ;
+        RECT 3.89 0.4 4.05 3.38 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.355 1.66 0.565 1.95 ;
+        RECT 0.38 0.4 0.54 3.38 ;
+        RECT 1.135 1.66 1.345 1.95 ;
+        RECT 1.16 0.4 1.32 3.38 ;
+        RECT 2.305 1.66 2.515 1.95 ;
+        RECT 2.33 0.4 2.49 3.38 ;
+        RECT 4.255 1.66 4.465 1.95 ;
+        RECT 4.28 0.4 4.44 3.38 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.28 4 ;
+        RECT 1.94 1.715 2.1 3.78 ;
+        RECT 3.5 0.4 3.66 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 1.94 0 2.1 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal2 ;
+        RECT 0.315 1.705 4.505 1.905 ;
+        RECT 2.655 2.125 4.115 2.325 ;
+  END
+END gs_s2d
+
+MACRO gs_cd
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_cd 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+    END
+  END D_T
+  PIN D_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+    END
+  END D_F
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.28 0.4 4.44 3.38 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.28 4 ;
+        RECT 0.38 1.715 0.54 3.78 ;
+        RECT 3.5 1.715 3.66 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 1.16 0 1.32 3.38 ;
+        RECT 3.5 0 3.66 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+        RECT 0.355 1.24 0.565 1.53 ;
+        RECT 0.38 0.55 0.54 1.53 ;
+        RECT 1.915 1.24 2.125 1.53 ;
+        RECT 1.94 0.55 2.1 3.27 ;
+        RECT 2.695 1.66 2.905 1.95 ;
+        RECT 2.72 0.555 2.88 3.26 ;
+        RECT 3.085 1.24 3.295 1.53 ;
+        RECT 3.11 1.24 3.27 1.805 ;
+        RECT 3.865 1.66 4.075 1.95 ;
+        RECT 3.89 1.495 4.05 2.06 ;
+    LAYER Metal2 ;
+        RECT 0.315 1.285 3.335 1.485 ;
+        RECT 2.655 1.705 4.115 1.905 ;
+  END
+END gs_cd
+
+MACRO gs_c2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_c2 0 0 ;
+  SIZE 6.72 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.24 0.955 1.53 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+        RECT 3.085 1.24 3.295 1.53 ;
+        RECT 3.11 0.4 3.27 3.38 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.525 2.92 1.735 3.21 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+        RECT 3.865 2.92 4.075 3.21 ;
+        RECT 3.89 0.4 4.05 3.38 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.305 1.66 2.515 1.95 ;
+        RECT 2.33 0.4 2.49 3.38 ;
+        RECT 5.815 1.66 6.025 1.95 ;
+        RECT 5.84 0.4 6 3.38 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.72 4 ;
+        RECT 0.38 1.715 0.54 3.78 ;
+        RECT 3.5 1.715 3.66 3.78 ;
+        RECT 5.06 1.715 5.22 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.72 0.22 ;
+        RECT 0.38 0 0.54 1.535 ;
+        RECT 3.5 0 3.66 1.535 ;
+        RECT 5.06 0 5.22 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+        RECT 1.915 2.08 2.125 2.37 ;
+        RECT 1.94 0.6 2.1 3.2 ;
+        RECT 2.695 0.82 2.905 1.11 ;
+        RECT 2.695 2.5 2.905 2.79 ;
+        RECT 2.72 0.5 2.88 1.11 ;
+        RECT 2.72 2.5 2.88 3.23 ;
+        RECT 4.255 0.82 4.465 1.11 ;
+        RECT 4.255 2.5 4.465 2.79 ;
+        RECT 4.28 0.5 4.44 1.11 ;
+        RECT 4.28 2.5 4.44 3.23 ;
+        RECT 5.425 2.08 5.635 2.37 ;
+        RECT 5.45 1.495 5.61 2.37 ;
+    LAYER Metal2 ;
+        RECT 0.705 1.285 3.335 1.485 ;
+        RECT 1.485 2.965 4.115 3.165 ;
+        RECT 1.875 2.125 5.675 2.325 ;
+        RECT 2.265 1.705 6.065 1.905 ;
+        RECT 2.655 0.865 4.505 1.065 ;
+        RECT 2.655 2.545 4.505 2.745 ;
+  END
+END gs_c2
+
+MACRO gs_ctree
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gs_ctree 0 0 ;
+  SIZE 7.2 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.24 0.955 1.53 ;
+        RECT 0.77 0.4 0.93 3.38 ;
+        RECT 3.865 1.24 4.075 1.53 ;
+        RECT 3.89 0.4 4.05 3.38 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.525 2.92 1.735 3.21 ;
+        RECT 1.55 0.4 1.71 3.38 ;
+        RECT 4.645 2.92 4.855 3.21 ;
+        RECT 4.67 0.4 4.83 3.38 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.305 0.4 2.515 0.69 ;
+        RECT 2.33 0.4 2.49 3.38 ;
+        RECT 5.425 0.4 5.635 0.69 ;
+        RECT 5.45 0.4 5.61 3.38 ;
+    END
+  END C
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.085 1.66 3.295 1.95 ;
+        RECT 3.11 0.4 3.27 3.38 ;
+        RECT 6.595 1.66 6.805 1.95 ;
+        RECT 6.62 0.4 6.78 3.38 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.2 4 ;
+        RECT 0.38 1.715 0.54 3.78 ;
+        RECT 4.28 1.715 4.44 3.78 ;
+        RECT 5.84 1.715 6 3.78 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0.38 0 0.54 1.535 ;
+        RECT 4.28 0 4.44 1.535 ;
+        RECT 5.84 0 6 1.535 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+        RECT 2.695 2.08 2.905 2.37 ;
+        RECT 2.72 0.6 2.88 3.2 ;
+        RECT 3.475 0.82 3.685 1.11 ;
+        RECT 3.475 2.5 3.685 2.79 ;
+        RECT 3.5 0.5 3.66 1.11 ;
+        RECT 3.5 2.5 3.66 3.23 ;
+        RECT 5.035 0.82 5.245 1.11 ;
+        RECT 5.035 2.5 5.245 2.79 ;
+        RECT 5.06 0.5 5.22 1.11 ;
+        RECT 5.06 2.5 5.22 3.23 ;
+        RECT 6.205 2.08 6.415 2.37 ;
+        RECT 6.23 1.495 6.39 2.37 ;
+    LAYER Metal2 ;
+        RECT 0.705 1.285 4.115 1.485 ;
+        RECT 1.485 2.965 4.895 3.165 ;
+        RECT 2.265 0.445 5.675 0.645 ;
+        RECT 2.655 2.125 6.455 2.325 ;
+        RECT 3.045 1.705 6.845 1.905 ;
+        RECT 3.435 0.865 5.285 1.065 ;
+        RECT 3.435 2.545 5.285 2.745 ;
+  END
+END gs_ctree
+
+END LIBRARY
