@@ -49,3 +49,42 @@ def test_swapped_outputs_fail_lvs(signoff, tmp_path):
     cdl.write_text("\n".join(body) + "\n")
     outcome, ok, _ = kit.run_lvs(ROOT / "build/gds/gs_s2d.gds", cdl, "gs_s2d", tmp_path / "lvs")
     assert not ok, outcome
+
+
+def _lvs_and_sim(tmp_path, lib, name):
+    """LVS against the hand schematic and the extracted bench against the model, on a damaged copy."""
+    from gigaslice import pex, sim, stimuli
+    out = tmp_path / f"{name}.gds"
+    lib.write_gds(str(out))
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(schematic.render(name, params.load(name)))
+    outcome, ok, _ = kit.run_lvs(out, cdl, name, tmp_path / "lvs")
+    net, _ = pex.extract(name, out, tmp_path / "pex")
+    stim = stimuli.for_cell(name)
+    spice, _ = sim.spice_steps(stim, net, name, "typ", tmp_path / "sim")
+    errs = sim.compare(name, "typ", stim, spice, sim.model_steps(stim, name, tmp_path / "model"))
+    return ok, outcome, errs
+
+
+def test_swapped_inputs_of_asymmetric_cell(signoff, tmp_path):
+    """The converter's A and PCB labels exchanged: A would gate the precharge device."""
+    lib, top, _ = _copy(signoff, "gs_s2d", tmp_path)
+    for lb in top.labels:
+        lb.text = {"A": "PCB", "PCB": "A"}.get(lb.text, lb.text)
+    ok, outcome, errs = _lvs_and_sim(tmp_path, lib, "gs_s2d")
+    assert not ok, outcome
+    assert errs and errs[0].startswith("gs_s2d typ step"), errs
+
+
+def test_inner_node_cut(signoff, tmp_path):
+    """The Metal2 track that joins the domino AND's dynamic node X from its pull-down lane
+    (column 0) to its precharge and keeper lanes removed."""
+    lib, top, _ = _copy(signoff, "gs_dom_and2", tmp_path)
+    x = floorplan().col_x(0)
+    m2 = [p for p in top.polygons if (p.layer, p.datatype) == (10, 0)
+          and p.bounding_box()[0][0] <= x <= p.bounding_box()[1][0]]
+    assert len(m2) == 1
+    top.remove(m2[0])
+    ok, outcome, errs = _lvs_and_sim(tmp_path, lib, "gs_dom_and2")
+    assert not ok, outcome
+    assert errs and errs[0].startswith("gs_dom_and2 typ step"), errs
