@@ -12,6 +12,8 @@ from .params import ROOT
 from .rules import pdk_root
 
 CORNER = "typ"
+KEYS = [("area_um2", "area um2"), ("delay_ps", "delay ps"), ("energy_fJ_per_op", "energy fJ/op"),
+        ("leakage_nW", "leakage nW"), ("fets", "FETs"), ("width_um", "total FET width um")]
 REPORT = ROOT / "reports" / "kit_comparison.md"
 
 # Hand-written kit equivalents, same ports as ours (VDD VSS last).
@@ -105,8 +107,7 @@ def compare_cell(cell):
 
 
 def write_report(rows):
-    keys = [("area_um2", "area um2"), ("delay_ps", "delay ps"), ("energy_fJ_per_op", "energy fJ/op"),
-            ("leakage_nW", "leakage nW"), ("fets", "FETs"), ("width_um", "total W um")]
+    keys = KEYS
     lines = ["# Cells beside their nearest sg13g2_stdcell counterparts", "",
              f"Written by `make sim`. Same stimulus as the model check, {sim.LOAD * 1e15:.0f} fF per output, "
              f"{sim.RAMP * 1e12:.0f} ps edges, typ corner. Ours: Magic extraction (R, C, pre_layout=0). "
@@ -129,8 +130,7 @@ def chart(rows, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    keys = [("area_um2", "area um2"), ("delay_ps", "delay ps"), ("energy_fJ_per_op", "energy fJ/op"),
-            ("leakage_nW", "leakage nW"), ("fets", "FETs"), ("width_um", "total FET width um")]
+    keys = KEYS
     fig, axes = plt.subplots(2, 3, figsize=(15, 8))
     x = np.arange(len(rows))
     for ax, (k, title) in zip(axes.flat, keys):

@@ -34,7 +34,7 @@ def write_csvs(figures):
                             f"{r['ps0_ps']:.0f}", f"{r['cycle_ps']:.0f}", f"{r['ps0_ps'] / r['cycle_ps']:.3f}"])
 
 
-def chart(history):
+def chart(history, path=PNG):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -56,15 +56,20 @@ def chart(history):
     ax.set_ylabel("energy per data set, random pattern, typ (fJ)")
     ax.legend()
     fig.tight_layout()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(PNG, dpi=90)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
 
 
-def write(summary, tuned, start):
+def write(summary, tuned, start, report=REPORT):
+    """A full run writes reports/tuning.md and the CSVs; a short one (no figures) writes its
+    report into the build folder, so it never replaces the main job's."""
     figs = summary.get("figures") or []
+    png = PNG
+    if not figs:
+        report, png = gds.BUILD / "tune" / "tuning_short.md", gds.BUILD / "tune" / "convergence_short.png"
     if figs:
         write_csvs(figs)
-    chart(summary["history"])
+    chart(summary["history"], png)
     get = {(r["design"], r["corner"], r["pattern"]): r for r in figs if not r.get("failed")}
     L = ["# Tuning: least energy per data set at 1.2 V", "",
          "Written by `make tune` (the main job). Pipeline bench: "
@@ -109,4 +114,5 @@ def write(summary, tuned, start):
     L += ["", f"Candidates evaluated: {n} ({feas} met every condition) in {summary['search_seconds']:.0f} s of search "
           f"on {summary['jobs']} workers ({n / max(summary['search_seconds'], 1) * 60:.1f} candidates per minute); "
           f"whole run {summary['seconds']:.0f} s. Convergence plot: build/png/tuning_convergence.png."]
-    REPORT.write_text("\n".join(L) + "\n")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(L) + "\n")

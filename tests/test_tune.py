@@ -61,6 +61,13 @@ def test_short_tuning_run(signoff):
     assert s["chosen"]["energy_fJ"] <= start["energy_fJ"] or start["why"]
 
 
+def test_short_runs_leave_the_main_report_alone(signoff):
+    before = (ROOT / "reports/tuning.md").read_text()
+    gigaslice("tune", "--vars", VARS, "--popsize", "2", "--maxiter", "0", "--no-final", "--no-apply")
+    assert (ROOT / "reports/tuning.md").read_text() == before
+    assert (ROOT / "build/tune/tuning_short.md").is_file()
+
+
 def test_infeasible_cycle_bound_stops_cleanly(signoff):
     p = gigaslice("tune", "--vars", VARS, "--popsize", "2", "--maxiter", "0", "--no-final", "--no-apply",
                   "--cycle-bound", "100")
