@@ -29,7 +29,7 @@ DOMINO = ["gs_slg_and2", "gs_slgl_and2", "gs_dom_and2", "gs_s2d"]
 PS0_TOLERANCE = 0.10
 SEARCH_TIME = 40e-9   # bench length while searching (about 19 cycles after start-up)
 REPORT_TIME = 80e-9   # bench length for the reported figures (about 40 cycles)
-BENCH_VERSION = 2     # bump when the bench changes: the cache keys include it
+BENCH_VERSION = 3     # bump when the bench changes: the cache keys include it
 
 LOGIC = ["gs_slg_and2", "gs_slgl_and2", "gs_dom_and2"]
 # variable -> (cells and parameter it sets, row kind for its bounds). The converter has its
@@ -131,7 +131,8 @@ def bench(psets, corner, pattern, style="apcdp", tstop=SEARCH_TIME):
     key = _key({"p": psets, "corner": corner, "pattern": pattern, "style": style, "t": tstop, "v": BENCH_VERSION})
     cache = TUNE_DIR / "cache" / f"{key}.json"
     if cache.is_file():
-        return json.loads(cache.read_text())
+        return {**json.loads(cache.read_text()), "cached": True}
+    t0 = time.time()
     try:
         nets = prepare(psets)
         from . import sim
@@ -141,6 +142,7 @@ def bench(psets, corner, pattern, style="apcdp", tstop=SEARCH_TIME):
         res["failed"] = None
     except (GigasliceError, ValueError) as e:
         res = {"failed": str(e)}
+    res["compute_seconds"] = round(time.time() - t0, 1)
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(res))
     shutil.rmtree(TUNE_DIR / "runs" / key, ignore_errors=True)  # waveforms are large; figures are kept
@@ -198,7 +200,8 @@ class Search:
         energy = res.get("energy_fJ", float("nan"))
         rec = {"x": [snap_var(n, v) for n, v in zip(self.names, x)], "energy_fJ": energy, "cycle_ps": res.get("cycle_ps"),
                "margin_ps": res.get("margin_ps"), "ps0_ps": res.get("ps0_ps"), "why": why,
-               "seconds": round(time.time() - t0, 1)}
+               "seconds": round(time.time() - t0, 1), "cached": bool(res.get("cached")),
+               "compute_seconds": res.get("compute_seconds", 0.0)}
         self.history.append(rec)
         feas = [h["energy_fJ"] for h in self.history if not h["why"]]
         best = min(feas) if feas else float("nan")

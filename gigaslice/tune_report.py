@@ -109,10 +109,14 @@ def write(summary, tuned, start, report=REPORT):
     if summary.get("signoff"):
         L += ["", "Sign-off of the chosen cells: " + ", ".join(
             f"{r['cell']} DRC {r['drc']} / LVS {'match' if r['match'] else r['lvs']}" for r in summary["signoff"]["rows"])]
-    n = len(summary["history"])
-    feas = sum(1 for h in summary["history"] if not h["why"])
-    L += ["", f"Candidates evaluated: {n} ({feas} met every condition) in {summary['search_seconds']:.0f} s of search "
-          f"on {summary['jobs']} workers ({n / max(summary['search_seconds'], 1) * 60:.1f} candidates per minute); "
-          f"whole run {summary['seconds']:.0f} s. Convergence plot: build/png/tuning_convergence.png."]
+    hist = summary["history"]
+    n, feas = len(hist), sum(1 for h in hist if not h["why"])
+    cached = sum(1 for h in hist if h.get("cached"))
+    bench_s = sum(h.get("compute_seconds", 0.0) for h in hist)
+    L += ["", f"Candidates evaluated: {n} ({feas} met every condition), {cached} of them from the cache of an earlier "
+          f"run. Search wall time {summary['search_seconds']:.0f} s on {summary['jobs']} workers "
+          f"({n / max(summary['search_seconds'], 1) * 60:.1f} candidates per minute); the candidates' benches took "
+          f"{bench_s:.0f} s of worker time when they were computed ({bench_s / max(n, 1):.1f} s each). Whole run "
+          f"{summary['seconds']:.0f} s. Convergence plot: build/png/tuning_convergence.png."]
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(L) + "\n")
