@@ -116,16 +116,16 @@ MACRO gs_slg_and2
   OBS
     LAYER Metal1 ;
         RECT 1.135 1.24 1.345 1.53 ;
-        RECT 1.16 1.24 1.32 3.265 ;
+        RECT 1.16 1.24 1.32 3.255 ;
         RECT 10.885 2.92 11.095 3.21 ;
         RECT 10.91 1.495 11.07 3.21 ;
         RECT 2.695 1.24 2.905 1.53 ;
-        RECT 2.72 0.6 2.88 3.25 ;
+        RECT 2.72 0.6 2.88 3.28 ;
         RECT 3.865 1.24 4.075 1.53 ;
         RECT 3.89 1.24 4.05 1.805 ;
         RECT 5.815 1.24 6.025 1.53 ;
         RECT 5.815 2.92 6.025 3.21 ;
-        RECT 5.84 0.58 6 1.53 ;
+        RECT 5.84 0.53 6 1.53 ;
         RECT 5.84 2.815 6 3.38 ;
         RECT 7.375 2.92 7.585 3.21 ;
         RECT 7.4 0.6 7.56 3.21 ;
@@ -277,21 +277,21 @@ MACRO gs_slgl_and2
     LAYER Metal1 ;
         RECT 1.135 1.24 1.345 1.53 ;
         RECT 1.135 2.92 1.345 3.21 ;
-        RECT 1.16 0.58 1.32 1.53 ;
+        RECT 1.16 0.53 1.32 1.53 ;
         RECT 1.16 2.815 1.32 3.38 ;
         RECT 1.915 2.5 2.125 2.79 ;
         RECT 1.94 0.6 2.1 2.79 ;
         RECT 10.495 1.24 10.705 1.53 ;
         RECT 10.495 2.5 10.705 2.79 ;
         RECT 10.52 0.6 10.68 1.53 ;
-        RECT 10.52 2.5 10.68 3.265 ;
+        RECT 10.52 2.5 10.68 3.255 ;
         RECT 11.665 0.4 11.875 0.69 ;
         RECT 11.665 2.5 11.875 2.79 ;
         RECT 11.69 0.4 11.85 2.79 ;
         RECT 13.615 0.4 13.825 0.69 ;
-        RECT 13.64 0.4 13.8 3.25 ;
+        RECT 13.64 0.4 13.8 3.28 ;
         RECT 3.475 2.92 3.685 3.21 ;
-        RECT 3.5 0.6 3.66 3.25 ;
+        RECT 3.5 0.6 3.66 3.28 ;
         RECT 4.645 2.92 4.855 3.21 ;
         RECT 4.67 1.495 4.83 3.21 ;
         RECT 5.815 1.24 6.025 1.53 ;
@@ -388,11 +388,11 @@ MACRO gs_dom_and2
         RECT 0.355 1.66 0.565 1.95 ;
         RECT 0.38 0.65 0.54 1.95 ;
         RECT 1.915 1.66 2.125 1.95 ;
-        RECT 1.94 1.66 2.1 3.265 ;
+        RECT 1.94 1.66 2.1 3.255 ;
         RECT 3.085 1.66 3.295 1.95 ;
         RECT 3.11 1.495 3.27 2.06 ;
         RECT 5.035 1.66 5.245 1.95 ;
-        RECT 5.06 1.66 5.22 3.25 ;
+        RECT 5.06 1.66 5.22 3.28 ;
     LAYER Metal2 ;
         RECT 0.315 1.705 5.285 1.905 ;
         RECT 3.435 2.125 4.895 2.325 ;
@@ -536,7 +536,7 @@ MACRO gs_cd
         RECT 1.915 1.24 2.125 1.53 ;
         RECT 1.94 0.55 2.1 3.27 ;
         RECT 2.695 1.66 2.905 1.95 ;
-        RECT 2.72 0.555 2.88 3.26 ;
+        RECT 2.72 0.52 2.88 3.165 ;
         RECT 3.085 1.24 3.295 1.53 ;
         RECT 3.11 1.24 3.27 1.805 ;
         RECT 3.865 1.66 4.075 1.95 ;

@@ -8,40 +8,40 @@ Conditions on every candidate: robustness margin > 0 in every stage; the PS0 rel
 
 | variable | start | chosen |
 |---|---|---|
-| wpre (gs_dom_and2, gs_s2d, gs_slg_and2, gs_slgl_and2) | 0.5 | 0.325 |
-| wf (gs_dom_and2, gs_slg_and2, gs_slgl_and2) | 0.8 | 0.8 |
-| wk (gs_dom_and2, gs_slg_and2, gs_slgl_and2) | 0.3 | 0.355 |
-| lk (gs_dom_and2, gs_slg_and2, gs_slgl_and2) | 0.13 | 0.22 |
-| wf_s2d (gs_s2d) | 0.5 | 0.775 |
-| wk_s2d (gs_s2d) | 0.3 | 0.445 |
-| lk_s2d (gs_s2d) | 0.13 | 0.22 |
-| bn0 (gs_cd) | 0.4 | 0.75 |
-| bp0 (gs_cd) | 0.8 | 1.02 |
-| bn1 (gs_cd) | 0.8 | 0.515 |
-| bp1 (gs_cd) | 1.3 | 0.68 |
+| wpre (gs_dom_and2, gs_s2d, gs_slg_and2, gs_slgl_and2) | 0.325 | 0.345 |
+| wf (gs_dom_and2, gs_slg_and2, gs_slgl_and2) | 0.8 | 0.7 |
+| wk (gs_dom_and2, gs_slg_and2, gs_slgl_and2) | 0.355 | 0.3 |
+| lk (gs_dom_and2, gs_slg_and2, gs_slgl_and2) | 0.22 | 0.34 |
+| wf_s2d (gs_s2d) | 0.775 | 0.4 |
+| wk_s2d (gs_s2d) | 0.445 | 0.375 |
+| lk_s2d (gs_s2d) | 0.22 | 0.33 |
+| bn0 (gs_cd) | 0.75 | 0.685 |
+| bp0 (gs_cd) | 1.02 | 0.525 |
+| bn1 (gs_cd) | 0.515 | 0.305 |
+| bp1 (gs_cd) | 0.68 | 0.45 |
 
 ## Energy per cycle (fJ) and cycle (ps)
 
 | corner | pattern | tuned | hand-sized start | PS0-style reference (same cells) |
 |---|---|---|---|---|
-| typ | all-zero | 277.7 fJ, 1585 ps | 302.9 fJ, 1706 ps | 1120.2 fJ, 2715 ps |
-| typ | all-one | 777.8 fJ, 1670 ps | 850.8 fJ, 1871 ps | 1216.8 fJ, 2887 ps |
-| typ | random | 433.1 fJ, 1630 ps | 459.0 fJ, 1794 ps | 1131.1 fJ, 2759 ps |
-| slow | all-zero | 225.6 fJ, 2685 ps | 250.8 fJ, 3043 ps | 908.2 fJ, 4499 ps |
-| slow | all-one | 639.4 fJ, 2834 ps | 704.9 fJ, 3347 ps | 987.9 fJ, 4784 ps |
-| slow | random | 312.5 fJ, 2748 ps | 397.4 fJ, 3210 ps | 937.7 fJ, 4530 ps |
+| typ | all-zero | 253.0 fJ, 1630 ps | 302.9 fJ, 1706 ps | 1037.1 fJ, 2642 ps |
+| typ | all-one | 726.3 fJ, 1828 ps | 850.8 fJ, 1871 ps | 1126.9 fJ, 2791 ps |
+| typ | random | 388.5 fJ, 1757 ps | 459.0 fJ, 1794 ps | 1075.9 fJ, 2710 ps |
+| slow | all-zero | 203.6 fJ, 2704 ps | 250.8 fJ, 3043 ps | 834.8 fJ, 4338 ps |
+| slow | all-one | 590.1 fJ, 3053 ps | 704.9 fJ, 3347 ps | 908.7 fJ, 4585 ps |
+| slow | random | 264.1 fJ, 2853 ps | 397.4 fJ, 3210 ps | 841.9 fJ, 4370 ps |
 
 ## Constraint slack of the tuned slice
 
 | corner | pattern | worst margin ps | PS0 predicted ps | simulated cycle ps | ratio |
 |---|---|---|---|---|---|
-| typ | all-zero | 197.7 | 1529 | 1585 | 0.965 |
-| typ | all-one | 124.1 | 1623 | 1670 | 0.972 |
-| typ | random | 72.7 | 1584 | 1630 | 0.972 |
-| slow | all-zero | 324.6 | 2610 | 2685 | 0.972 |
-| slow | all-one | 206.4 | 2757 | 2834 | 0.973 |
-| slow | random | 148.4 | 2683 | 2748 | 0.976 |
+| typ | all-zero | 253.9 | 1578 | 1630 | 0.968 |
+| typ | all-one | 76.6 | 1764 | 1828 | 0.965 |
+| typ | random | 34.5 | 1698 | 1757 | 0.967 |
+| slow | all-zero | 421.9 | 2622 | 2704 | 0.970 |
+| slow | all-one | 116.9 | 2952 | 3053 | 0.967 |
+| slow | random | 52.7 | 2766 | 2853 | 0.969 |
 
 Sign-off of the chosen cells: gs_slg_and2 DRC 0 / LVS match, gs_slgl_and2 DRC 0 / LVS match, gs_dom_and2 DRC 0 / LVS match, gs_s2d DRC 0 / LVS match, gs_cd DRC 0 / LVS match
 
-Candidates evaluated: 66 (17 met every condition) in 0 s of search on 8 workers (3960.0 candidates per minute); whole run 21 s. Convergence plot: build/png/tuning_convergence.png.
+Candidates evaluated: 66 (11 met every condition), 1 of them from the cache of an earlier run. Search wall time 242 s on 8 workers (16.3 candidates per minute); the candidates' benches took 1145 s of worker time when they were computed (17.3 s each). Whole run 424 s. Convergence plot: build/png/tuning_convergence.png.
