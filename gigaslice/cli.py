@@ -1,4 +1,4 @@
-"""Command line: python -m gigaslice {cells,drc,lvs,report} [names...]"""
+"""Command line: python -m gigaslice COMMAND [names...]; the Makefile calls one command per target."""
 import argparse
 import json
 import os

@@ -193,27 +193,8 @@ class RowCell:
         self.draw_gates(cell)
         lanes = self.lanes(spans_n, spans_p)
         segments = route(self.name, lanes, self.width)
-        min_len = snap(r("M1_d") / r("M1_a"))
         for ln in lanes:
-            lo, hi = ln.need
-            for t in ln.vias:
-                lo, hi = min(lo, t - fp.via_pad_half_h), max(hi, t + fp.via_pad_half_h)
-                draw.via1(cell, fp.col_x(ln.col), t)
-            draw.bridge_pads(cell, fp.col_x(ln.col), ln.vias)
-            if ln.net in self.pins:
-                lo, hi = ln.lo, ln.hi
-            if ln.net == "VSS":
-                lo = 0
-            if ln.net == "VDD":
-                hi = fp.height
-            if hi - lo < min_len:  # M1.d: grow within the lane's reach, upward first
-                hi = min(ln.hi, lo + min_len)
-                lo = min(lo, hi - min_len)
-            x = fp.col_x(ln.col)
-            hw = r("M1_a") / 2
-            draw.rect(cell, "Metal1", x - hw, lo, x + hw, hi)
-            if ln.net in self.pins and ln.net not in RAILS:
-                draw.pin(cell, ln.net, x - hw, lo, x + hw, hi)
+            self._draw_lane(cell, ln)
         hw = r("Mn_a") / 2
         for net, t, x0, x1 in segments:
             draw.rect(cell, "Metal2", x0, t - hw, x1, t + hw)
@@ -221,6 +202,31 @@ class RowCell:
             draw.pin(cell, net, 0, yc - fp.rail_half, self.width, yc + fp.rail_half)
         self._check_pins(lanes)
         return cell
+
+    def _draw_lane(self, cell, ln):
+        """A lane's Metal1 strip: its contacts and vias, the rail it joins, the whole reach
+        for a pin (a router may land anywhere on it), and at least M1.d of area."""
+        fp = floorplan()
+        x = fp.col_x(ln.col)
+        lo, hi = ln.need
+        for t in ln.vias:
+            lo, hi = min(lo, t - fp.via_pad_half_h), max(hi, t + fp.via_pad_half_h)
+            draw.via1(cell, x, t)
+        draw.bridge_pads(cell, x, ln.vias)
+        if ln.net in self.pins:
+            lo, hi = ln.lo, ln.hi
+        if ln.net == "VSS":
+            lo = 0
+        if ln.net == "VDD":
+            hi = fp.height
+        min_len = snap(r("M1_d") / r("M1_a"))
+        if hi - lo < min_len:  # grow within the lane's reach, upward first
+            hi = min(ln.hi, lo + min_len)
+            lo = min(lo, hi - min_len)
+        hw = r("M1_a") / 2
+        draw.rect(cell, "Metal1", x - hw, lo, x + hw, hi)
+        if ln.net in self.pins and ln.net not in RAILS:
+            draw.pin(cell, ln.net, x - hw, lo, x + hw, hi)
 
     def _check_pins(self, lanes):
         have = {ln.net for ln in lanes} | RAILS
