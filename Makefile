@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 
 .PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check test clean
 
-all: setup tune cells drc lvs pex sim originality pictures
+all: setup tune cells drc lvs pex sim views originality pictures
 
 # klayout-pex needs Python 3.12 (the machine's pyenv has it); it cross-checks Magic's extraction
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python

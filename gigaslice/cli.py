@@ -146,12 +146,12 @@ def main(argv=None):
             return 0 if ok else 1
         if a.command == "views":
             from . import views
-            for p in views.write():
+            for p in views.write(jobs()):
                 print(f"wrote {p}")
             return 0
         if a.command == "views-check":
             from . import views
-            diffs = views.check()
+            diffs = views.check(jobs())
             for d in diffs:
                 print(d)
             print("views: equal to the committed ones" if not diffs else f"views: {len(diffs)} differ")

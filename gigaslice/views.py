@@ -3,7 +3,7 @@ build folder and must equal the committed ones."""
 import difflib
 import re
 
-from . import gds, lef
+from . import gds, lef, liberty
 from .errors import GigasliceError
 from .params import ROOT
 
@@ -11,19 +11,21 @@ VIEWS = ROOT / "views"
 LEF_NAME = "gigaslice.lef"
 
 
-def build(out_dir):
-    return [lef.write(out_dir / LEF_NAME)]
+def build(out_dir, jobs=2, log=print):
+    out_dir.mkdir(parents=True, exist_ok=True)
+    return [lef.write(out_dir / LEF_NAME)] + liberty.write(out_dir, jobs, log)
 
 
 def normalise(text):
-    """Floats compared at 1 nm (three decimals): the only formatting the check forgives."""
-    return re.sub(r"-?\d+\.\d+", lambda m: f"{float(m.group(0)):.3f}", text)
+    """Numbers compared at four significant digits: the only formatting the check forgives
+    (LEF coordinates are on a 5 nm grid, Liberty values printed to five digits)."""
+    return re.sub(r"-?\d+\.\d+(e-?\d+)?", lambda m: f"{float(m.group(0)):.4g}", text)
 
 
-def check():
+def check(jobs=2):
     out = gds.BUILD / "views"
     diffs = []
-    for path in build(out):
+    for path in build(out, jobs):
         committed = VIEWS / path.name
         if not committed.is_file():
             raise GigasliceError(f"{committed} is not committed: run 'make views' and commit it")
@@ -34,6 +36,5 @@ def check():
     return diffs
 
 
-def write():
-    VIEWS.mkdir(exist_ok=True)
-    return build(VIEWS)
+def write(jobs=2):
+    return build(VIEWS, jobs)

@@ -1,0 +1,230 @@
+"""Characterisation of the cells on their extracted netlists: NLDM delay and transition,
+internal energy, input capacitance and leakage by state, per corner.
+
+One ngspice run per arc and corner holds 25 copies of the cell, one per (input slew, load)
+point of the table, each with its own input edge, load and supply, so all points of an arc
+come from one run. An arc: the pins' values while set up, then armed, then one pin switches."""
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, gds, pex, sim
+from .errors import GigasliceError
+
+# Table indices taken from the kit's Liberty (TIMING_DELAY_7x7ds1), five of its seven points.
+SLEWS = [0.0186, 0.174, 0.6408, 1.263, 2.5074]   # ns, 20-80 % input transition
+LOADS = [0.001, 0.0234, 0.0648, 0.18, 0.3]        # pF
+T_SETUP, T_ARM, T_SWITCH = 0.0, 1.0e-9, 2.5e-9
+SETTLE = 14e-9
+LOW_T, HIGH_T = 0.2, 0.8  # slew thresholds, as the kit's Liberty
+CHAR_DIR = gds.BUILD / "char"
+
+
+@dataclass
+class Arc:
+    pin: str
+    out: str
+    rise_in: bool
+    rise_out: bool
+    setup: dict
+    arm: dict = field(default_factory=dict)
+
+    def label(self):
+        return f"{self.pin}{'r' if self.rise_in else 'f'}_{self.out}{'r' if self.rise_out else 'f'}"
+
+
+def _dom(setup, arm, pin, out, rise_out=True):
+    return Arc(pin, out, True, rise_out, setup, arm)
+
+
+def arcs(cell):
+    """Every timing arc of a cell, with the pin values that sensitise it."""
+    z = lambda *p: {k: 0 for k in p}  # noqa: E731
+    if cell == "gs_dom_and2":
+        s = z("A", "B", "PCB")
+        return [_dom(s, {"B": 1, "PCB": 1}, "A", "Y"), _dom(s, {"A": 1, "PCB": 1}, "B", "Y"),
+                Arc("PCB", "Y", True, True, {"A": 1, "B": 1, "PCB": 0}),
+                Arc("PCB", "Y", False, False, {"A": 1, "B": 1, "PCB": 0}, {"PCB": 1})]
+    if cell in ("gs_slg_and2", "gs_slgl_and2"):
+        pins = ["A_T", "A_F", "B_T", "B_F", "PCB"] + (["EN_T", "EN_F"] if cell == "gs_slgl_and2" else [])
+        s = z(*pins)
+        en = {"EN_T": 1} if cell == "gs_slgl_and2" else {}
+        out = []
+        for pin, other, y in (("A_T", "B_T", "Y_T"), ("B_T", "A_T", "Y_T"), ("A_T", "B_F", "Y_F"),
+                              ("A_F", "B_T", "Y_F"), ("B_F", "A_T", "Y_F"), ("B_T", "A_F", "Y_F")):
+            out.append(_dom(s, {other: 1, "PCB": 1, **en}, pin, y))
+        for y, data in (("Y_T", {"A_T": 1, "B_T": 1}), ("Y_F", {"A_F": 1, "B_F": 1})):
+            out.append(Arc("PCB", y, True, True, {**s, **data, **en}))
+            out.append(Arc("PCB", y, False, False, {**s, **data, **en}, {"PCB": 1}))
+            if en:
+                for e in ("EN_T", "EN_F"):
+                    out.append(_dom({**s, **data}, {"PCB": 1}, e, y))
+        return out
+    if cell == "gs_s2d":
+        s = z("A", "PCB")
+        return [_dom(s, {"PCB": 1}, "A", "Y_T"), Arc("A", "Y_F", True, False, s, {"PCB": 1}),
+                Arc("PCB", "Y_T", True, True, {"A": 1, "PCB": 0}), Arc("PCB", "Y_F", True, False, {"A": 1, "PCB": 0}),
+                Arc("PCB", "Y_T", False, False, {"A": 1, "PCB": 0}, {"PCB": 1}),
+                Arc("PCB", "Y_F", False, True, {"A": 1, "PCB": 0}, {"PCB": 1})]
+    if cell == "gs_cd":
+        out = []
+        for pin in ("D_T", "D_F"):
+            out.append(Arc(pin, "Y", True, False, z("D_T", "D_F")))
+            out.append(Arc(pin, "Y", False, True, {**z("D_T", "D_F"), pin: 1}))
+        return out
+    if cell in ("gs_c2", "gs_ctree"):
+        pins = ["A", "B"] + (["C"] if cell == "gs_ctree" else [])
+        out = []
+        for pin in pins:
+            others = {p: 1 for p in pins if p != pin}
+            out.append(Arc(pin, "Q", True, True, z(*pins), others))
+            out.append(Arc(pin, "Q", False, False, {p: 1 for p in pins}, {p: 0 for p in pins if p != pin}))
+        return out
+    raise GigasliceError(f"no arcs defined for {cell}")
+
+
+def _pwl(v0, v1, t, ramp, vdd):
+    if v0 == v1:
+        return f"DC {v0 * vdd}"
+    return f"PWL(0 {v0 * vdd} {t:.5e} {v0 * vdd} {t + ramp:.5e} {v1 * vdd})"
+
+
+def arc_deck(cell, arc, netlist, corner, points):
+    """points: [(slew ns, load pF)]. Copy k has its own switching source, load and supply."""
+    lib, vdd, temp = sim.CORNERS[corner]
+    ports = sim.subckt_ports(netlist, cell)
+    outs = cells.module(cell).PINS
+    L = [f"* {cell} arc {arc.label()} at {corner}", f"* vdd={vdd}", f".lib cornerMOSlv.lib {lib}",
+         f".include {Path(netlist).resolve()}", f".temp {temp}"]
+    inputs = [p for p in outs if p not in ("VDD", "VSS") and p in arc.setup]
+    for p in inputs:
+        if p == arc.pin:
+            continue
+        a, b = arc.setup[p], arc.arm.get(p, arc.setup[p])
+        L.append(f"V_{p} {p} 0 {_pwl(a, b, T_ARM, sim.RAMP, vdd)}")
+    start = arc.arm.get(arc.pin, arc.setup[arc.pin])
+    assert start == (0 if arc.rise_in else 1), f"{cell} {arc.label()}: switching pin starts wrong"
+    for k, (slew, load) in enumerate(points):
+        ramp = slew * 1e-9 / (HIGH_T - LOW_T)
+        L.append(f"V_in{k} {arc.pin}_{k} 0 PWL(0 {start * vdd} {T_SWITCH:.5e} {start * vdd} "
+                 f"{T_SWITCH + ramp:.5e} {(1 - start) * vdd})")
+        L.append(f"V_dd{k} vdd_{k} 0 {vdd}")
+        nets = []
+        for p in ports:
+            if p == "VDD":
+                nets.append(f"vdd_{k}")
+            elif p == "VSS":
+                nets.append("0")
+            elif p == arc.pin:
+                nets.append(f"{p}_{k}")
+            elif p in inputs:
+                nets.append(p)
+            else:
+                nets.append(f"{p}_{k}")
+        L.append(f"X{k} {' '.join(nets)} {cell}")
+        for p in ports:
+            if p not in inputs and p not in ("VDD", "VSS") and p in outs:
+                L.append(f"C_{p}_{k} {p}_{k} 0 {load if p == arc.out else LOADS[0]}p")
+    probes = [f"v({arc.pin}_{k})" for k in range(len(points))] + [f"v({arc.out}_{k})" for k in range(len(points))]
+    probes += [f"i(V_dd{k})" for k in range(len(points))] + [f"i(V_in{k})" for k in range(len(points))]
+    tstop = T_SWITCH + max(s for s, _ in points) * 1e-9 / (HIGH_T - LOW_T) + SETTLE
+    L += [f".tran {sim.TSTEP} {tstop:.4e} 0 {sim.TMAX}", ".option method=gear", ".control", "set wr_singlescale",
+          "set wr_vecnames", "run", "wrdata out.dat " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _cross(t, v, level, after, rising):
+    i = np.nonzero(t > after)[0]
+    for j in i[1:]:
+        if (v[j - 1] < level <= v[j]) if rising else (v[j - 1] > level >= v[j]):
+            return t[j - 1] + (level - v[j - 1]) * (t[j] - t[j - 1]) / (v[j] - v[j - 1])
+    return None
+
+
+def measure_arc(cell, arc, netlist, corner, run_dir, points):
+    text = arc_deck(cell, arc, netlist, corner, points)
+    sim._prepare(Path(run_dir), text)
+    sim._ngspice(Path(run_dir))
+    out = Path(run_dir) / "out.dat"
+    head = out.open().readline().split()
+    data = np.loadtxt(out, skiprows=1, ndmin=2)
+    col = {h.lower(): data[:, i] for i, h in enumerate(head)}
+    t = col["time"]
+    vdd = sim.CORNERS[corner][1]
+    res = []
+    for k, (slew, load) in enumerate(points):
+        vin, vout = col[f"v({arc.pin}_{k})".lower()], col[f"v({arc.out}_{k})".lower()]
+        t_in = _cross(t, vin, vdd / 2, T_SWITCH - 1e-12, arc.rise_in)
+        t_out = _cross(t, vout, vdd / 2, T_SWITCH - 1e-12, arc.rise_out)
+        lo, hi = (LOW_T, HIGH_T) if arc.rise_out else (HIGH_T, LOW_T)
+        t_a = _cross(t, vout, lo * vdd, T_SWITCH - 1e-12, arc.rise_out)
+        t_b = _cross(t, vout, hi * vdd, T_SWITCH - 1e-12, arc.rise_out)
+        if None in (t_in, t_out, t_a, t_b):
+            raise GigasliceError(f"{cell} {corner} arc {arc.label()}: output did not switch "
+                                 f"(slew {slew} ns, load {load} pF); see {run_dir}")
+        w = t >= T_SWITCH - 1e-12
+        e_supply = float(np.trapezoid(-col[f"i(v_dd{k})"][w], t[w])) * vdd
+        e_load = load * 1e-12 * vdd * vdd if arc.rise_out else 0.0
+        q_in = float(np.trapezoid(np.abs(col[f"i(v_in{k})"][w]), t[w]))
+        res.append({"slew": slew, "load": load, "delay_ns": (t_out - t_in) * 1e9,
+                    "transition_ns": (t_b - t_a) * 1e9, "energy_pJ": (e_supply - e_load) * 1e12,
+                    "cin_pF": q_in / vdd * 1e12})
+    return res
+
+
+def leakage_by_state(cell, netlist, corner, run_dir):
+    """[(state dict, pW)] for every input state the cell's bench visits, held 20 ns each."""
+    from . import stimuli
+    stim = stimuli.for_cell(cell)
+    steps = [(label, vals, sim.LEAK_HOLD) for label, vals, *_ in stim.steps]
+    held = stimuli.Stimulus(stim.inputs, stim.outputs, steps)
+    _, run = sim.spice_steps(held, netlist, cell, corner, run_dir, tmax="100p", extra=".option method=gear")
+    starts, end = sim.step_times(steps)
+    power = -run.ivdd * run.vdd
+    seen = {}
+    for (label, vals, _), t in zip(steps, starts[1:] + [end]):
+        w = (run.time > t - 1e-9) & (run.time < t - 0.1e-9)
+        seen.setdefault(tuple(sorted(vals.items())), []).append(float(power[w].mean()) * 1e12)
+    return [(dict(k), float(np.mean(v))) for k, v in seen.items()]
+
+
+def characterise_cell(cell, corner, netlist=None):
+    """All tables of one cell at one corner, cached by the netlist's content and corner."""
+    import hashlib
+    netlist = Path(netlist or pex.netlist_path(cell))
+    if not netlist.is_file():
+        raise GigasliceError(f"{netlist} missing: run 'make pex' first")
+    key = hashlib.sha1((netlist.read_text() + corner + json.dumps([SLEWS, LOADS])).encode()).hexdigest()[:16]
+    cache = CHAR_DIR / "cache" / f"{cell}_{corner}_{key}.json"
+    if cache.is_file():
+        return json.loads(cache.read_text())
+    points = [(s, c) for s in SLEWS for c in LOADS]
+    t0 = time.time()
+    out = {"cell": cell, "corner": corner, "arcs": []}
+    for arc in arcs(cell):
+        rows = measure_arc(cell, arc, netlist, corner, CHAR_DIR / cell / corner / arc.label(), points)
+        out["arcs"].append({"pin": arc.pin, "out": arc.out, "rise_in": arc.rise_in, "rise_out": arc.rise_out,
+                            "points": rows})
+    out["leakage"] = leakage_by_state(cell, netlist, corner, CHAR_DIR / cell / corner / "leak")
+    out["seconds"] = round(time.time() - t0, 1)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(out))
+    return out
+
+
+def characterise(corners, jobs, log=print):
+    tasks = [(c, k) for k in corners for c in cells.NAMES]
+    done = [0]
+
+    def one(task):
+        r = characterise_cell(*task)
+        done[0] += 1
+        log(f"[{done[0]}/{len(tasks)}] characterise {task[0]} {task[1]}: {len(r['arcs'])} arcs ({r['seconds']} s)")
+        return r
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(one, tasks))

@@ -1,0 +1,118 @@
+"""Liberty view per corner, named like the kit's (gigaslice_typ_1p20V_25C.lib ...), from the
+characterisation of the extracted cells. Modelling choices: docs/liberty.md."""
+from . import cells, charlib, gds, stimuli
+
+LIB_CORNERS = {"typ": "gigaslice_typ_1p20V_25C", "slow": "gigaslice_slow_1p08V_125C",
+               "fast": "gigaslice_fast_1p32V_m40C"}
+
+# Evaluate-phase logic of each output (a domino output holds its value until PCB falls;
+# Liberty has no word for that, see docs/liberty.md). C-elements use a statetable.
+FUNCTIONS = {
+    "gs_dom_and2": {"Y": "(A&B&PCB)"},
+    "gs_slg_and2": {"Y_T": "(A_T&B_T&PCB)", "Y_F": "(((A_T&B_F)|(A_F&(B_T|B_F)))&PCB)"},
+    "gs_slgl_and2": {"Y_T": "(A_T&B_T&(EN_T|EN_F)&PCB)",
+                     "Y_F": "(((A_T&B_F)|(A_F&(B_T|B_F)))&(EN_T|EN_F)&PCB)"},
+    "gs_s2d": {"Y_T": "(A&PCB)", "Y_F": "!(A&PCB)"},
+    "gs_cd": {"Y": "!(D_T|D_F)"},
+}
+STATETABLES = {
+    "gs_c2": ("A B", ["L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"]),
+    "gs_ctree": ("A B C", ["L L L : - : L", "H H H : - : H", "L L H : - : N", "L H L : - : N",
+                           "L H H : - : N", "H L L : - : N", "H L H : - : N", "H H L : - : N"]),
+}
+
+
+def _n(v):
+    return f"{v:.5g}"
+
+
+def _table(kind, rows, key):
+    vals = {(p["slew"], p["load"]): p[key] for p in rows}
+    body = ", \\\n".join('            "' + ", ".join(_n(vals[(s, c)]) for c in charlib.LOADS) + '"'
+                         for s in charlib.SLEWS)
+    return [f"        {kind} (delay_5x5) {{", f"          values ( \\", body, "          );", "        }"]
+
+
+def _when(state):
+    return "&".join(p if v else f"!{p}" for p, v in sorted(state.items()))
+
+
+def cell_group(char, corner):
+    name = char["cell"]
+    pins = [p for p in cells.module(name).PINS if p not in ("VDD", "VSS")]
+    outs = stimuli.for_cell(name).outputs
+    top = gds.build_cell(name)
+    area = gds._width(top) * gds.floorplan().height
+    leaks = char["leakage"]
+    L = [f"  cell ({name}) {{", f"    area : {_n(area)};",
+         f"    cell_leakage_power : {_n(sum(v for _, v in leaks) / len(leaks))};"]
+    for state, v in leaks:
+        L += ["    leakage_power () {", f"      value : {_n(v)};", f'      when : "{_when(state)}";', "    }"]
+    if name in STATETABLES:
+        ins, rows = STATETABLES[name]
+        L += [f'    statetable ("{ins}", "IQ") {{', '      table : "' + ", \\\n               ".join(rows) + '";',
+              "    }"]
+    for p in pins:
+        if p in outs:
+            continue
+        cin = [pt["cin_pF"] for a in char["arcs"] if a["pin"] == p for pt in a["points"][:1]]
+        L += [f"    pin ({p}) {{", '      direction : "input";', f"      capacitance : {_n(max(cin))};", "    }"]
+    for o in outs:
+        L += [f"    pin ({o}) {{", '      direction : "output";', "      max_capacitance : 0.3;"]
+        if name in STATETABLES:
+            L += ['      state_function : "IQ";', '      internal_node : "IQ";']
+        else:
+            L.append(f'      function : "{FUNCTIONS[name][o]}";')
+        for rel in pins:
+            group = [a for a in char["arcs"] if a["out"] == o and a["pin"] == rel]
+            if not group:
+                continue
+            sense = "positive_unate" if all(a["rise_in"] == a["rise_out"] for a in group) else "negative_unate"
+            L += ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};",
+                  "        timing_type : combinational;"]
+            for a in group:
+                d = "rise" if a["rise_out"] else "fall"
+                L += _table(f"cell_{d}", a["points"], "delay_ns") + _table(f"{d}_transition", a["points"], "transition_ns")
+            L += ["      }", "      internal_power () {", f'        related_pin : "{rel}";']
+            for a in group:
+                d = "rise" if a["rise_out"] else "fall"
+                L += [x.replace("delay_5x5", "power_5x5") for x in _table(f"{d}_power", a["points"], "energy_pJ")]
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def library(chars, corner):
+    lib, vdd, temp = __import__("gigaslice.sim", fromlist=["CORNERS"]).CORNERS[corner]
+    name = LIB_CORNERS[corner]
+    idx1 = ", ".join(_n(s) for s in charlib.SLEWS)
+    idx2 = ", ".join(_n(c) for c in charlib.LOADS)
+    L = [f"library ({name}) {{", "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
+         '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
+         "  default_max_transition : 2.5074;", "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
+         "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;", "  nom_process : 1;", f"  nom_temperature : {temp};",
+         f"  nom_voltage : {vdd};", f"  operating_conditions ({name}) {{", "    process : 1;",
+         f"    temperature : {temp};", f"    voltage : {vdd};", "  }", f"  default_operating_conditions : {name};",
+         "  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");',
+         "  }", "  power_lut_template (power_5x5) {", "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");',
+         "  }"]
+    for ch in chars:
+        L += cell_group(ch, corner)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def write(out_dir, jobs, log=print):
+    chars = charlib.characterise(list(LIB_CORNERS), jobs, log)
+    paths = []
+    for corner, name in LIB_CORNERS.items():
+        path = out_dir / f"{name}.lib"
+        path.write_text(library([c for c in chars if c["corner"] == corner], corner))
+        paths.append(path)
+    return paths

@@ -34,6 +34,8 @@ Verilog for the model tests.
 | kit comparison | `gigaslice/kitcompare.py` |
 | pipeline bench (APCDP and PS0 reference) | `gigaslice/pipeline.py` |
 | tuner and its reports | `gigaslice/tune.py`, `gigaslice/tune_report.py` |
+| views: LEF and Liberty (committed in `views/`), characterisation | `gigaslice/lef.py`, `gigaslice/liberty.py`, `gigaslice/charlib.py`, `docs/liberty.md` |
+| originality XOR against the kit's cells | `gigaslice/originality.py`, `scripts/originality.py` |
 | reports written by runs | `reports/` (short, committed); PNGs and all build output in `build/` |
 
 ## Cells

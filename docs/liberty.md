@@ -1,0 +1,39 @@
+# Liberty modelling choices
+
+Written by `make views` (`gigaslice/charlib.py`, `gigaslice/liberty.py`) from the extracted
+cells, one library per kit corner: `gigaslice_typ_1p20V_25C` (mos_tt, 1.20 V, 25 C),
+`gigaslice_slow_1p08V_125C` (mos_ss, 1.08 V, 125 C), `gigaslice_fast_1p32V_m40C`
+(mos_ff, 1.32 V, -40 C).
+
+- **Units and thresholds as the kit's**: ns, pF, pW leakage, energy tables in pJ; delay at
+  50 %, transitions 20-80 % with `slew_derate_from_library : 1`.
+- **Tables 5 x 5** (NLDM): input transition 0.0186, 0.174, 0.6408, 1.263, 2.5074 ns and load
+  0.001, 0.0234, 0.0648, 0.18, 0.3 pF, five of the seven points of the kit's
+  `TIMING_DELAY_7x7ds1` on each axis (the ends and points spread between them).
+- **One ngspice run per arc and corner** holds 25 copies of the extracted cell, one per table
+  point, each with its own input edge, load and supply; delay, transition and energy are read
+  per copy. Internal energy = supply energy after the input edge minus C_load VDD^2 for a
+  rising output. Input capacitance = charge the switching input's source delivers / VDD, at
+  the smallest slew and load, the largest over the pin's arcs.
+- **Domino cells**: outputs only rise in evaluate and only fall in precharge. Data pins have
+  rise-only arcs (positive unate; `gs_s2d` A -> Y_F is negative unate, fall only). `PCB` is an
+  ordinary input with both arcs (rise: evaluate with the data already valid; fall:
+  precharge), `timing_type : combinational`, never `clock : true`, so CTS leaves it alone.
+  `function` gives the evaluate-phase logic (`Y = A&B&PCB`, ...); that a domino output holds
+  its value until PCB falls has no Liberty form and is stated here instead.
+- **Dual-rail outputs are two pins** (`Y_T`, `Y_F`), each with its own arcs and function.
+- **C-elements** (`gs_c2`, `gs_ctree`): a `statetable` on the inputs with internal node `IQ`
+  (all low -> L, all high -> H, otherwise N = hold), the output `state_function : "IQ"`; arcs
+  from every input to `Q`, rise and fall, each measured with the other inputs already at the
+  new value. OpenSTA and Yosys parse it (tested).
+- **Leakage by state**: every input state the cell's bench visits, held 20 ns in sequence so a
+  state-holding cell keeps the state the sequence gave it; `cell_leakage_power` is their mean.
+  In a few domino states an inner node is still charging slowly through a subthreshold
+  device after 20 ns, which inflates that state's figure (gs_dom_and2 with A=1, B=0 in
+  evaluate).
+- **Checks**: `make views-check` regenerates into the build folder and compares numbers at four
+  significant digits; the tests re-simulate one arc per cell at 0.4 ns / 0.04 pF (between table
+  points) and hold it to 10 % of the table's bilinear interpolation; a copy with one delay
+  table halved must fail that check.
+- Characterisation is cached by cell, corner and the extracted netlist's content
+  (build/char/cache), never shared between corners.
