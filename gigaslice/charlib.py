@@ -177,18 +177,11 @@ def measure_arc(cell, arc, netlist, corner, run_dir, points):
 
 
 def leakage_by_state(cell, netlist, corner, run_dir):
-    """[(state dict, pW)] for every input state the cell's bench visits, held 20 ns each."""
+    """[(state dict, pW)] for every input state the cell's bench visits."""
     from . import stimuli
-    stim = stimuli.for_cell(cell)
-    steps = [(label, vals, sim.LEAK_HOLD) for label, vals, *_ in stim.steps]
-    held = stimuli.Stimulus(stim.inputs, stim.outputs, steps)
-    _, run = sim.spice_steps(held, netlist, cell, corner, run_dir, tmax="100p", extra=".option method=gear")
-    starts, end = sim.step_times(steps)
-    power = -run.ivdd * run.vdd
     seen = {}
-    for (label, vals, _), t in zip(steps, starts[1:] + [end]):
-        w = (run.time > t - 1e-9) & (run.time < t - 0.1e-9)
-        seen.setdefault(tuple(sorted(vals.items())), []).append(float(power[w].mean()) * 1e12)
+    for vals, p in sim.held_power(stimuli.for_cell(cell), netlist, cell, corner, run_dir):
+        seen.setdefault(tuple(sorted(vals.items())), []).append(p * 1e12)
     return [(dict(k), float(np.mean(v))) for k, v in seen.items()]
 
 
