@@ -5,10 +5,7 @@ Thresholds (stated here and in the report):
 - keeper: the dynamic node droops by no more than KEEPER_DROOP of VDD over HOLD;
 - charge sharing: the dynamic node stays above SHARE_MIN of VDD and every output that
   should be low stays below the logic-low threshold sim.LOW of VDD."""
-import re
 from pathlib import Path
-
-import numpy as np
 
 from . import sim
 from .stimuli import Stimulus, dual, spacer

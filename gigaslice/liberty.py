@@ -1,6 +1,6 @@
 """Liberty view per corner, named like the kit's (gigaslice_typ_1p20V_25C.lib ...), from the
 characterisation of the extracted cells. Modelling choices: docs/liberty.md."""
-from . import cells, charlib, gds, stimuli
+from . import cells, charlib, gds, sim, stimuli
 
 LIB_CORNERS = {"typ": "gigaslice_typ_1p20V_25C", "slow": "gigaslice_slow_1p08V_125C",
                "fast": "gigaslice_fast_1p32V_m40C"}
@@ -30,7 +30,7 @@ def _table(kind, rows, key):
     vals = {(p["slew"], p["load"]): p[key] for p in rows}
     body = ", \\\n".join('            "' + ", ".join(_n(vals[(s, c)]) for c in charlib.LOADS) + '"'
                          for s in charlib.SLEWS)
-    return [f"        {kind} (delay_5x5) {{", f"          values ( \\", body, "          );", "        }"]
+    return [f"        {kind} (delay_5x5) {{", "          values ( \\", body, "          );", "        }"]
 
 
 def _when(state):
@@ -84,7 +84,7 @@ def cell_group(char, corner):
 
 
 def library(chars, corner):
-    lib, vdd, temp = __import__("gigaslice.sim", fromlist=["CORNERS"]).CORNERS[corner]
+    _, vdd, temp = sim.CORNERS[corner]
     name = LIB_CORNERS[corner]
     idx1 = ", ".join(_n(s) for s in charlib.SLEWS)
     idx2 = ", ".join(_n(c) for c in charlib.LOADS)

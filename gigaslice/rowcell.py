@@ -163,7 +163,6 @@ class RowCell:
         fp = floorplan()
         half_gap = r("M1_b") / 2
         lanes = []
-        cont_h = r("Cnt_a") / 2 + r("Cnt_d")
         for c in sorted(set(self.n.gates) | set(self.p.gates)):
             g = self.n.gates.get(c) or self.p.gates.get(c)
             lanes.append(Lane(g.net, c, fp.lane_lo, fp.lane_hi,

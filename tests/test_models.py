@@ -1,7 +1,6 @@
 """The behavioural Verilog models compile and hold their truth tables in Icarus Verilog."""
 import subprocess
 
-import pytest
 
 from conftest import ROOT
 
