@@ -98,7 +98,8 @@ def run_sim(names, corners, jobs):
         c["magic_delay_ps"] = magic
         c["difference"] = round((c["kpex_delay_ps"] - magic) / magic, 4)
         print(f"klayout-pex {c['cell']}: {c['kpex_delay_ps']} ps vs Magic {magic} ps ({c['difference']:+.1%})")
-    if kit_rows:
+    full = set(names) == set(TARGETS)  # a run on some cells never replaces the reports of all
+    if kit_rows and full:
         kitcompare.write_report(kit_rows)
         kitcompare.chart(kit_rows, gds.BUILD / "png" / "kit_comparison.png")
         print(f"kit comparison: {len(kit_rows)} cells, reports/kit_comparison.md, build/png/kit_comparison.png")
@@ -108,7 +109,8 @@ def run_sim(names, corners, jobs):
     wall = round(time.time() - t0, 1)
     (RESULTS / "sim.json").write_text(json.dumps({"results": results, "spread": spreads, "kpex": cross,
                                                   "seconds": wall}, indent=1))
-    write_report(results, spreads, cross, wall, jobs)
+    if full:
+        write_report(results, spreads, cross, wall, jobs)
     print(f"sim: {len(tasks)} cell-corner runs in {wall} s on {jobs} workers")
     return all(not r["mismatches"] for r in results) and all(not c["kpex_mismatches"] for c in cross)
 

@@ -4,4 +4,10 @@ Written by `make sim`. Same stimulus as the model check, 5 fF per output, 50 ps 
 
 | cell | kit equivalent | area um2 ours / kit | delay ps ours / kit | energy fJ/op ours / kit | leakage nW ours / kit | FETs ours / kit | total FET width um ours / kit |
 |---|---|---|---|---|---|---|---|
+| gs_slg_and2 | sg13g2_and2_1 + sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 | 45.36 / 34.47 | 177.2 / 152.6 | 6.86 / 10.64 | 1.19 / 2.041 | 17 / 22 | 8.59 / 18.76 |
+| gs_slgl_and2 | sg13g2_or2_1 + sg13g2_and3_1 + sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_and2_1 | 54.43 / 56.25 | 287.1 / 189.4 | 7.45 / 15.17 | 5.69 / 3.581 | 18 / 36 | 8.89 / 29.7 |
 | gs_dom_and2 | sg13g2_and2_1 | 21.77 / 9.07 | 147.4 / 91.8 | 1.89 / 1.54 | 0.464 / 0.618 | 7 / 6 | 3.75 / 4.82 |
+| gs_s2d | sg13g2_nand2_1 + sg13g2_inv_1 | 19.96 / 12.7 | 343.8 / 112.3 | 7.33 / 3.68 | 0.226 / 0.483 | 6 / 6 | 2.82 / 5.58 |
+| gs_cd | sg13g2_nor2_1 + sg13g2_buf_1 | 19.96 / 14.52 | 135.5 / 129.1 | 11.35 / 14.1 | 0.29 / 0.425 | 8 / 8 | 4.77 / 6.97 |
+| gs_c2 | sg13g2_or2_1 + sg13g2_and2_1 + sg13g2_a21o_1 | 25.4 / 30.84 | 169.6 / 232.5 | 7.3 / 15.64 | 0.706 / 2.406 | 12 / 20 | 5.9 / 16.24 |
+| gs_ctree | sg13g2_or3_1 + sg13g2_and3_1 + sg13g2_a21o_1 | 27.22 / 38.1 | 239.9 / 280.0 | 6.05 / 13.48 | 0.43 / 2.791 | 16 / 24 | 7.9 / 19.59 |

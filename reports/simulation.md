@@ -6,9 +6,30 @@ Dynamic nodes: keeper droop limit 10% of VDD over 100 ns of evaluate with inputs
 
 | cell | corner | steps | vs model | slowest output change ps | worst keeper droop | lowest shared node |
 |---|---|---|---|---|---|---|
+| gs_slg_and2 | typ | 17 | match | 177.2 | 0.0% | 91.2% of VDD |
+| gs_slg_and2 | slow | 17 | match | 290.2 | 0.0% | 91.2% of VDD |
+| gs_slg_and2 | fast | 17 | match | 121.6 | 0.0% | 91.5% of VDD |
+| gs_slgl_and2 | typ | 21 | match | 287.1 | 0.0% | 87.0% of VDD |
+| gs_slgl_and2 | slow | 21 | match | 472.4 | 0.0% | 87.2% of VDD |
+| gs_slgl_and2 | fast | 21 | match | 199.2 | 0.0% | 87.2% of VDD |
 | gs_dom_and2 | typ | 17 | match | 147.4 | 0.0% | 93.1% of VDD |
 | gs_dom_and2 | slow | 17 | match | 236.3 | 0.0% | 92.9% of VDD |
 | gs_dom_and2 | fast | 17 | match | 103.0 | 0.0% | 93.2% of VDD |
+| gs_s2d | typ | 12 | match | 343.8 | 0.0% | 100.0% of VDD |
+| gs_s2d | slow | 12 | match | 583.9 | 0.0% | 100.0% of VDD |
+| gs_s2d | fast | 12 | match | 223.3 | 0.0% | 100.0% of VDD |
+| gs_cd | typ | 5 | match | 135.5 | - | - |
+| gs_cd | slow | 5 | match | 214.8 | - | - |
+| gs_cd | fast | 5 | match | 92.2 | - | - |
+| gs_c2 | typ | 9 | match | 169.6 | - | - |
+| gs_c2 | slow | 9 | match | 267.9 | - | - |
+| gs_c2 | fast | 9 | match | 111.3 | - | - |
+| gs_ctree | typ | 11 | match | 239.9 | - | - |
+| gs_ctree | slow | 11 | match | 379.2 | - | - |
+| gs_ctree | fast | 11 | match | 154.8 | - | - |
+| gs_slice | typ | 16 | match | 971.7 | - | - |
+| gs_slice | slow | 16 | match | 1652.3 | - | - |
+| gs_slice | fast | 16 | match | 635.3 | - | - |
 
 ## SLG: evaluation delay over the four valid patterns
 
@@ -25,6 +46,12 @@ Dynamic nodes: keeper droop limit 10% of VDD over 100 ns of evaluate with inputs
 
 | cell | Magic ps | klayout-pex ps | difference | kpex netlist vs model |
 |---|---|---|---|---|
+| gs_slg_and2 | 177.2 | 165.9 | -6.4% | match |
+| gs_slgl_and2 | 287.1 | 262.9 | -8.4% | match |
 | gs_dom_and2 | 147.4 | 142.5 | -3.3% | match |
+| gs_s2d | 343.8 | 234.0 | -31.9% | match |
+| gs_cd | 135.5 | 135.9 | +0.3% | match |
+| gs_c2 | 169.6 | 158.8 | -6.4% | match |
+| gs_ctree | 239.9 | 226.5 | -5.6% | match |
 
-Wall time 6.2 s on 8 workers.
+Wall time 12.7 s on 8 workers.
