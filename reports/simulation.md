@@ -54,4 +54,4 @@ Dynamic nodes: keeper droop limit 10% of VDD over 100 ns of evaluate with inputs
 | gs_c2 | 169.6 | 158.8 | -6.4% | match |
 | gs_ctree | 239.9 | 226.5 | -5.6% | match |
 
-Wall time 12.7 s on 8 workers.
+Wall time 21.1 s on 8 workers.
