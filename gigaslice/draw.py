@@ -52,20 +52,22 @@ def bridge_pads(cell, x, ys):
 
 
 def rails_and_taps(cell, width):
-    """VSS/VDD Metal1 rails centred on the row edges, each over a tap Activ strip with contacts."""
+    """VSS/VDD Metal1 rails centred on the row edges, each over a tap Activ strip with contacts.
+    The strip runs edge to edge and the contacts sit one per site where the kit's row cells
+    put theirs, so a neighbour of either library merges with it instead of crowding it."""
     fp = floorplan()
     h = fp.height
     for yc in (0.0, h):
         rect(cell, "Metal1", 0, yc - fp.rail_half, width, yc + fp.rail_half)
     site = fp.site
-    xs = [round(site * k, 4) for k in range(1, int(round(width / site)))]
-    enc = r("Cnt_a") / 2 + r("Cnt_c")
+    xs = [round(r("tap_x0") + site * k, 4) for k in range(int(round(width / site)))]
     for yc in (0.0, h):
-        rect(cell, "Activ", xs[0] - enc, yc - fp.tap_half, xs[-1] + enc, yc + fp.tap_half)
+        rect(cell, "Activ", 0, yc - fp.tap_half, width, yc + fp.tap_half)
         for x in xs:
             contact(cell, x, yc)
-    rect(cell, "pSD", 0, -fp.sub_psd_top, width, fp.sub_psd_top)
-    rect(cell, "NWell", 0, fp.y_well, width, fp.nwell_top)
+    # the tap strips reach the cell edge, so their implant and well reach past it
+    rect(cell, "pSD", -r("pSD_c1"), -fp.sub_psd_top, width + r("pSD_c1"), fp.sub_psd_top)
+    rect(cell, "NWell", -r("NW_e"), fp.y_well, width + r("NW_e"), fp.nwell_top)
     rect(cell, "pSD", 0, fp.y_well, width, fp.psd_top)
     rect(cell, "prBoundary", 0, 0, width, h)
 

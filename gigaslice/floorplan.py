@@ -73,7 +73,7 @@ def floorplan() -> Floorplan:
     yp1 = snap(h - tap_half - r("pSD_d1") - r("pSD_i"), up=False)
     gap = max(r("NW_d") + r("NW_c"), r("pSD_j") + r("pSD_i"), 2 * r("Cnt_e") + r("Cnt_a"))
     ynt = snap(yn0 + N_SHARE * (yp1 - yn0 - gap), up=False)
-    y_well = snap(ynt + r("NW_d"))
+    y_well = snap(max(ynt + r("NW_d"), r("nwell_y")))
     ypb = snap(y_well + r("NW_c"))
     assert ypb - ynt >= gap - 1e-9
     pad_hw = snap(r("V1_a") / 2 + r("V1_c"))

@@ -1,5 +1,6 @@
 """LEF view of the cells, from their generated layout: CLASS CORE on the kit's CoreSite,
-pins with their real Metal1 shapes, power rails as ABUTMENT pins, OBS for the rest."""
+pins with their real Metal1 shapes (and the Metal2 segments of pins that have them),
+power rails as ABUTMENT pins, OBS for the rest (Metal1, Via1, Metal2)."""
 import gdstk
 
 from . import cells, gds, stimuli
@@ -22,12 +23,13 @@ def _rect_line(poly):
     return f"        RECT {_fmt(x0)} {_fmt(y0)} {_fmt(x1)} {_fmt(y1)} ;"
 
 
-def pin_shapes(cell):
-    """{net: [pin polygons]} from the Metal1 pin rectangles and the labels on them."""
+def pin_shapes(cell, layer="Metal1"):
+    """{net: [pin polygons]} from the pin rectangles of a layer and the labels on them."""
     out = {}
-    for poly in _rects(cell, "Metal1.pin"):
+    text = LAYERS[f"{layer}.text"]
+    for poly in _rects(cell, f"{layer}.pin"):
         for lb in cell.labels:
-            if poly.contain(lb.origin):
+            if (lb.layer, lb.texttype) == text and poly.contain(lb.origin):
                 out.setdefault(lb.text, []).append(poly)
     return out
 
@@ -50,6 +52,9 @@ def macro(cell, name):
     for d in drawn:
         home = next(m for m in merged if gdstk.boolean(d, m, "and"))
         (owned[net_of[id(home)]] if id(home) in net_of else obs).append(d)
+    pins2 = pin_shapes(cell, "Metal2")
+    boxes2 = {p.bounding_box() for ps in pins2.values() for p in ps}
+    obs2 = [p for p in _rects(cell, "Metal2") if p.bounding_box() not in boxes2]
     L = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
          f"  SIZE {_fmt(w)} BY {_fmt(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     for net in cells.module(name).PINS:
@@ -58,9 +63,12 @@ def macro(cell, name):
         if net in POWER:
             L.append("    SHAPE ABUTMENT ;")
         L += ["    PORT", "      LAYER Metal1 ;"] + sorted(set(_rect_line(p) for p in owned[net]))
+        if net in pins2:
+            L += ["      LAYER Metal2 ;"] + sorted(set(_rect_line(p) for p in pins2[net]))
         L += ["    END", f"  END {net}"]
     L += ["  OBS"]
-    for layer, polys in (("Metal1", obs), ("Metal2", _rects(cell, "Metal2"))):
+    # the Via1 cuts too: a router's Via1 on a pin must keep V1.b from them
+    for layer, polys in (("Metal1", obs), ("Via1", _rects(cell, "Via1")), ("Metal2", obs2)):
         if polys:
             L.append(f"    LAYER {layer} ;")
             L += sorted(set(_rect_line(p) for p in polys))
@@ -81,8 +89,8 @@ def write(path, names=None):
 
 
 def parse_pins(text):
-    """{macro: {pin: [(x0, y0, x1, y1), ...]}} from a LEF's PIN ... PORT ... RECT lines."""
-    out, macro, pin = {}, None, None
+    """{macro: {pin: [(layer, x0, y0, x1, y1), ...]}} from a LEF's PIN ... PORT ... RECT lines."""
+    out, macro, pin, layer = {}, None, None, None
     for line in text.splitlines():
         t = line.split()
         if not t:
@@ -95,25 +103,27 @@ def parse_pins(text):
             out[macro][pin] = []
         elif t[0] == "END" and len(t) > 1 and t[1] == pin:
             pin = None
+        elif t[0] == "LAYER":
+            layer = t[1]
         elif t[0] == "RECT" and pin:
-            out[macro][pin].append(tuple(float(v) for v in t[1:5]))
+            out[macro][pin].append((layer,) + tuple(float(v) for v in t[1:5]))
     return out
 
 
 def check_against_layout(text, layouts):
-    """Every LEF pin rectangle lies on Metal1 of the layout that carries a label of that
-    pin's net. layouts: {macro: gdstk cell}. Returns error messages."""
+    """Every LEF pin rectangle lies on drawn metal of its layer in the layout, and that
+    shape carries a label of the pin's net. layouts: {macro: gdstk cell}. Returns errors."""
     errs = []
     for macro, pins in parse_pins(text).items():
         cell = layouts[macro]
-        merged = gdstk.boolean(_rects(cell, "Metal1"), [], "or")
-        labels = [lb for lb in cell.labels if (lb.layer, lb.texttype) == LAYERS["Metal1.text"]]
         for pin, rects in pins.items():
-            for x0, y0, x1, y1 in rects:
+            for layer, x0, y0, x1, y1 in rects:
+                merged = gdstk.boolean(_rects(cell, layer), [], "or")
+                labels = [lb for lb in cell.labels if (lb.layer, lb.texttype) == LAYERS[f"{layer}.text"]]
                 box = gdstk.rectangle((x0, y0), (x1, y1))
                 home = [m for m in merged if not gdstk.boolean(box, m, "not")]
                 if not home:
-                    errs.append(f"{macro} pin {pin}: RECT {x0} {y0} {x1} {y1} is not on drawn Metal1")
+                    errs.append(f"{macro} pin {pin}: RECT {x0} {y0} {x1} {y1} is not on drawn {layer}")
                 elif not any(lb.text == pin and home[0].contain(lb.origin) for lb in labels):
-                    errs.append(f"{macro} pin {pin}: RECT {x0} {y0} {x1} {y1} lies on Metal1 labelled otherwise")
+                    errs.append(f"{macro} pin {pin}: RECT {x0} {y0} {x1} {y1} lies on {layer} labelled otherwise")
     return errs

@@ -1,11 +1,18 @@
 """Metal2 track assignment inside a cell: each net's lanes meet on one track, or two tracks
-bridged by a lane that reaches both. Greedy, most constrained net first."""
+bridged by a lane that reaches both. Depth-first, most constrained net first.
+
+A block router reaches a pin from above. A pin with several lanes has its Metal2 segment
+as a pin shape (Via2 lands on it); a pin with one lane keeps an access spot on a track of
+that lane where the router's Via1 and its Metal2 pad land clear of every in-cell Metal2
+shape. Without either, the Metal2 tracks can fence a Metal1 pin off completely."""
 from dataclasses import dataclass, field
 from itertools import combinations
 
 from .errors import GigasliceError
 from .floorplan import floorplan, snap
 from .rules import r
+
+BUDGET = 200000  # search steps before a cell is called unroutable
 
 
 @dataclass
@@ -95,8 +102,18 @@ def _search(order, options, tracks, chosen, budget):
     return False
 
 
-def route(cell, lanes, width):
-    """Assign tracks; set each lane's vias; return Metal2 segments (net, y, x0, x1)."""
+def _access_options(lanes):
+    """One-spot plans for a pin: a Via1 pad on any track of any of its lanes."""
+    fp = floorplan()
+    spots = [(t, ln) for ln in lanes for t in ln.tracks()]
+    centre = sum((ln.lo + ln.hi) / 2 for ln in lanes) / len(lanes)
+    spots.sort(key=lambda s: (abs(s[0] - centre), s[1].col))
+    return [[(t, [], (fp.col_x(ln.col) - fp.m2_end, fp.col_x(ln.col) + fp.m2_end))] for t, ln in spots]
+
+
+def route(cell, lanes, width, pins=()):
+    """Assign tracks and pin access spots; set each lane's vias.
+    Returns (Metal2 segments [(net, y, x0, x1)], access spots {pin: (x, y)})."""
     by_net = {}
     for ln in lanes:
         if ln.net not in ("VSS", "VDD"):
@@ -104,15 +121,24 @@ def route(cell, lanes, width):
     multi = {n: ls for n, ls in by_net.items() if len(ls) > 1}
     options = {n: _single_options(ls, width) + _pair_options(ls, width) for n, ls in multi.items()}
     span = {n: max(l.col for l in ls) - min(l.col for l in ls) for n, ls in multi.items()}
-    order = sorted(multi, key=lambda n: (len(options[n]), -span[n]))
+    for p in pins:
+        if len(by_net.get(p, ())) == 1:
+            options[("access", p)] = _access_options(by_net[p])
+            span[("access", p)] = 0
+    order = sorted(options, key=lambda n: (len(options[n]), -span[n]))
     tracks, chosen = Tracks(width), {}
-    if not _search(order, options, tracks, chosen, [200000]):
-        raise GigasliceError(f"{cell}: the nets do not fit on the Metal2 tracks; reorder its columns")
-    segments = []
+    if not _search(order, options, tracks, chosen, [BUDGET]):
+        raise GigasliceError(f"{cell}: the nets and pin access spots do not fit on the Metal2 tracks; "
+                             "reorder its columns")
+    segments, access = [], {}
     for net, plan in chosen.items():
+        if isinstance(net, tuple):
+            (t, _, (x0, x1)), = plan
+            access[net[1]] = (round((x0 + x1) / 2, 4), t)
+            continue
         for t, group, (x0, x1) in plan:
             segments.append((net, t, x0, x1))
             for ln in group:
                 if t not in ln.vias:
                     ln.vias.append(t)
-    return segments
+    return segments, access

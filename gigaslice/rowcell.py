@@ -191,11 +191,13 @@ class RowCell:
         spans_p = self.draw_row(cell, self.p)
         self.draw_gates(cell)
         lanes = self.lanes(spans_n, spans_p)
-        segments = route(self.name, lanes, self.width)
+        segments, self.access = route(self.name, lanes, self.width, self.pins)
         for ln in lanes:
             self._draw_lane(cell, ln)
         hw = r("Mn_a") / 2
         for net, t, x0, x1 in segments:
+            if net in self.pins:
+                draw.pin(cell, net, x0, t - hw, x1, t + hw, layer="Metal2")
             draw.rect(cell, "Metal2", x0, t - hw, x1, t + hw)
         for net, yc in (("VSS", 0.0), ("VDD", fp.height)):
             draw.pin(cell, net, 0, yc - fp.rail_half, self.width, yc + fp.rail_half)

@@ -13,6 +13,10 @@ PROJECT_RULES = {
     "site_width": 0.48,  # SITE CoreSite width, same file
     "rail_width": 0.44,  # Metal1 followpin width of the kit's rows (VDD/VSS pins in the kit LEF)
     "M2_pitch": 0.42,    # horizontal routing track pitch >= Mn_a + Mn_b, on the kit's 0.42 Metal1 grid
+    # Abutment with the kit's row cells (libs.ref/sg13g2_stdcell/gds, the same in every cell):
+    # a narrow kit cell between two of ours would otherwise leave an NWell gap below NW.b.
+    "nwell_y": 1.75,     # lower NWell edge above the VSS rail centre
+    "tap_x0": 0.24,      # first tap contact centre; then one per site, so neighbours' taps coincide
 }
 
 # GDS layer/datatype of the kit (libs.tech/klayout/tech/sg13g2.map).

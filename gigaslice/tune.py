@@ -103,7 +103,16 @@ def current(base, names):
     return [get(*VARIABLES[n][0][0]) for n in names]
 
 
+def _layout_sources():
+    """Digest of the code that draws the cells: a cached figure is stale when any of it changes."""
+    pkg = Path(__file__).parent
+    files = sorted([pkg / f for f in ("rules.py", "floorplan.py", "draw.py", "rowcell.py", "router.py")]
+                   + list((pkg / "cells").glob("*.py")))
+    return hashlib.sha1(b"".join(f.read_bytes() for f in files)).hexdigest()[:16]
+
+
 def _key(obj):
+    obj = {**obj, "layout": _layout_sources()}
     return hashlib.sha1(json.dumps(obj, sort_keys=True).encode()).hexdigest()[:16]
 
 

@@ -1,0 +1,23 @@
+# OpenROAD-flow-scripts configuration of apcdp_block on ihp-sg13g2 with the gigaslice cells.
+# gigaslice/block.py runs it with GS_ROOT (this checkout) and GS_GDS (the cells' GDS files).
+export DESIGN_NAME     = apcdp_block
+export DESIGN_NICKNAME = apcdp_block
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES = $(GS_ROOT)/block/apcdp_block.v
+export SDC_FILE      = $(GS_ROOT)/block/apcdp_block.sdc
+
+# the library as its users get it: the committed views, and the cells' layout
+export ADDITIONAL_LEFS      = $(GS_ROOT)/views/gigaslice.lef
+export ADDITIONAL_GDS       = $(GS_GDS)
+export ADDITIONAL_TYP_LIBS  = $(GS_ROOT)/views/gigaslice_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(GS_ROOT)/views/gigaslice_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(GS_ROOT)/views/gigaslice_fast_1p32V_m40C.lib
+
+# the power grid of this platform needs a die of about 100 um
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 20 20 80 80
+export PLACE_DENSITY = 0.55
+
+# fill cells alone: the kit's decap cells broke Metal1 spacing in a routed gcd (TOOLCHAIN.md)
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
