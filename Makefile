@@ -1,6 +1,7 @@
 # gigaslice: generated APCDP domino cells for IHP SG13G2.
 #   make all    set up, tune the sizes (the main job), then generate every cell, the slice
-#               and the array, run the kit's DRC and LVS, extract and simulate
+#               and the array, run the kit's DRC and LVS, extract and simulate, build the
+#               views and route a block with them (make block)
 #   make test   the test suite (CI runs this through .ci/run)
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -8,9 +9,9 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check test clean
+.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check block test clean
 
-all: setup tune cells drc lvs pex sim views originality pictures
+all: setup tune cells drc lvs pex sim views block originality pictures
 
 # klayout-pex needs Python 3.12 (the machine's pyenv has it); it cross-checks Magic's extraction
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
@@ -41,6 +42,8 @@ views: setup
 	$(PY) -m gigaslice views
 views-check: setup
 	$(PY) -m gigaslice views-check
+block: setup
+	$(PY) -m gigaslice block
 originality: setup
 	$(PY) -m gigaslice originality
 report: setup

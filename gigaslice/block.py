@@ -33,12 +33,12 @@ def _kit_lib(corner):
 
 
 def _inputs():
+    if not (FLOW_HOME / "Makefile").is_file():
+        raise GigasliceError(f"OpenROAD-flow-scripts not found at FLOW_HOME={FLOW_HOME}")
     need = [CONFIG, VIEWS / "gigaslice.lef", *LIBS.values()] + [gds.GDS_DIR / f"{c}.gds" for c in cells.NAMES]
     missing = [str(p) for p in need if not p.is_file()]
     if missing:
         raise GigasliceError(f"block needs {missing[0]} (run 'make cells' and keep views/)")
-    if not (FLOW_HOME / "Makefile").is_file():
-        raise GigasliceError(f"OpenROAD-flow-scripts not found at FLOW_HOME={FLOW_HOME}")
 
 
 def run_flow(jobs, log=print):

@@ -118,7 +118,7 @@ def cmd_tune(a):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
     ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune", "originality", "views",
-                                        "views-check"])
+                                        "views-check", "block"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
     ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
@@ -164,6 +164,12 @@ def main(argv=None):
             return 0 if all(r["xor_area_um2"] > 0 for r in rows) else 1
         if a.command == "tune":
             return cmd_tune(a)
+        if a.command == "block":
+            from . import block
+            s = block.run(jobs())
+            print(f"block: DRC {s['drc']} errors, LVS {s['lvs']}, worst setup slack {s['slack_max']} ns; "
+                  f"see {block.REPORT.relative_to(block.ROOT)}")
+            return 0 if s["drc"] == 0 and s["lvs_match"] else 1
         if a.command == "pictures":
             png.render_all()
             return 0

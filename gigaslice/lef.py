@@ -127,3 +127,36 @@ def check_against_layout(text, layouts):
                 elif not any(lb.text == pin and home[0].contain(lb.origin) for lb in labels):
                     errs.append(f"{macro} pin {pin}: RECT {x0} {y0} {x1} {y1} lies on {layer} labelled otherwise")
     return errs
+
+
+def pin_access(cell):
+    """{pin: how a block router reaches it}: "Metal2" when the pin has a Metal2 shape, else
+    the first (x, y) on a track of its Metal1 shape where a router's Via1 and the Metal2 pad
+    around it keep their spacings to every in-cell Via1 and Metal2 shape; None when nowhere."""
+    from .floorplan import floorplan
+    from .rules import r
+    fp = floorplan()
+    m2, v1 = _rects(cell, "Metal2"), _rects(cell, "Via1")
+    out = {}
+    for net, polys in pin_shapes(cell).items():
+        if net in POWER:
+            continue
+        if net in pin_shapes(cell, "Metal2"):
+            out[net] = "Metal2"
+            continue
+        out[net] = None
+        for p in polys:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            x = round((x0 + x1) / 2, 4)
+            for t in fp.tracks:
+                if not (y0 <= t - r("V1_a") / 2 and t + r("V1_a") / 2 <= y1):
+                    continue
+                g, hv = r("Mn_b"), r("V1_a") / 2 + r("V1_b")
+                pad = gdstk.rectangle((x - fp.m2_end - g, t - r("Mn_a") / 2 - g), (x + fp.m2_end + g, t + r("Mn_a") / 2 + g))
+                cut = gdstk.rectangle((x - hv, t - hv), (x + hv, t + hv))
+                if not gdstk.boolean(pad, m2, "and") and not gdstk.boolean(cut, v1, "and"):
+                    out[net] = (x, t)
+                    break
+            if out[net]:
+                break
+    return out

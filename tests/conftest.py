@@ -45,3 +45,28 @@ def simulation(signoff):
     data = json.loads((ROOT / "build/results/sim.json").read_text())
     data["rc"] = p.returncode
     return data
+
+
+# -- CI time: seconds per test module, recorded after a full passing run (gigaslice/citime.py)
+_STAGE_S = {}
+_T0 = [0.0]
+
+
+def pytest_sessionstart(session):
+    import time
+    _T0[0] = time.time()
+
+
+def pytest_runtest_logreport(report):
+    mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
+    _STAGE_S[mod] = _STAGE_S.get(mod, 0.0) + report.duration
+
+
+def pytest_sessionfinish(session, exitstatus):
+    import time
+    from gigaslice import citime
+    opts = session.config.option
+    full = not opts.keyword and not opts.markexpr and not opts.lf and \
+        {Path(a).resolve() for a in session.config.args} == {ROOT / "tests"}
+    if full and exitstatus == 0 and session.testscollected:
+        citime.record(_STAGE_S, time.time() - _T0[0])

@@ -71,3 +71,8 @@ def test_missing_parameter(tmp_path):
     (d / "gs_s2d.json").write_text(json.dumps(data))
     out = tmp_path / "gds"
     _fails_cleanly(gigaslice("cells", "--out", str(out), "--params", str(d)), out, "gs_s2d", "'wk'")
+
+
+def test_block_without_flow_scripts(tmp_path):
+    env = dict(os.environ, FLOW_HOME=str(tmp_path / "no-orfs"))
+    _fails_cleanly(gigaslice("block", env=env), tmp_path / "none", "FLOW_HOME")

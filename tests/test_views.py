@@ -2,6 +2,8 @@
 import re
 import subprocess
 
+import gdstk
+
 from conftest import ROOT, gigaslice
 from gigaslice import cells, gds, lef
 from gigaslice.rules import pdk_root
@@ -34,3 +36,14 @@ def test_lef_pins_lie_on_their_labelled_shapes():
     assert moved != text
     errs = lef.check_against_layout(moved, layouts)
     assert errs and "pin A_F" in errs[0], errs
+
+
+def test_every_pin_reachable_by_a_block_router():
+    for n in cells.NAMES:
+        access = lef.pin_access(gds.build_cell(n))
+        assert None not in access.values(), (n, access)
+    # damage: a Metal2 strip drawn over gs_dom_and2's one-lane input A fences it off
+    cell = gds.build_cell("gs_dom_and2")
+    x, _ = lef.pin_access(cell)["A"]
+    cell.add(gdstk.rectangle((x - 0.1, 0.4), (x + 0.1, 3.38), layer=10, datatype=0))
+    assert lef.pin_access(cell)["A"] is None

@@ -22,6 +22,8 @@ MACRO gs_slg_and2
         RECT 2.33 0.4 2.49 3.38 ;
         RECT 6.985 2.5 7.195 2.79 ;
         RECT 7.01 0.4 7.17 3.38 ;
+      LAYER Metal2 ;
+        RECT 2.265 2.545 7.235 2.745 ;
     END
   END A_T
   PIN A_F
@@ -41,6 +43,8 @@ MACRO gs_slg_and2
         RECT 1.55 0.4 1.71 3.38 ;
         RECT 9.325 1.66 9.535 1.95 ;
         RECT 9.35 0.4 9.51 3.38 ;
+      LAYER Metal2 ;
+        RECT 1.485 1.705 9.575 1.905 ;
     END
   END B_T
   PIN B_F
@@ -52,6 +56,8 @@ MACRO gs_slg_and2
         RECT 6.23 0.4 6.39 3.38 ;
         RECT 8.545 2.08 8.755 2.37 ;
         RECT 8.57 0.4 8.73 3.38 ;
+      LAYER Metal2 ;
+        RECT 6.165 2.125 8.795 2.325 ;
     END
   END B_F
   PIN PCB
@@ -63,6 +69,8 @@ MACRO gs_slg_and2
         RECT 0.77 0.4 0.93 3.38 ;
         RECT 5.425 2.08 5.635 2.37 ;
         RECT 5.45 0.4 5.61 3.38 ;
+      LAYER Metal2 ;
+        RECT 0.705 2.125 5.675 2.325 ;
     END
   END PCB
   PIN Y_T
@@ -74,6 +82,8 @@ MACRO gs_slg_and2
         RECT 3.11 0.4 3.27 3.38 ;
         RECT 4.255 0.82 4.465 1.11 ;
         RECT 4.28 0.4 4.44 3.38 ;
+      LAYER Metal2 ;
+        RECT 3.045 0.865 4.505 1.065 ;
     END
   END Y_T
   PIN Y_F
@@ -85,6 +95,8 @@ MACRO gs_slg_and2
         RECT 10.13 0.4 10.29 3.38 ;
         RECT 11.275 1.66 11.485 1.95 ;
         RECT 11.3 0.4 11.46 3.38 ;
+      LAYER Metal2 ;
+        RECT 10.065 1.705 11.525 1.905 ;
     END
   END Y_F
   PIN VDD
@@ -94,10 +106,10 @@ MACRO gs_slg_and2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 12 4 ;
-        RECT 0.38 1.715 0.54 3.78 ;
-        RECT 10.52 1.715 10.68 3.78 ;
-        RECT 3.5 1.715 3.66 3.78 ;
-        RECT 5.06 1.715 5.22 3.78 ;
+        RECT 0.38 1.84 0.54 3.78 ;
+        RECT 10.52 1.84 10.68 3.78 ;
+        RECT 3.5 1.84 3.66 3.78 ;
+        RECT 5.06 1.84 5.22 3.78 ;
     END
   END VDD
   PIN VSS
@@ -107,10 +119,10 @@ MACRO gs_slg_and2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 12 0.22 ;
-        RECT 0.38 0 0.54 1.535 ;
-        RECT 10.52 0 10.68 1.535 ;
-        RECT 3.5 0 3.66 1.535 ;
-        RECT 5.06 0 5.22 1.535 ;
+        RECT 0.38 0 0.54 1.66 ;
+        RECT 10.52 0 10.68 1.66 ;
+        RECT 3.5 0 3.66 1.66 ;
+        RECT 5.06 0 5.22 1.66 ;
     END
   END VSS
   OBS
@@ -118,11 +130,11 @@ MACRO gs_slg_and2
         RECT 1.135 1.24 1.345 1.53 ;
         RECT 1.16 1.24 1.32 3.255 ;
         RECT 10.885 2.92 11.095 3.21 ;
-        RECT 10.91 1.495 11.07 3.21 ;
+        RECT 10.91 1.62 11.07 3.21 ;
         RECT 2.695 1.24 2.905 1.53 ;
         RECT 2.72 0.6 2.88 3.28 ;
         RECT 3.865 1.24 4.075 1.53 ;
-        RECT 3.89 1.24 4.05 1.805 ;
+        RECT 3.89 1.24 4.05 1.88 ;
         RECT 5.815 1.24 6.025 1.53 ;
         RECT 5.815 2.92 6.025 3.21 ;
         RECT 5.84 0.53 6 1.53 ;
@@ -137,16 +149,34 @@ MACRO gs_slg_and2
         RECT 9.715 2.92 9.925 3.21 ;
         RECT 9.74 0.6 9.9 1.165 ;
         RECT 9.74 2.815 9.9 3.38 ;
+    LAYER Via1 ;
+        RECT 0.755 2.13 0.945 2.32 ;
+        RECT 1.145 1.29 1.335 1.48 ;
+        RECT 1.535 1.71 1.725 1.9 ;
+        RECT 10.115 1.71 10.305 1.9 ;
+        RECT 10.895 2.97 11.085 3.16 ;
+        RECT 11.285 1.71 11.475 1.9 ;
+        RECT 2.315 2.55 2.505 2.74 ;
+        RECT 2.705 1.29 2.895 1.48 ;
+        RECT 3.095 0.87 3.285 1.06 ;
+        RECT 3.875 1.29 4.065 1.48 ;
+        RECT 4.265 0.87 4.455 1.06 ;
+        RECT 5.435 2.13 5.625 2.32 ;
+        RECT 5.825 1.29 6.015 1.48 ;
+        RECT 5.825 2.97 6.015 3.16 ;
+        RECT 6.215 2.13 6.405 2.32 ;
+        RECT 6.995 2.55 7.185 2.74 ;
+        RECT 7.385 2.97 7.575 3.16 ;
+        RECT 8.165 0.87 8.355 1.06 ;
+        RECT 8.555 2.13 8.745 2.32 ;
+        RECT 8.945 1.29 9.135 1.48 ;
+        RECT 9.335 1.71 9.525 1.9 ;
+        RECT 9.725 0.87 9.915 1.06 ;
+        RECT 9.725 2.97 9.915 3.16 ;
     LAYER Metal2 ;
-        RECT 0.705 2.125 5.675 2.325 ;
         RECT 1.095 1.285 4.115 1.485 ;
-        RECT 1.485 1.705 9.575 1.905 ;
-        RECT 10.065 1.705 11.525 1.905 ;
-        RECT 2.265 2.545 7.235 2.745 ;
-        RECT 3.045 0.865 4.505 1.065 ;
         RECT 5.775 1.285 9.185 1.485 ;
         RECT 5.775 2.965 11.135 3.165 ;
-        RECT 6.165 2.125 8.795 2.325 ;
         RECT 8.115 0.865 9.965 1.065 ;
   END
 END gs_slg_and2
@@ -167,6 +197,8 @@ MACRO gs_slgl_and2
         RECT 3.11 0.4 3.27 3.38 ;
         RECT 7.765 0.82 7.975 1.11 ;
         RECT 7.79 0.4 7.95 3.38 ;
+      LAYER Metal2 ;
+        RECT 3.045 0.865 8.015 1.065 ;
     END
   END A_T
   PIN A_F
@@ -186,6 +218,8 @@ MACRO gs_slgl_and2
         RECT 10.13 0.4 10.29 3.38 ;
         RECT 2.305 2.08 2.515 2.37 ;
         RECT 2.33 0.4 2.49 3.38 ;
+      LAYER Metal2 ;
+        RECT 2.265 2.125 10.355 2.325 ;
     END
   END B_T
   PIN B_F
@@ -197,6 +231,8 @@ MACRO gs_slgl_and2
         RECT 7.01 0.4 7.17 3.38 ;
         RECT 9.325 2.92 9.535 3.21 ;
         RECT 9.35 0.4 9.51 3.38 ;
+      LAYER Metal2 ;
+        RECT 6.945 2.965 9.575 3.165 ;
     END
   END B_F
   PIN EN_T
@@ -224,6 +260,8 @@ MACRO gs_slgl_and2
         RECT 0.77 0.4 0.93 3.38 ;
         RECT 10.885 1.66 11.095 1.95 ;
         RECT 10.91 0.4 11.07 3.38 ;
+      LAYER Metal2 ;
+        RECT 0.705 1.705 11.135 1.905 ;
     END
   END PCB
   PIN Y_T
@@ -235,6 +273,8 @@ MACRO gs_slgl_and2
         RECT 3.89 0.4 4.05 3.38 ;
         RECT 5.035 0.4 5.245 0.69 ;
         RECT 5.06 0.4 5.22 3.38 ;
+      LAYER Metal2 ;
+        RECT 3.825 0.445 5.285 0.645 ;
     END
   END Y_T
   PIN Y_F
@@ -246,6 +286,8 @@ MACRO gs_slgl_and2
         RECT 12.08 0.4 12.24 3.38 ;
         RECT 13.225 1.66 13.435 1.95 ;
         RECT 13.25 0.4 13.41 3.38 ;
+      LAYER Metal2 ;
+        RECT 12.015 1.705 13.475 1.905 ;
     END
   END Y_F
   PIN VDD
@@ -255,10 +297,10 @@ MACRO gs_slgl_and2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 14.4 4 ;
-        RECT 0.38 1.715 0.54 3.78 ;
-        RECT 11.3 1.715 11.46 3.78 ;
+        RECT 0.38 1.84 0.54 3.78 ;
+        RECT 11.3 1.84 11.46 3.78 ;
         RECT 12.86 0.4 13.02 3.78 ;
-        RECT 4.28 1.715 4.44 3.78 ;
+        RECT 4.28 1.84 4.44 3.78 ;
     END
   END VDD
   PIN VSS
@@ -268,9 +310,9 @@ MACRO gs_slgl_and2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 14.4 0.22 ;
-        RECT 0.38 0 0.54 1.535 ;
-        RECT 11.3 0 11.46 1.535 ;
-        RECT 4.28 0 4.44 1.535 ;
+        RECT 0.38 0 0.54 1.66 ;
+        RECT 11.3 0 11.46 1.66 ;
+        RECT 4.28 0 4.44 1.66 ;
     END
   END VSS
   OBS
@@ -293,7 +335,7 @@ MACRO gs_slgl_and2
         RECT 3.475 2.92 3.685 3.21 ;
         RECT 3.5 0.6 3.66 3.28 ;
         RECT 4.645 2.92 4.855 3.21 ;
-        RECT 4.67 1.495 4.83 3.21 ;
+        RECT 4.67 1.62 4.83 3.21 ;
         RECT 5.815 1.24 6.025 1.53 ;
         RECT 5.84 0.6 6 1.53 ;
         RECT 6.595 2.5 6.805 2.79 ;
@@ -304,17 +346,39 @@ MACRO gs_slgl_and2
         RECT 8.96 0.6 9.12 1.53 ;
         RECT 9.715 2.5 9.925 2.79 ;
         RECT 9.74 0.6 9.9 2.79 ;
+    LAYER Via1 ;
+        RECT 0.755 1.71 0.945 1.9 ;
+        RECT 1.145 1.29 1.335 1.48 ;
+        RECT 1.145 2.97 1.335 3.16 ;
+        RECT 1.925 2.55 2.115 2.74 ;
+        RECT 10.115 2.13 10.305 2.32 ;
+        RECT 10.505 1.29 10.695 1.48 ;
+        RECT 10.505 2.55 10.695 2.74 ;
+        RECT 10.895 1.71 11.085 1.9 ;
+        RECT 11.675 0.45 11.865 0.64 ;
+        RECT 11.675 2.55 11.865 2.74 ;
+        RECT 12.065 1.71 12.255 1.9 ;
+        RECT 13.235 1.71 13.425 1.9 ;
+        RECT 13.625 0.45 13.815 0.64 ;
+        RECT 2.315 2.13 2.505 2.32 ;
+        RECT 3.095 0.87 3.285 1.06 ;
+        RECT 3.485 2.97 3.675 3.16 ;
+        RECT 3.875 0.45 4.065 0.64 ;
+        RECT 4.655 2.97 4.845 3.16 ;
+        RECT 5.045 0.45 5.235 0.64 ;
+        RECT 5.825 1.29 6.015 1.48 ;
+        RECT 6.605 2.55 6.795 2.74 ;
+        RECT 6.995 2.97 7.185 3.16 ;
+        RECT 7.775 0.87 7.965 1.06 ;
+        RECT 8.165 0.45 8.355 0.64 ;
+        RECT 8.945 1.29 9.135 1.48 ;
+        RECT 9.335 2.97 9.525 3.16 ;
+        RECT 9.725 2.55 9.915 2.74 ;
     LAYER Metal2 ;
-        RECT 0.705 1.705 11.135 1.905 ;
         RECT 1.095 1.285 6.065 1.485 ;
         RECT 1.095 2.965 4.895 3.165 ;
         RECT 1.875 2.545 9.965 2.745 ;
         RECT 10.455 2.545 11.915 2.745 ;
-        RECT 12.015 1.705 13.475 1.905 ;
-        RECT 2.265 2.125 10.355 2.325 ;
-        RECT 3.045 0.865 8.015 1.065 ;
-        RECT 3.825 0.445 5.285 0.645 ;
-        RECT 6.945 2.965 9.575 3.165 ;
         RECT 8.115 0.445 13.865 0.645 ;
         RECT 8.895 1.285 10.745 1.485 ;
   END
@@ -360,6 +424,8 @@ MACRO gs_dom_and2
         RECT 3.5 0.4 3.66 3.38 ;
         RECT 4.645 2.08 4.855 2.37 ;
         RECT 4.67 0.4 4.83 3.38 ;
+      LAYER Metal2 ;
+        RECT 3.435 2.125 4.895 2.325 ;
     END
   END Y
   PIN VDD
@@ -369,7 +435,7 @@ MACRO gs_dom_and2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
-        RECT 2.72 1.715 2.88 3.78 ;
+        RECT 2.72 1.84 2.88 3.78 ;
         RECT 4.28 0.4 4.44 3.78 ;
     END
   END VDD
@@ -380,7 +446,7 @@ MACRO gs_dom_and2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.76 0.22 ;
-        RECT 2.72 0 2.88 1.535 ;
+        RECT 2.72 0 2.88 1.66 ;
     END
   END VSS
   OBS
@@ -390,12 +456,18 @@ MACRO gs_dom_and2
         RECT 1.915 1.66 2.125 1.95 ;
         RECT 1.94 1.66 2.1 3.255 ;
         RECT 3.085 1.66 3.295 1.95 ;
-        RECT 3.11 1.495 3.27 2.06 ;
+        RECT 3.11 1.62 3.27 2.185 ;
         RECT 5.035 1.66 5.245 1.95 ;
         RECT 5.06 1.66 5.22 3.28 ;
+    LAYER Via1 ;
+        RECT 0.365 1.71 0.555 1.9 ;
+        RECT 1.925 1.71 2.115 1.9 ;
+        RECT 3.095 1.71 3.285 1.9 ;
+        RECT 3.485 2.13 3.675 2.32 ;
+        RECT 4.655 2.13 4.845 2.32 ;
+        RECT 5.045 1.71 5.235 1.9 ;
     LAYER Metal2 ;
         RECT 0.315 1.705 5.285 1.905 ;
-        RECT 3.435 2.125 4.895 2.325 ;
   END
 END gs_dom_and2
 
@@ -431,6 +503,8 @@ MACRO gs_s2d
         RECT 2.72 0.4 2.88 3.38 ;
         RECT 3.865 2.08 4.075 2.37 ;
         RECT 3.89 0.4 4.05 3.38 ;
+      LAYER Metal2 ;
+        RECT 2.655 2.125 4.115 2.325 ;
     END
   END Y_T
   PIN Y_F
@@ -446,6 +520,8 @@ MACRO gs_s2d
         RECT 2.33 0.4 2.49 3.38 ;
         RECT 4.255 1.66 4.465 1.95 ;
         RECT 4.28 0.4 4.44 3.38 ;
+      LAYER Metal2 ;
+        RECT 0.315 1.705 4.505 1.905 ;
     END
   END Y_F
   PIN VDD
@@ -455,7 +531,7 @@ MACRO gs_s2d
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.28 4 ;
-        RECT 1.94 1.715 2.1 3.78 ;
+        RECT 1.94 1.84 2.1 3.78 ;
         RECT 3.5 0.4 3.66 3.78 ;
     END
   END VDD
@@ -466,13 +542,17 @@ MACRO gs_s2d
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        RECT 1.94 0 2.1 1.535 ;
+        RECT 1.94 0 2.1 1.66 ;
     END
   END VSS
   OBS
-    LAYER Metal2 ;
-        RECT 0.315 1.705 4.505 1.905 ;
-        RECT 2.655 2.125 4.115 2.325 ;
+    LAYER Via1 ;
+        RECT 0.365 1.71 0.555 1.9 ;
+        RECT 1.145 1.71 1.335 1.9 ;
+        RECT 2.315 1.71 2.505 1.9 ;
+        RECT 2.705 2.13 2.895 2.32 ;
+        RECT 3.875 2.13 4.065 2.32 ;
+        RECT 4.265 1.71 4.455 1.9 ;
   END
 END gs_s2d
 
@@ -514,8 +594,8 @@ MACRO gs_cd
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.28 4 ;
-        RECT 0.38 1.715 0.54 3.78 ;
-        RECT 3.5 1.715 3.66 3.78 ;
+        RECT 0.38 1.84 0.54 3.78 ;
+        RECT 3.5 1.84 3.66 3.78 ;
     END
   END VDD
   PIN VSS
@@ -526,7 +606,7 @@ MACRO gs_cd
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
         RECT 1.16 0 1.32 3.38 ;
-        RECT 3.5 0 3.66 1.535 ;
+        RECT 3.5 0 3.66 1.66 ;
     END
   END VSS
   OBS
@@ -538,9 +618,15 @@ MACRO gs_cd
         RECT 2.695 1.66 2.905 1.95 ;
         RECT 2.72 0.52 2.88 3.165 ;
         RECT 3.085 1.24 3.295 1.53 ;
-        RECT 3.11 1.24 3.27 1.805 ;
+        RECT 3.11 1.24 3.27 1.88 ;
         RECT 3.865 1.66 4.075 1.95 ;
-        RECT 3.89 1.495 4.05 2.06 ;
+        RECT 3.89 1.62 4.05 2.185 ;
+    LAYER Via1 ;
+        RECT 0.365 1.29 0.555 1.48 ;
+        RECT 1.925 1.29 2.115 1.48 ;
+        RECT 2.705 1.71 2.895 1.9 ;
+        RECT 3.095 1.29 3.285 1.48 ;
+        RECT 3.875 1.71 4.065 1.9 ;
     LAYER Metal2 ;
         RECT 0.315 1.285 3.335 1.485 ;
         RECT 2.655 1.705 4.115 1.905 ;
@@ -563,6 +649,8 @@ MACRO gs_c2
         RECT 0.77 0.4 0.93 3.38 ;
         RECT 3.085 1.24 3.295 1.53 ;
         RECT 3.11 0.4 3.27 3.38 ;
+      LAYER Metal2 ;
+        RECT 0.705 1.285 3.335 1.485 ;
     END
   END A
   PIN B
@@ -574,6 +662,8 @@ MACRO gs_c2
         RECT 1.55 0.4 1.71 3.38 ;
         RECT 3.865 2.92 4.075 3.21 ;
         RECT 3.89 0.4 4.05 3.38 ;
+      LAYER Metal2 ;
+        RECT 1.485 2.965 4.115 3.165 ;
     END
   END B
   PIN Q
@@ -585,6 +675,8 @@ MACRO gs_c2
         RECT 2.33 0.4 2.49 3.38 ;
         RECT 5.815 1.66 6.025 1.95 ;
         RECT 5.84 0.4 6 3.38 ;
+      LAYER Metal2 ;
+        RECT 2.265 1.705 6.065 1.905 ;
     END
   END Q
   PIN VDD
@@ -594,9 +686,9 @@ MACRO gs_c2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.72 4 ;
-        RECT 0.38 1.715 0.54 3.78 ;
-        RECT 3.5 1.715 3.66 3.78 ;
-        RECT 5.06 1.715 5.22 3.78 ;
+        RECT 0.38 1.84 0.54 3.78 ;
+        RECT 3.5 1.84 3.66 3.78 ;
+        RECT 5.06 1.84 5.22 3.78 ;
     END
   END VDD
   PIN VSS
@@ -606,9 +698,9 @@ MACRO gs_c2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 6.72 0.22 ;
-        RECT 0.38 0 0.54 1.535 ;
-        RECT 3.5 0 3.66 1.535 ;
-        RECT 5.06 0 5.22 1.535 ;
+        RECT 0.38 0 0.54 1.66 ;
+        RECT 3.5 0 3.66 1.66 ;
+        RECT 5.06 0 5.22 1.66 ;
     END
   END VSS
   OBS
@@ -624,12 +716,22 @@ MACRO gs_c2
         RECT 4.28 0.5 4.44 1.11 ;
         RECT 4.28 2.5 4.44 3.23 ;
         RECT 5.425 2.08 5.635 2.37 ;
-        RECT 5.45 1.495 5.61 2.37 ;
+        RECT 5.45 1.62 5.61 2.37 ;
+    LAYER Via1 ;
+        RECT 0.755 1.29 0.945 1.48 ;
+        RECT 1.535 2.97 1.725 3.16 ;
+        RECT 1.925 2.13 2.115 2.32 ;
+        RECT 2.315 1.71 2.505 1.9 ;
+        RECT 2.705 0.87 2.895 1.06 ;
+        RECT 2.705 2.55 2.895 2.74 ;
+        RECT 3.095 1.29 3.285 1.48 ;
+        RECT 3.875 2.97 4.065 3.16 ;
+        RECT 4.265 0.87 4.455 1.06 ;
+        RECT 4.265 2.55 4.455 2.74 ;
+        RECT 5.435 2.13 5.625 2.32 ;
+        RECT 5.825 1.71 6.015 1.9 ;
     LAYER Metal2 ;
-        RECT 0.705 1.285 3.335 1.485 ;
-        RECT 1.485 2.965 4.115 3.165 ;
         RECT 1.875 2.125 5.675 2.325 ;
-        RECT 2.265 1.705 6.065 1.905 ;
         RECT 2.655 0.865 4.505 1.065 ;
         RECT 2.655 2.545 4.505 2.745 ;
   END
@@ -651,6 +753,8 @@ MACRO gs_ctree
         RECT 0.77 0.4 0.93 3.38 ;
         RECT 3.865 1.24 4.075 1.53 ;
         RECT 3.89 0.4 4.05 3.38 ;
+      LAYER Metal2 ;
+        RECT 0.705 1.285 4.115 1.485 ;
     END
   END A
   PIN B
@@ -662,6 +766,8 @@ MACRO gs_ctree
         RECT 1.55 0.4 1.71 3.38 ;
         RECT 4.645 2.92 4.855 3.21 ;
         RECT 4.67 0.4 4.83 3.38 ;
+      LAYER Metal2 ;
+        RECT 1.485 2.965 4.895 3.165 ;
     END
   END B
   PIN C
@@ -673,6 +779,8 @@ MACRO gs_ctree
         RECT 2.33 0.4 2.49 3.38 ;
         RECT 5.425 0.4 5.635 0.69 ;
         RECT 5.45 0.4 5.61 3.38 ;
+      LAYER Metal2 ;
+        RECT 2.265 0.445 5.675 0.645 ;
     END
   END C
   PIN Q
@@ -684,6 +792,8 @@ MACRO gs_ctree
         RECT 3.11 0.4 3.27 3.38 ;
         RECT 6.595 1.66 6.805 1.95 ;
         RECT 6.62 0.4 6.78 3.38 ;
+      LAYER Metal2 ;
+        RECT 3.045 1.705 6.845 1.905 ;
     END
   END Q
   PIN VDD
@@ -693,9 +803,9 @@ MACRO gs_ctree
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 7.2 4 ;
-        RECT 0.38 1.715 0.54 3.78 ;
-        RECT 4.28 1.715 4.44 3.78 ;
-        RECT 5.84 1.715 6 3.78 ;
+        RECT 0.38 1.84 0.54 3.78 ;
+        RECT 4.28 1.84 4.44 3.78 ;
+        RECT 5.84 1.84 6 3.78 ;
     END
   END VDD
   PIN VSS
@@ -705,9 +815,9 @@ MACRO gs_ctree
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 7.2 0.22 ;
-        RECT 0.38 0 0.54 1.535 ;
-        RECT 4.28 0 4.44 1.535 ;
-        RECT 5.84 0 6 1.535 ;
+        RECT 0.38 0 0.54 1.66 ;
+        RECT 4.28 0 4.44 1.66 ;
+        RECT 5.84 0 6 1.66 ;
     END
   END VSS
   OBS
@@ -723,13 +833,24 @@ MACRO gs_ctree
         RECT 5.06 0.5 5.22 1.11 ;
         RECT 5.06 2.5 5.22 3.23 ;
         RECT 6.205 2.08 6.415 2.37 ;
-        RECT 6.23 1.495 6.39 2.37 ;
+        RECT 6.23 1.62 6.39 2.37 ;
+    LAYER Via1 ;
+        RECT 0.755 1.29 0.945 1.48 ;
+        RECT 1.535 2.97 1.725 3.16 ;
+        RECT 2.315 0.45 2.505 0.64 ;
+        RECT 2.705 2.13 2.895 2.32 ;
+        RECT 3.095 1.71 3.285 1.9 ;
+        RECT 3.485 0.87 3.675 1.06 ;
+        RECT 3.485 2.55 3.675 2.74 ;
+        RECT 3.875 1.29 4.065 1.48 ;
+        RECT 4.655 2.97 4.845 3.16 ;
+        RECT 5.045 0.87 5.235 1.06 ;
+        RECT 5.045 2.55 5.235 2.74 ;
+        RECT 5.435 0.45 5.625 0.64 ;
+        RECT 6.215 2.13 6.405 2.32 ;
+        RECT 6.605 1.71 6.795 1.9 ;
     LAYER Metal2 ;
-        RECT 0.705 1.285 4.115 1.485 ;
-        RECT 1.485 2.965 4.895 3.165 ;
-        RECT 2.265 0.445 5.675 0.645 ;
         RECT 2.655 2.125 6.455 2.325 ;
-        RECT 3.045 1.705 6.845 1.905 ;
         RECT 3.435 0.865 5.285 1.065 ;
         RECT 3.435 2.545 5.285 2.745 ;
   END

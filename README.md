@@ -9,12 +9,15 @@ library for the IHP SG13G2 open kit.
 make all     # set up (venvs with gdstk, numpy, scipy, matplotlib; klayout-pex), run the tuner
              # (sizes for the least energy per data set, written to params/), then generate
              # every cell, the slice and the array, run the kit's DRC and LVS, extract and
-             # simulate them; reports in reports/ and tests/cases/, PNGs in build/png/
+             # simulate them, rebuild the views and route a block with them (OpenROAD-flow-
+             # scripts, then the kit's DRC and LVS on the merged GDS); reports in reports/
+             # and tests/cases/, PNGs in build/png/
 make test    # the test suite; .ci/run calls this on a clean clone
 ```
 Needs `PDK_ROOT` pointing at the folder holding `ihp-sg13g2` (default `/opt/pdk`), KLayout
 with the kit's Python at `/opt/eda/bin/python` (override with `KIT_PYTHON`), and Icarus
-Verilog for the model tests.
+Verilog for the model tests, OpenROAD-flow-scripts at `FLOW_HOME` (default `/opt/orfs/flow`)
+with `openroad` and `sta` on the PATH for the block.
 
 ## Where things are
 | what | where |
@@ -36,6 +39,8 @@ Verilog for the model tests.
 | tuner and its reports | `gigaslice/tune.py`, `gigaslice/tune_report.py` |
 | views: LEF and Liberty (committed in `views/`), characterisation | `gigaslice/lef.py`, `gigaslice/liberty.py`, `gigaslice/charlib.py`, `docs/liberty.md` |
 | originality XOR against the kit's cells | `gigaslice/originality.py`, `scripts/originality.py` |
+| routed block (Verilog, SDC, ORFS config; runner) | `block/`, `gigaslice/block.py`, `reports/block.md` |
+| CI time per stage and core count | `gigaslice/citime.py`, `reports/ci_time.md` |
 | reports written by runs | `reports/` (short, committed); PNGs and all build output in `build/` |
 
 ## Cells
@@ -50,6 +55,6 @@ Verilog for the model tests.
 | `gs_ctree` | A B C -> Q | three-input C-element, the node of a completion tree |
 
 `PCB` low precharges, high evaluates. Step by step: `make tune`, `make cells`, `make drc`,
-`make lvs`, `make pex`, `make sim`, `make pictures`; `python -m gigaslice drc gs_c2` checks
+`make lvs`, `make pex`, `make sim`, `make views`, `make block`, `make pictures`; `python -m gigaslice drc gs_c2` checks
 one cell; `python -m gigaslice tune --help` lists the tuner's options (variables, population,
 generations, cycle bound, `--no-apply`). `JOBS=n` limits the parallel workers.

@@ -14,11 +14,16 @@ table (`sg13g2_tech_default.json`) and the few values in `PROJECT_RULES`
 - **Taps in every cell (tap policy):** a substrate tie (Activ + pSD) under VSS and an
   N-well tie (Activ in NWell, no pSD) under VDD, contacted at every site. Each cell is
   then DRC- and LVS-clean alone (no LU.a/LU.b, no floating bodies) and no tap or end
-  cell is needed; the cost is the rail-width strip the kit's cells pay too. Tap Activ
-  stops 0.33 um inside each side so that NWell encloses it (NW.e) within the cell and
-  neighbours' taps keep Act.b apart.
-- **Wells and implants end at the cell edge** (NWell from y = 1.625 to 4.17 above the
-  VDD rail, pSD bands full width), so abutted or mirrored neighbours merge them.
+  cell is needed; the cost is the rail-width strip the kit's cells pay too.
+- **Abutment with the kit's cells** (found by the routed block, issue 6): the tap Activ
+  runs edge to edge and its contacts sit at x = 0.24 + 0.48 k, where the kit's row cells
+  put theirs, so a neighbour's tap merges with ours instead of leaving Cnt.b / Act.b
+  gaps. NWell starts at y = 1.75 like the kit's (`nwell_y`): with our earlier 1.625 a
+  one-site kit cell between two of ours left a 0.48 um NWell gap (NW.b). Because the
+  taps reach the edge, NWell reaches NW.e (0.24) and the substrate pSD pSD.c1 (0.07)
+  past each side, as the kit's do.
+- **Wells and implants** (NWell from y = 1.75 to 4.17 above the VSS rail centre, pSD
+  bands), so abutted or mirrored neighbours merge them.
   The first column sits 0.46 um in from each side (NW.c + Cnt.c + Cnt.a/2) so a lone
   cell's PMOS Activ is enclosed by its own NWell.
 
@@ -27,8 +32,8 @@ table (`sg13g2_tech_default.json`) and the few values in `PROJECT_RULES`
 |---|---|---|
 | NMOS Activ bottom | 0.48 | tap half-height 0.15 + pSD.c1 + pSD.j |
 | NMOS Activ top (max), so W_n <= 0.835 | 1.315 | 38 % of the band left after the N-P gap (NMOS-heavy domino, but PMOS is slower) |
-| NWell / PMOS pSD edge; gate contacts | 1.625 | + NW.d; gate contacts sit on this line, Cnt.e clear of both bands |
-| PMOS Activ bottom (min), so W_p <= 1.365 | 1.935 | + NW.c |
+| NWell / PMOS pSD edge; gate contacts | 1.75 | the kit's NWell edge (at least NMOS top + NW.d); gate contacts sit on this line |
+| PMOS Activ bottom (min), so W_p <= 1.24 | 2.06 | + NW.c |
 | PMOS Activ top | 3.30 | N-tie Activ bottom - pSD.d1 - pSD.i |
 
 NMOS Activ is bottom-aligned and PMOS top-aligned; each transistor has its own width,
@@ -46,8 +51,14 @@ so stacks, footers, keepers and inverters are sized independently.
   the upper three (PMOS side); whole lanes reach all seven. `gigaslice/router.py`
   assigns nets to tracks depth first, most constrained first, with a two-track option
   bridged by a lane that reaches both.
-- **Pins:** Metal1, on the net's lanes, full lane height (0.40 to 3.38 um) so a router
-  can drop a via at any Metal2 track that is free there. Power pins are the rails.
+- **Pins:** Metal1, on the net's lanes, full lane height (0.40 to 3.38 um). The block
+  router (ORFS on ihp-sg13g2) runs Metal2 vertically, so a Metal1 lane fenced by in-cell
+  Metal2 tracks above and below every via site cannot be reached (DRT-0073 in the first
+  block run). Hence: a pin with several lanes also has its in-cell Metal2 segment as a
+  pin shape (Via2 from Metal3 lands on it); a pin with one lane keeps an access spot, a
+  track position on its lane left free of in-cell Metal2 so a router's Via1 and Metal2
+  pad fit (the in-cell router reserves it like a net). Via1 cuts are in the LEF OBS.
+  `lef.pin_access` checks both per cell. Power pins are the rails.
 - Metal3 is left free in every cell; the slice uses it for its wiring.
 
 ## Bit slice and array
