@@ -9,12 +9,12 @@ the kit's decks.
 |---|---|
 | die / core | 100.0 x 100.0 um / 3375 um2 |
 | standard-cell area, utilisation | 885 um2, 26 % |
-| worst slack (typ, routed parasitics) | setup 1.332 ns, hold 2.456 ns |
+| worst slack (typ, routed parasitics) | setup 1.314 ns, hold 2.461 ns |
 | our cells on reported paths | gs_c2, gs_cd, gs_ctree, gs_dom_and2, gs_s2d, gs_slg_and2, gs_slgl_and2 |
 | DRC (run_drc.py --no_density) | 0 errors  |
 | LVS (run_lvs.py --run_mode=deep, fill cells included) | Comparison mode: PASS (netlists match). |
-| flow time (synthesis to final GDS, 8 cores) | 49 s |
-| sign-off time | DRC 25 s, LVS 5 s |
+| flow time (synthesis to final GDS, 8 cores) | 41 s |
+| sign-off time | DRC 22 s, LVS 4 s |
 
 ## Cells by master
 
@@ -28,7 +28,7 @@ the kit's decks.
 | gs_slg_and2 | 2 |
 | gs_slgl_and2 | 1 |
 | sg13g2_buf_1 (kit) | 23 |
-| sg13g2_fill_1 (kit) | 20 |
-| sg13g2_fill_2 (kit) | 676 |
+| sg13g2_fill_1 (kit) | 24 |
+| sg13g2_fill_2 (kit) | 674 |
 
 OpenSTA output (worst paths, one path through each of our cells, checks): reports/block_timing.txt.

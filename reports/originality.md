@@ -4,10 +4,10 @@ Written by `make originality`. Activ, GatPoly and Metal1, each of our cells as d
 
 | cell | closest kit cell | orientation | XOR area um2 |
 |---|---|---|---|
-| gs_slg_and2 | sg13g2_ebufn_2 | as drawn | 38.3988 |
-| gs_slgl_and2 | sg13g2_fill_8 | as drawn | 45.7507 |
-| gs_dom_and2 | sg13g2_and4_1 | as drawn | 15.2645 |
-| gs_s2d | sg13g2_and4_1 | as drawn | 14.8556 |
-| gs_cd | sg13g2_ebufn_2 | as drawn | 14.1735 |
-| gs_c2 | sg13g2_and4_1 | as drawn | 19.3558 |
-| gs_ctree | sg13g2_dlhrq_1 | as drawn | 22.5561 |
+| gs_slg_and2 | sg13g2_ebufn_2 | as drawn | 38.3319 |
+| gs_slgl_and2 | sg13g2_fill_8 | as drawn | 45.6782 |
+| gs_dom_and2 | sg13g2_and4_1 | as drawn | 15.1536 |
+| gs_s2d | sg13g2_and4_1 | as drawn | 14.7495 |
+| gs_cd | sg13g2_ebufn_2 | as drawn | 14.1224 |
+| gs_c2 | sg13g2_and4_1 | as drawn | 19.2695 |
+| gs_ctree | sg13g2_dlhrq_1 | as drawn | 22.1654 |
