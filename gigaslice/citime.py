@@ -14,12 +14,17 @@ DATA = ROOT / "reports" / "ci_time.json"
 REPORT = ROOT / "reports" / "ci_time.md"
 LIMIT_S = 3600
 
-STAGES = {   # test module -> what it runs
-    "test_signoff": "cells, slice, array rebuilt; kit DRC and LVS",
-    "test_sim": "extraction (Magic, kpex); benches at typ/slow/fast against the models",
+STAGES = {   # shared fixture or test module -> what it runs
+    "fixture signoff": "cells, slice, array rebuilt; kit DRC and LVS",
+    "fixture simulation": "extraction (Magic, kpex); benches at typ/slow/fast against the models",
+    "fixture routed": "routed block: ORFS, merged-GDS DRC and LVS, OpenSTA",
+    "fixture resim": "Liberty re-simulation between table points",
+    "fixture hand": "pipeline benches of the hand-sized start",
+    "test_signoff": "checks on the sign-off results",
+    "test_sim": "checks on the bench results",
     "test_views": "views rebuilt and compared (LEF, Liberty characterisation); LEF checks",
     "test_liberty": "Liberty read by OpenSTA and Yosys; re-simulation check",
-    "test_block": "routed block: ORFS, merged-GDS DRC and LVS, OpenSTA",
+    "test_block": "checks on the routed block's reports",
     "test_damage": "damage suite (DRC, LVS, bench against model)",
     "test_tune": "tuner: short run, pipeline damages, bad input",
     "test_originality": "XOR against every kit cell",
@@ -61,7 +66,8 @@ def render(data):
     L = ["# CI time", "",
          "Written by the test command (`make test`, which `.ci/run` calls) at the end of each full,",
          "passing run, from that run's own clock; one column per number of cores the run had",
-         "(`taskset -c 0,1` for two). Stage = one test module, fixtures included. Total = `.ci/run`",
+         "(`taskset -c 0,1` for two). A stage is a shared fixture (the work several tests check) or",
+         "a test module without those fixtures. Total = `.ci/run`",
          "on a clean clone, set-up of both venvs included.", "",
          "| stage | " + " | ".join(f"{k} cores" for k in keys) + " |",
          "|---|" + "---|" * len(keys)]

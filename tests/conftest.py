@@ -47,9 +47,15 @@ def simulation(signoff):
     return data
 
 
-# -- CI time: seconds per test module, recorded after a full passing run (gigaslice/citime.py)
+# -- CI time: exclusive seconds per test module and per shared fixture (the cells and their
+# sign-off, the extraction and benches, ...), recorded after a full passing run (gigaslice/citime.py)
 _STAGE_S = {}
 _T0 = [0.0]
+_FIXTURE_STACK = [[0.0]]   # time spent in fixtures set up inside the current frame
+
+
+def _add(stage, seconds):
+    _STAGE_S[stage] = _STAGE_S.get(stage, 0.0) + seconds
 
 
 def pytest_sessionstart(session):
@@ -57,9 +63,28 @@ def pytest_sessionstart(session):
     _T0[0] = time.time()
 
 
+@pytest.hookimpl(hookwrapper=True)
+def pytest_fixture_setup(fixturedef, request):
+    import time
+    if fixturedef.scope not in ("session", "module"):
+        yield
+        return
+    _FIXTURE_STACK.append([0.0])
+    t0 = time.time()
+    yield
+    dt = time.time() - t0
+    inner = _FIXTURE_STACK.pop()[0]
+    _add(f"fixture {fixturedef.argname}", dt - inner)
+    _FIXTURE_STACK[-1][0] += dt
+
+
 def pytest_runtest_logreport(report):
     mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
-    _STAGE_S[mod] = _STAGE_S.get(mod, 0.0) + report.duration
+    spent = report.duration
+    if report.when == "setup":
+        spent -= _FIXTURE_STACK[0][0]
+        _FIXTURE_STACK[0][0] = 0.0
+    _add(mod, max(spent, 0.0))
 
 
 def pytest_sessionfinish(session, exitstatus):
