@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -48,50 +49,46 @@ def simulation(signoff):
 
 
 # -- CI time: exclusive seconds per test module and per shared fixture (the cells and their
-# sign-off, the extraction and benches, ...), recorded after a full passing run (gigaslice/citime.py)
-_STAGE_S = {}
-_T0 = [0.0]
-_FIXTURE_STACK = [[0.0]]   # time spent in fixtures set up inside the current frame
+# sign-off, the extraction and benches, ...), recorded after a full passing run (gigaslice/citime.py).
+# A plugin object, not conftest hooks: session fixtures are set up under the session node,
+# where a conftest in tests/ is not consulted.
+class CiTimer:
+    def __init__(self):
+        self.stage_s = {}
+        self.t0 = time.time()
+        self.frames = [[0.0]]   # time spent in fixtures set up inside the current frame
 
+    def _add(self, stage, seconds):
+        self.stage_s[stage] = self.stage_s.get(stage, 0.0) + seconds
 
-def _add(stage, seconds):
-    _STAGE_S[stage] = _STAGE_S.get(stage, 0.0) + seconds
-
-
-def pytest_sessionstart(session):
-    import time
-    _T0[0] = time.time()
-
-
-@pytest.hookimpl(hookwrapper=True)
-def pytest_fixture_setup(fixturedef, request):
-    import time
-    if fixturedef.scope not in ("session", "module"):
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_fixture_setup(self, fixturedef, request):
+        if fixturedef.scope not in ("session", "module"):
+            yield
+            return
+        self.frames.append([0.0])
+        t0 = time.time()
         yield
-        return
-    _FIXTURE_STACK.append([0.0])
-    t0 = time.time()
-    yield
-    dt = time.time() - t0
-    inner = _FIXTURE_STACK.pop()[0]
-    _add(f"fixture {fixturedef.argname}", dt - inner)
-    _FIXTURE_STACK[-1][0] += dt
+        dt = time.time() - t0
+        self._add(f"fixture {fixturedef.argname}", dt - self.frames.pop()[0])
+        self.frames[-1][0] += dt
+
+    def pytest_runtest_logreport(self, report):
+        mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
+        spent = report.duration
+        if report.when == "setup":
+            spent -= self.frames[0][0]
+            self.frames[0][0] = 0.0
+        self._add(mod, max(spent, 0.0))
+
+    def pytest_sessionfinish(self, session, exitstatus):
+        from gigaslice import citime
+        opts = session.config.option
+        full = not opts.keyword and not opts.markexpr and not opts.lf and \
+            {Path(a).resolve() for a in session.config.args} == {ROOT / "tests"}
+        if full and exitstatus == 0 and session.testscollected:
+            citime.record(self.stage_s, time.time() - self.t0)
 
 
-def pytest_runtest_logreport(report):
-    mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
-    spent = report.duration
-    if report.when == "setup":
-        spent -= _FIXTURE_STACK[0][0]
-        _FIXTURE_STACK[0][0] = 0.0
-    _add(mod, max(spent, 0.0))
-
-
-def pytest_sessionfinish(session, exitstatus):
-    import time
-    from gigaslice import citime
-    opts = session.config.option
-    full = not opts.keyword and not opts.markexpr and not opts.lf and \
-        {Path(a).resolve() for a in session.config.args} == {ROOT / "tests"}
-    if full and exitstatus == 0 and session.testscollected:
-        citime.record(_STAGE_S, time.time() - _T0[0])
+def pytest_configure(config):
+    config.pluginmanager.register(CiTimer(), "gigaslice-ci-timer")
