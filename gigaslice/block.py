@@ -93,28 +93,35 @@ def lvs_netlist():
     return path
 
 
-def sta_report():
-    """OpenSTA on the routed netlist and its SPEF at typ. Returns the report text."""
+def _sta(lines, name):
     res = results_dir()
     script = "\n".join([
         f"read_liberty {_kit_lib('typ_1p20V_25C')}", f"read_liberty {LIBS['typ_1p20V_25C']}",
         f"read_verilog {res / '6_final.v'}", f"link_design {DESIGN}", f"read_sdc {res / '6_final.sdc'}",
-        f"read_spef {res / '6_final.spef'}",
-        "report_checks -path_delay max -fields {slew cap} -digits 3",
-        "report_checks -path_delay min -digits 3",
-        # the worst path through one instance of each of our cells: every master's arcs appear
-        *[f'puts "=== through {c}"\nreport_checks -path_delay max -digits 3 -through '
-          f'[lindex [get_cells -filter "ref_name == {c}" *] 0]' for c in cells.NAMES],
-        "report_worst_slack -max -digits 3", "report_worst_slack -min -digits 3",
-        "check_setup -verbose -loops -unconstrained_endpoints",
-        "report_parasitic_annotation", ""])
-    path = WORK / "sta.tcl"
+        f"read_spef {res / '6_final.spef'}", *lines, ""])
+    path = WORK / f"{name}.tcl"
     path.write_text(script)
     proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True)
     text = proc.stdout + proc.stderr
-    (WORK / "sta.log").write_text(text)
-    if proc.returncode or "worst slack" not in text:
-        raise GigasliceError(f"OpenSTA on the routed block failed; see {WORK}/sta.log")
+    (WORK / f"{name}.log").write_text(text)
+    if proc.returncode or "Error" in text:
+        raise GigasliceError(f"OpenSTA on the routed block failed; see {WORK}/{name}.log")
+    return text
+
+
+def sta_report():
+    """OpenSTA on the routed netlist and its SPEF at typ: worst paths, then the worst path
+    through each of our cells the worst paths miss, so that every master's arcs appear."""
+    text = _sta(["report_checks -path_delay max -fields {slew cap} -digits 3",
+                 "report_checks -path_delay min -digits 3",
+                 "report_worst_slack -max -digits 3", "report_worst_slack -min -digits 3",
+                 "check_setup -loops -unconstrained_endpoints", "report_parasitic_annotation"], "sta")
+    missing = [c for c in cells.NAMES if f"({c})" not in text]
+    if missing:
+        text += _sta([f'puts "Worst path through {c}:"\nreport_checks -path_delay max -digits 3 -through '
+                      f'[lindex [get_cells -filter "ref_name == {c}" *] 0]' for c in missing], "sta_through")
+    if "worst slack" not in text:
+        raise GigasliceError(f"OpenSTA on the routed block reported no slack; see {WORK}/sta.log")
     return text
 
 
@@ -193,7 +200,7 @@ def write_report(s, sta):
          "## Cells by master", "", "| master | count |", "|---|---|"]
     L += [f"| {m} | {n} |" for m, n in sorted(ours.items())]
     L += [f"| {m} (kit) | {n} |" for m, n in sorted(kit_cells.items())]
-    L += ["", "OpenSTA output (worst paths, one path through each of our cells, checks): reports/block_timing.txt.", ""]
+    L += ["", "OpenSTA output (worst paths, then one through each of our cells they miss; checks): reports/block_timing.txt.", ""]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(L))
     TIMING.write_text(sta)

@@ -13,8 +13,8 @@ the kit's decks.
 | our cells on reported paths | gs_c2, gs_cd, gs_ctree, gs_dom_and2, gs_s2d, gs_slg_and2, gs_slgl_and2 |
 | DRC (run_drc.py --no_density) | 0 errors  |
 | LVS (run_lvs.py --run_mode=deep, fill cells included) | Comparison mode: PASS (netlists match). |
-| flow time (synthesis to final GDS, 8 cores) | 41 s |
-| sign-off time | DRC 22 s, LVS 4 s |
+| flow time (synthesis to final GDS, 8 cores) | 46 s |
+| sign-off time | DRC 18 s, LVS 4 s |
 
 ## Cells by master
 
@@ -31,4 +31,4 @@ the kit's decks.
 | sg13g2_fill_1 (kit) | 24 |
 | sg13g2_fill_2 (kit) | 674 |
 
-OpenSTA output (worst paths, one path through each of our cells, checks): reports/block_timing.txt.
+OpenSTA output (worst paths, then one through each of our cells they miss; checks): reports/block_timing.txt.
