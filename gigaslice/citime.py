@@ -71,7 +71,9 @@ def render(data):
          "on a clean clone, set-up of both venvs included.", "",
          "| stage | " + " | ".join(f"{k} cores" for k in keys) + " |",
          "|---|" + "---|" * len(keys)]
-    names = sorted({m for k in keys for m in data[k].get("stages", {})},
+    # pytest's own fixtures (tmp_path_factory, ...) are not stages of ours
+    names = sorted({m for k in keys for m in data[k].get("stages", {})
+                    if m in STAGES or not m.startswith("fixture ")},
                    key=lambda m: -max(data[k].get("stages", {}).get(m, 0) for k in keys))
     for m in names:
         cells = [_fmt(data[k]["stages"][m]) if m in data[k].get("stages", {}) else "-" for k in keys]

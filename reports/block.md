@@ -13,8 +13,8 @@ the kit's decks.
 | our cells on reported paths | gs_c2, gs_cd, gs_ctree, gs_dom_and2, gs_s2d, gs_slg_and2, gs_slgl_and2 |
 | DRC (run_drc.py --no_density) | 0 errors  |
 | LVS (run_lvs.py --run_mode=deep, fill cells included) | Comparison mode: PASS (netlists match). |
-| flow time (synthesis to final GDS, 8 cores) | 46 s |
-| sign-off time | DRC 18 s, LVS 4 s |
+| flow time (synthesis to final GDS, 8 cores) | 61 s |
+| sign-off time | DRC 26 s, LVS 5 s |
 
 ## Cells by master
 

@@ -1,0 +1,32 @@
+# CI time
+
+Written by the test command (`make test`, which `.ci/run` calls) at the end of each full,
+passing run, from that run's own clock; one column per number of cores the run had
+(`taskset -c 0,1` for two). A stage is a shared fixture (the work several tests check) or
+a test module without those fixtures. Total = `.ci/run`
+on a clean clone, set-up of both venvs included.
+
+| stage | 2 cores | 8 cores |
+|---|---|---|
+| test_views: views rebuilt and compared (LEF, Liberty characterisation); LEF checks | 10 min 24 s | 5 min 36 s |
+| fixture routed: routed block: ORFS, merged-GDS DRC and LVS, OpenSTA | 2 min 10 s | 1 min 32 s |
+| test_tune: tuner: short run, pipeline damages, bad input | 1 min 50 s | 1 min 50 s |
+| fixture signoff: cells, slice, array rebuilt; kit DRC and LVS | 1 min 42 s | 0 min 38 s |
+| fixture simulation: extraction (Magic, kpex); benches at typ/slow/fast against the models | 1 min 24 s | 0 min 24 s |
+| test_damage: damage suite (DRC, LVS, bench against model) | 0 min 31 s | 0 min 22 s |
+| test_liberty: Liberty read by OpenSTA and Yosys; re-simulation check | 0 min 03 s | 0 min 02 s |
+| test_originality: XOR against every kit cell | 0 min 03 s | 0 min 02 s |
+| test_bad_input: bad input | 0 min 02 s | 0 min 02 s |
+| fixture resim: Liberty re-simulation between table points | 0 min 02 s | 0 min 01 s |
+| test_sim: checks on the bench results | 0 min 00 s | 0 min 00 s |
+| test_signoff: checks on the sign-off results | 0 min 00 s | 0 min 00 s |
+| test_rules: rule table | 0 min 00 s | 0 min 00 s |
+| fixture hand: pipeline benches of the hand-sized start | 0 min 00 s | 0 min 00 s |
+| test_block: checks on the routed block's reports | 0 min 00 s | 0 min 00 s |
+| test_models: Verilog models | 0 min 00 s | 0 min 00 s |
+| **pytest, all stages** | 18 min 16 s | 10 min 34 s |
+| **.ci/run total** | 18 min 54 s (within 60 min) | 11 min 26 s (within 60 min) |
+
+| run | 2 cores | 8 cores |
+|---|---|---|
+| commit, date | 70d0358, 2026-12-16 | 70d0358, 2026-12-16 |
