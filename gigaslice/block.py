@@ -32,10 +32,14 @@ def _kit_lib(corner):
     return FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
+def _cell_gds():
+    return [gds.GDS_DIR / f"{c}.gds" for c in cells.NAMES]
+
+
 def _inputs():
     if not (FLOW_HOME / "Makefile").is_file():
         raise GigasliceError(f"OpenROAD-flow-scripts not found at FLOW_HOME={FLOW_HOME}")
-    need = [CONFIG, VIEWS / "gigaslice.lef", *LIBS.values()] + [gds.GDS_DIR / f"{c}.gds" for c in cells.NAMES]
+    need = [CONFIG, VIEWS / "gigaslice.lef", *LIBS.values(), *_cell_gds()]
     missing = [str(p) for p in need if not p.is_file()]
     if missing:
         raise GigasliceError(f"block needs {missing[0]} (run 'make cells' and keep views/)")
@@ -47,7 +51,7 @@ def run_flow(jobs, log=print):
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     env = dict(os.environ, GS_ROOT=str(ROOT), FLOW_HOME=str(FLOW_HOME),
-               GS_GDS=" ".join(str((gds.GDS_DIR / f"{c}.gds").resolve()) for c in cells.NAMES))
+               GS_GDS=" ".join(str(p.resolve()) for p in _cell_gds()))
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK.resolve()}",
            f"NUM_CORES={jobs}"]
     t0 = time.time()
@@ -68,15 +72,17 @@ def run_flow(jobs, log=print):
     return time.time() - t0
 
 
-def _openroad(script, name):
+def _tcl(tool, script, name):
+    """Run a Tcl script in openroad or sta inside the work folder; script and log kept there."""
     path = WORK / f"{name}.tcl"
     path.write_text(script)
-    proc = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(path)], cwd=WORK,
+    proc = subprocess.run([tool, "-exit", "-no_init", "-no_splash", str(path)], cwd=WORK,
                           capture_output=True, text=True)
-    (WORK / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode:
-        raise GigasliceError(f"openroad {name} failed (exit {proc.returncode}); see {WORK}/{name}.log")
-    return proc.stdout
+    text = proc.stdout + proc.stderr
+    (WORK / f"{name}.log").write_text(text)
+    if proc.returncode or "Error" in text:
+        raise GigasliceError(f"{tool} {name} failed (exit {proc.returncode}); see {WORK}/{name}.log")
+    return text
 
 
 def lvs_netlist():
@@ -85,7 +91,7 @@ def lvs_netlist():
     ours = "".join(write_cdl(c, WORK / "cdl").read_text() for c in cells.NAMES)
     (WORK / "gigaslice_cells.cdl").write_text(ours)
     kit_cdl = pdk_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-    _openroad(f"read_db {results_dir() / '6_final.odb'}\n"
+    _tcl("openroad", f"read_db {results_dir() / '6_final.odb'}\n"
               f"write_cdl -masters {{{kit_cdl} {WORK / 'gigaslice_cells.cdl'}}} -include_fillers {WORK / 'routed.cdl'}\n",
               "write_cdl")
     path = WORK / "lvs.cdl"
@@ -99,14 +105,7 @@ def _sta(lines, name):
         f"read_liberty {_kit_lib('typ_1p20V_25C')}", f"read_liberty {LIBS['typ_1p20V_25C']}",
         f"read_verilog {res / '6_final.v'}", f"link_design {DESIGN}", f"read_sdc {res / '6_final.sdc'}",
         f"read_spef {res / '6_final.spef'}", *lines, ""])
-    path = WORK / f"{name}.tcl"
-    path.write_text(script)
-    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True)
-    text = proc.stdout + proc.stderr
-    (WORK / f"{name}.log").write_text(text)
-    if proc.returncode or "Error" in text:
-        raise GigasliceError(f"OpenSTA on the routed block failed; see {WORK}/{name}.log")
-    return text
+    return _tcl("sta", script, name)
 
 
 def sta_report():

@@ -137,11 +137,13 @@ def pin_access(cell):
     from .rules import r
     fp = floorplan()
     m2, v1 = _rects(cell, "Metal2"), _rects(cell, "Via1")
+    on_m2 = pin_shapes(cell, "Metal2")
+    g, hv = r("Mn_b"), r("V1_a") / 2 + r("V1_b")
     out = {}
     for net, polys in pin_shapes(cell).items():
         if net in POWER:
             continue
-        if net in pin_shapes(cell, "Metal2"):
+        if net in on_m2:
             out[net] = "Metal2"
             continue
         out[net] = None
@@ -151,7 +153,6 @@ def pin_access(cell):
             for t in fp.tracks:
                 if not (y0 <= t - r("V1_a") / 2 and t + r("V1_a") / 2 <= y1):
                     continue
-                g, hv = r("Mn_b"), r("V1_a") / 2 + r("V1_b")
                 pad = gdstk.rectangle((x - fp.m2_end - g, t - r("Mn_a") / 2 - g), (x + fp.m2_end + g, t + r("Mn_a") / 2 + g))
                 cut = gdstk.rectangle((x - hv, t - hv), (x + hv, t + hv))
                 if not gdstk.boolean(pad, m2, "and") and not gdstk.boolean(cut, v1, "and"):

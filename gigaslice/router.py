@@ -112,8 +112,8 @@ def _access_options(lanes):
 
 
 def route(cell, lanes, width, pins=()):
-    """Assign tracks and pin access spots; set each lane's vias.
-    Returns (Metal2 segments [(net, y, x0, x1)], access spots {pin: (x, y)})."""
+    """Assign tracks and reserve pin access spots; set each lane's vias.
+    Returns the Metal2 segments [(net, y, x0, x1)]; an access spot is the absence of one."""
     by_net = {}
     for ln in lanes:
         if ln.net not in ("VSS", "VDD"):
@@ -130,15 +130,13 @@ def route(cell, lanes, width, pins=()):
     if not _search(order, options, tracks, chosen, [BUDGET]):
         raise GigasliceError(f"{cell}: the nets and pin access spots do not fit on the Metal2 tracks; "
                              "reorder its columns")
-    segments, access = [], {}
+    segments = []
     for net, plan in chosen.items():
-        if isinstance(net, tuple):
-            (t, _, (x0, x1)), = plan
-            access[net[1]] = (round((x0 + x1) / 2, 4), t)
+        if isinstance(net, tuple):  # an access spot stays empty
             continue
         for t, group, (x0, x1) in plan:
             segments.append((net, t, x0, x1))
             for ln in group:
                 if t not in ln.vias:
                     ln.vias.append(t)
-    return segments, access
+    return segments

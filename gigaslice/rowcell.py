@@ -191,7 +191,7 @@ class RowCell:
         spans_p = self.draw_row(cell, self.p)
         self.draw_gates(cell)
         lanes = self.lanes(spans_n, spans_p)
-        segments, self.access = route(self.name, lanes, self.width, self.pins)
+        segments = route(self.name, lanes, self.width, self.pins)
         for ln in lanes:
             self._draw_lane(cell, ln)
         hw = r("Mn_a") / 2

@@ -10,6 +10,7 @@ import json
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -103,6 +104,7 @@ def current(base, names):
     return [get(*VARIABLES[n][0][0]) for n in names]
 
 
+@lru_cache(maxsize=None)
 def _layout_sources():
     """Digest of the code that draws the cells: a cached figure is stale when any of it changes."""
     pkg = Path(__file__).parent
