@@ -15,11 +15,13 @@ export ADDITIONAL_TYP_LIBS  = $(GS_ROOT)/views/gigaslice_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(GS_ROOT)/views/gigaslice_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(GS_ROOT)/views/gigaslice_fast_1p32V_m40C.lib
 
-# a square core at 45 % of its area in cells, a 20 um ring for the platform's power grid
-export CORE_UTILIZATION  = 45
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 20
-export PLACE_DENSITY     = 0.6
+# the floorplan and placement tiled from the design description (gigaslice/mult/place.py):
+# one band of rows per stage, a column slot per bit weight; the flow's detailed placement
+# only legalises what the script placed after its global placement
+export DIE_AREA              = $(GS_DIE_AREA)
+export CORE_AREA             = $(GS_CORE_AREA)
+export POST_GLOBAL_PLACE_TCL = $(GS_PLACE_TCL)
+export PLACE_DENSITY         = 0.35
 
 # as in block/config.mk: our cells dont-touch after their supplies are joined, Via1 inside
 # our pin pads, fill cells alone

@@ -5,7 +5,12 @@
   cells    the new cells' schematic-level checks and spreads at typ and slow
            (writes reports/multiplier_cells.md when every check passes)
   block    each style (--styles) placed and routed with the library, kit DRC and LVS of the
-           merged GDS (writes reports/mult_block.md when every style signs off)"""
+           merged GDS (writes reports/mult_block.md when every style signs off)
+  pex      Magic R+C extraction of each routed style (build/mult_pex/<style>/)
+  bench    each style's netlist (--netlist extracted|schematic) on the SPICE bench at --corners
+           for the paper's patterns and random pairs; every product checked (--short: the four
+           patterns and 8 random pairs in one run per corner, nothing written; otherwise
+           tests/cases/multiplier_energy.csv, reports/multiplier.md and a PNG)"""
 import argparse
 import os
 import sys
@@ -104,13 +109,40 @@ def cmd_block(styles):
     print(f"wrote {block.REPORT}")
 
 
+def cmd_pex(styles):
+    from . import extract
+    for k, style in enumerate(styles, 1):
+        path, secs = extract.extract(style)
+        print(f"[{k}/{len(styles)}] {style}: {path} ({secs:.0f} s)", flush=True)
+
+
+def cmd_bench(styles, kind, corners, short):
+    from . import measure
+    plan = measure.SHORT if short else measure.FULL
+    pats = ["mixed"] if short else list(measure.PATTERNS)
+    runs = [(s, kind, c, p, plan) for s in styles for c in corners for p in pats]
+    print(f"{len(runs)} bench runs ({', '.join(styles)}; {kind}; {', '.join(corners)}) on {jobs()} workers", flush=True)
+    rows, wall = measure.run_all(runs, jobs())
+    if short:
+        return 0
+    from . import block
+    layout = {s: block.summary(s) for s in styles if kind == "extracted"}
+    measure.write_csv(rows)
+    measure.energy_png(rows)
+    print(f"wrote {measure.write_report(rows, layout, wall, jobs())}, {measure.CSV}, {measure.PNG}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gigaslice.mult", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("command", choices=["views", "counts", "golden", "cells", "block"])
+    ap.add_argument("command", choices=["views", "counts", "golden", "cells", "block", "pex", "bench"])
     ap.add_argument("--styles", default="APCDP,lookahead", help="block: comma-separated styles")
     ap.add_argument("--doc", action="store_true", help="counts: rewrite the block in docs/multiplier.md")
     ap.add_argument("--random", type=int, default=100, help="golden: random operand pairs (default 100)")
+    ap.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"], help="bench: which netlist")
+    ap.add_argument("--corners", default="typ,slow", help="bench: comma-separated corners")
+    ap.add_argument("--short", action="store_true", help="bench: the test command's short vector set, nothing written")
     a = ap.parse_args(argv)
     try:
         if a.command == "views":
@@ -121,6 +153,10 @@ def main(argv=None):
             return cmd_golden(a.random)
         elif a.command == "block":
             cmd_block(a.styles.split(","))
+        elif a.command == "pex":
+            cmd_pex(a.styles.split(","))
+        elif a.command == "bench":
+            return cmd_bench(a.styles.split(","), a.netlist, a.corners.split(","), a.short)
         else:
             return cmd_cells()
     except GigasliceError as e:

@@ -8,6 +8,7 @@ import re
 from .. import block, gds
 from ..errors import GigasliceError
 from ..params import ROOT
+from . import place
 from .styles import STYLES
 
 CONFIG = ROOT / "mult" / "config.mk"
@@ -15,18 +16,23 @@ WORK = gds.BUILD / "mult_block"
 REPORT = ROOT / "reports" / "mult_block.md"
 
 
-def design(style):
+def design(style, write=True):
     """block.Design of one style; its Verilog is written beside the work folder, which the
-    flow starts afresh."""
+    flow starts afresh (write=False: only name the folders of the last run)."""
     if style not in STYLES:
         raise GigasliceError(f"unknown multiplier style '{style}' (known: {', '.join(STYLES)})")
     d = STYLES[style]().build()
-    WORK.mkdir(parents=True, exist_ok=True)
-    verilog = WORK / f"{d.name}.v"
-    verilog.write_text(d.verilog())
+    verilog, placement = WORK / f"{d.name}.v", WORK / f"{d.name}_place.tcl"
+    tiles = place.Tiling(d)
+    if write:
+        WORK.mkdir(parents=True, exist_ok=True)
+        verilog.write_text(d.verilog())
+        placement.write_text(tiles.tcl())
+    die, core = tiles.areas()
     return block.Design(d.name, WORK / style, CONFIG,
                         env={"GS_GDS": " ".join(str(p.resolve()) for p in block._cell_gds()),
-                             "GS_MULT_V": str(verilog), "GS_MULT_NAME": d.name},
+                             "GS_MULT_V": str(verilog), "GS_MULT_NAME": d.name, "GS_PLACE_TCL": str(placement),
+                             "GS_DIE_AREA": die, "GS_CORE_AREA": core},
                         libs=(block.LIBS["typ_1p20V_25C"],), own_cdl=block._own_cdl,
                         check_inputs=block._inputs)
 
@@ -47,6 +53,14 @@ def route(style, jobs, log=print):
     if s["drc"] or not s["lvs_match"]:
         raise GigasliceError(f"{d.name}: DRC {s['drc']} errors {s['drc_by_rule'] or ''}, LVS {s['lvs']}")
     return s
+
+
+def summary(style):
+    """The last signed-off run's summary of a style (route() keeps it in the work folder)."""
+    path = design(style, write=False).work / "summary.json"
+    if not path.is_file():
+        raise GigasliceError(f"{path} missing: run 'python -m gigaslice.mult block --styles {style}' first")
+    return json.loads(path.read_text())
 
 
 def write_report(rows):

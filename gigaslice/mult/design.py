@@ -90,6 +90,11 @@ class Design:
         for p in self.outputs:
             if p not in drv:
                 raise GigasliceError(f"{self.name}: output {p} has no driver")
+        seen = {}
+        for net in sorted({n for g in self.gates for n in g.pins.values()} | set(self.inputs) | set(self.outputs)):
+            other = seen.setdefault(net.lower(), net)
+            if other != net:
+                raise GigasliceError(f"{self.name}: nets {other} and {net} differ only in case (one net in SPICE and LVS)")
         return self
 
     # ---- views -------------------------------------------------------------------------

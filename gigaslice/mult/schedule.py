@@ -111,16 +111,18 @@ class Schedule:
                          i + 1, i + j, f"r{i}", ("pp", "sum" if j < N - 2 else "pp", "carry"))
         for i in range(1, N):
             self.products[i] = f"s{i}_0"
-        # ripple merge (stage 9 + m): bit 8 + m of the last row's sums and carries
+        # ripple merge (stage 9 + m): bit 8 + m of the last row's sums and carries; its sums are
+        # named ms<k>, not p<k>: a net name may not equal a port's (P<k>_T) but for case, as
+        # SPICE and the LVS netlists do not tell case apart
         r = N - 1
-        self._op("ha", "mg0", (f"c{r}_0", f"s{r}_1"), ("p8", "k0"), N + 1, N, "merge", ("carry", "sum"))
+        self._op("ha", "mg0", (f"c{r}_0", f"s{r}_1"), ("ms8", "k0"), N + 1, N, "merge", ("carry", "sum"))
         for m in range(1, N - 1):
             s_in = f"s{r}_{m + 1}" if m < N - 2 else f"pp{r}_{N - 1}"
-            self._op("fa", f"mg{m}", (s_in, f"c{r}_{m}", f"k{m - 1}"), (f"p{N + m}", f"k{m}"), N + 1 + m, N + m,
+            self._op("fa", f"mg{m}", (s_in, f"c{r}_{m}", f"k{m - 1}"), (f"ms{N + m}", f"k{m}"), N + 1 + m, N + m,
                      "merge", ("sum" if m < N - 2 else "pp", "carry", "ripple"))
-        self.products[N] = "p8"
+        self.products[N] = "ms8"
         for m in range(1, N - 1):
-            self.products[N + m] = f"p{N + m}"
+            self.products[N + m] = f"ms{N + m}"
         self.products[2 * N - 1] = f"k{N - 2}"
         # every product bit leaves in the last stage
         self.products = {k: self.at(v, LAST) for k, v in sorted(self.products.items())}

@@ -101,6 +101,41 @@ class Style:
     def tb_product(self):
         raise NotImplementedError
 
+    # ---- the environment and what is measured, as the SPICE bench sees it (bench.py) ----
+    def bench_sink(self):
+        """(cell, pins) of the sink: the style's own last handshake element on the product."""
+        raise NotImplementedError
+
+    def bench_detected(self, d, s):
+        """The bits whose turning valid ends stage s's evaluation: tuples of rails."""
+        raise NotImplementedError
+
+    def bench_noncritical(self, d, s):
+        """Nets of stage s whose rise means an output turned valid that the handshake does not
+        watch: the robustness margin is measured on them."""
+        out = []
+        watched = {n for bit in self.bench_detected(d, s) for n in bit}
+        for g in d.gates:
+            if g.stage != s or g.role in ("detect", "ctree", "drive", "delay", "control"):
+                continue
+            outs = [g.pins[p] for p in cells.pins(g.cell)[cells.pins(g.cell).index("PCB") + 1:]]
+            if g.cell.startswith("gs_s2d"):
+                outs = [g.pins["Y_T"]]      # a converter's false rail is its dynamic node
+            out += [n for n in outs if n not in watched]
+        return out
+
+    def bench_request(self, d):
+        """The input rails whose rise presents a data set (the source's handshake bits)."""
+        raise NotImplementedError
+
+    def bench_done(self, d):
+        """The output rails whose rise says the product is there."""
+        raise NotImplementedError
+
+    def bench_product(self, level):
+        """The product read through level(net) -> 0/1; -1 where a dual-rail bit is no code."""
+        raise NotImplementedError
+
 
 class Traditional(Style):
     """Every bit dual-rail with a spacer, traditional (non-synchronizing) domino gates. An
@@ -137,6 +172,12 @@ class Traditional(Style):
 
     def tb_product(self):
         return "{" + ", ".join(f"P{k}_T" for k in reversed(range(2 * N))) + "}"
+
+    def bench_product(self, level):
+        bits = [(level(f"P{k}_T"), level(f"P{k}_F")) for k in range(2 * N)]
+        if any(t == f for t, f in bits):
+            return -1
+        return sum(t << k for k, (t, _) in enumerate(bits))
 
     def stage_bits(self, d, s):
         """The dual-rail outputs of stage s's gates: (true, false) net pairs."""
@@ -208,6 +249,19 @@ class Lookahead(Traditional):
     def tb_spacer(self):
         return f"R{LAST} === 1'b0"
 
+    def bench_sink(self):
+        # the stage control of a stage 16 that evaluates at once: PCB15 = NOT R15
+        return "gs_lpctl", {"R": f"R{LAST}", "PCB": "vsrc", "Y": pcb(LAST)}
+
+    def bench_detected(self, d, s):
+        return [(f"R{s}",)]
+
+    def bench_request(self, d):
+        return ["R0"]
+
+    def bench_done(self, d):
+        return [f"R{LAST}"]
+
     def handshake(self, d):
         """Per stage: the matched delay carries the bundling signal R<s-1> -> R<s> (precharged
         with the stage); the control drives the previous stage's PCB from R<s> and PCB<s>."""
@@ -261,6 +315,26 @@ class APCDP(Style):
 
     def tb_product(self):
         return "{" + ", ".join([f"P{2 * N - 1}_T"] + [f"P{k}" for k in reversed(range(2 * N - 1))]) + "}"
+
+    def bench_sink(self):
+        # the detector of a stage 16 on the last critical bit
+        return "gs_cd", {"D_T": f"P{2 * N - 1}_T", "D_F": f"P{2 * N - 1}_F", "Y": pcb(LAST)}
+
+    def bench_detected(self, d, s):
+        g = next(g for g in d.gates if g.stage == s and g.critical)
+        return [(g.pins["Y_T"], g.pins["Y_F"])]
+
+    def bench_request(self, d):
+        return [p for x in self.dual_ports for p in self.operand_nets(x)]
+
+    def bench_done(self, d):
+        return [f"P{2 * N - 1}_T", f"P{2 * N - 1}_F"]
+
+    def bench_product(self, level):
+        t, f = level(f"P{2 * N - 1}_T"), level(f"P{2 * N - 1}_F")
+        if t == f:
+            return -1
+        return (t << (2 * N - 1)) | sum(level(f"P{k}") << k for k in range(2 * N - 1))
 
     def product_nets(self, k):
         if k == 2 * N - 1:

@@ -1,0 +1,201 @@
+"""Measured multipliers: each style's netlist (extracted from its routed layout, or the
+schematic before there is one) on the SPICE bench (bench.py) for the paper's patterns and
+seeded random pairs, at the corners asked, side by side in worker processes. A run whose
+products are not all right, or whose bench made too few cycles to measure, writes no figure:
+it stops with one line naming what failed."""
+import json
+import os
+import resource
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import gds
+from ..errors import GigasliceError
+from . import bench
+from .styles import STYLES
+
+RUN_DIR = gds.BUILD / "mult" / "bench"
+PATTERNS = ("00*00", "ff*00", "ff*0f", "ff*ff", "random")
+SOURCE_CELLS = ("gs_slg_and2", "gs_dom_and2", "gs_cd", "gs_lpctl")
+
+
+class Plan:
+    """How many operand pairs a run feeds and how many it leaves out as warm-up: the main
+    job's (full) or the test command's (short: the four patterns and a few random pairs in one
+    run per corner, products checked, energy not averaged)."""
+
+    def __init__(self, repeats=14, warm=4, random_pairs=100):
+        self.repeats, self.warm, self.random_pairs = repeats, warm, random_pairs
+
+    def pairs(self, pattern):
+        if pattern == "mixed":
+            return list(bench.PATTERN_NAMES.values()) + bench.pairs_for("random", self.random_pairs)
+        return bench.pairs_for(pattern, self.random_pairs if pattern == "random" else self.repeats)
+
+
+FULL = Plan()
+SHORT = Plan(random_pairs=8)
+
+
+def netlist(style_name, kind):
+    """(style object, design, DUT netlist path) for a style; kind 'schematic' or 'extracted'."""
+    if style_name not in STYLES:
+        raise GigasliceError(f"unknown multiplier style '{style_name}' (known: {', '.join(STYLES)})")
+    style = STYLES[style_name]()
+    d = style.build()
+    if kind == "schematic":
+        return style, d, bench.schematic_netlist(d, RUN_DIR / style_name / "schematic.spice")
+    if kind == "extracted":
+        from . import extract
+        return style, d, extract.netlist_path(style_name)
+    raise GigasliceError(f"unknown netlist kind '{kind}' (schematic or extracted)")
+
+
+def cycle_bound(style_name):
+    """A stop time long enough for every pair: a cycle of 2.5 ns is slower than any style at
+    any corner we run (a stall shows as missing products, not as a longer run)."""
+    return 2.5e-9
+
+
+def run_one(job):
+    """One bench run: job = (style, kind, corner, pattern, plan). Returns the measured row."""
+    style_name, kind, corner, pattern, plan = job
+    style, d, dut = netlist(style_name, kind)
+    cells = {c: bench.schematic_cell(c, RUN_DIR / "cells") for c in SOURCE_CELLS}
+    b = bench.Bench(style, d, dut, cells)
+    pairs = plan.pairs(pattern)
+    tstop = bench.RESET + (len(pairs) + 8) * cycle_bound(style_name)
+    run_dir = RUN_DIR / style_name / f"{kind}_{corner}_{pattern.replace('*', 'x')}"
+    run, secs = b.run(pairs, corner, run_dir, tstop)
+    m = bench.measure(b, run, pairs, plan.warm)
+    m.update({"style": style_name, "netlist": kind, "corner": corner, "pattern": pattern,
+              "sim_s": round(secs), "sim_ns": round(tstop * 1e9, 1), "devices": bench.device_count(dut),
+              # the largest ngspice this worker has run so far (kB -> MB)
+              "sim_peak_MB": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024)})
+    (run_dir / "measured.json").write_text(json.dumps(m, indent=1))
+    return m
+
+
+def run_all(jobs_list, workers, log=print):
+    """Runs the jobs side by side; every run must have checked all its products right."""
+    t0, out = time.time(), []
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        futs = [ex.submit(run_one, j) for j in jobs_list]
+        for k, f in enumerate(futs, 1):
+            m = f.result()
+            log(f"[{k}/{len(futs)}] {m['style']} {m['netlist']} {m['corner']} {m['pattern']}: "
+                f"{m['products']} products, {m['wrong']} wrong, cycle {m.get('cycle_ps')} ps, "
+                f"{m.get('energy_fJ')} fJ per data set ({m['sim_s']} s)")
+            out.append(m)
+    bad = [m for m in out if m["errors"] or "energy_fJ" not in m]
+    if bad:
+        m = bad[0]
+        why = m["errors"][0] if m["errors"] else f"only {m['products']} products: too few to measure"
+        raise GigasliceError(f"{m['style']} {m['netlist']} {m['corner']} {m['pattern']}: {why}")
+    return out, time.time() - t0
+
+
+def workers():
+    return int(os.environ.get("JOBS", len(os.sched_getaffinity(0))))
+
+
+# ---- what a run writes ------------------------------------------------------------------
+from ..params import ROOT  # noqa: E402
+
+CSV = ROOT / "tests" / "cases" / "multiplier_energy.csv"
+REPORT = ROOT / "reports" / "multiplier.md"
+PNG = gds.BUILD / "png" / "multiplier_energy.png"
+COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong", "energy_fJ", "cycle_ps",
+           "throughput_M_per_s", "latency_ps", "margin_ps", "devices", "sim_s", "sim_ns"]
+
+
+def write_csv(rows, path=CSV):
+    import csv
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as f:
+        w = csv.DictWriter(f, COLUMNS, extrasaction="ignore")
+        w.writeheader()
+        for r in sorted(rows, key=lambda r: (r["style"], r["netlist"], r["corner"], PATTERNS.index(r["pattern"]))):
+            w.writerow(r)
+    tmp.replace(path)
+
+
+def energy_png(rows, path=PNG):
+    """Energy per data set by pattern, a bar per style and corner (the paper's Fig. 13)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    keys = sorted({(r["style"], r["corner"]) for r in rows})
+    fig, ax = plt.subplots(figsize=(8, 4))
+    w = 0.8 / len(keys)
+    for k, key in enumerate(keys):
+        e = {r["pattern"]: r["energy_fJ"] for r in rows if (r["style"], r["corner"]) == key}
+        ax.bar([i + k * w for i in range(len(PATTERNS))], [e.get(p, 0) / 1000 for p in PATTERNS], w,
+               label=f"{key[0]} {key[1]}")
+    ax.set_xticks([i + w * (len(keys) - 1) / 2 for i in range(len(PATTERNS))], PATTERNS)
+    ax.set_ylabel("energy per data set (pJ)")
+    ax.legend()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(path, dpi=120)
+    plt.close(fig)
+    return path
+
+
+def _summary(style_rows):
+    """{pattern: row} at one corner."""
+    return {r["pattern"]: r for r in style_rows}
+
+
+def write_report(rows, layout, wall_s, workers_used, path=REPORT):
+    """reports/multiplier.md from the runs (every one passed) and the routed layout's summary."""
+    from . import report
+    designs = {r["style"] for r in rows}
+    L = ["# The 8x8 multiplier, measured", "",
+         "Written by `python -m gigaslice.mult bench` (gigaslice/mult/measure.py) from runs that all passed:",
+         "every product right against A times B, enough cycles to average. The netlist is the one named",
+         "in each row (extracted: Magic R+C of the routed layout, reports/mult_block.md). Source and sink are",
+         "the style's own cells (hand schematics) on a separate supply; energy is the DUT supply's alone.", ""]
+    for style in sorted(designs):
+        c = STYLES[style]().build().counts()
+        paper = report.PAPER.get("APCDP" if style == "APCDP" else "LP2/2-SR")
+        L += [f"## {style}", "", "| | ours | paper (65 nm, schematic) |", "|---|---|---|",
+              f"| transistors | {c['transistors']} | {paper['transistors']} |",
+              f"| total FET width um | {c['fet_width_um']:.2f} | {paper['fet_width_um']} |",
+              f"| SLG/SLGL outputs | {c['slg_slgl_outputs']} | {paper['slg'] or 'NA'} |",
+              f"| stages (latency in stages) | {c['stages']} | |"]
+        lay = layout.get(style)
+        if lay:
+            w, h = lay["die"]
+            L += [f"| layout (routed block) | {w:.1f} x {h:.1f} um die, aspect {w / h:.2f}, {lay['cell_area_um2']:.0f} um2 "
+                  f"in cells ({lay['utilisation']:.0f} %), DRC {lay['drc']}, LVS {lay['lvs']} | |"]
+        L += ["", "| netlist | corner | pattern | pairs checked | energy per data set fJ | cycle ps | "
+              "throughput G/s | forward latency ps | worst margin ps | sim s |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for r in sorted((r for r in rows if r["style"] == style),
+                        key=lambda r: (r["netlist"], r["corner"], PATTERNS.index(r["pattern"]))):
+            L.append(f"| {r['netlist']} | {r['corner']} | {r['pattern']} | {r['products']} | {r['energy_fJ']:.1f} | "
+                     f"{r['cycle_ps']:.0f} | {r['throughput_M_per_s'] / 1000:.2f} | {r['latency_ps']} | "
+                     f"{r['margin_ps']} | {r['sim_s']} |")
+        ref = next((r for r in rows if r["style"] == style and r["pattern"] == "random" and r["corner"] == "typ"), None)
+        if ref:
+            L += ["", f"Per stage, {ref['netlist']} netlist, typ, random pairs: evaluation (from the later of the "
+                  "previous stage's handshake bit and this stage's release), detection (handshake bit to the previous "
+                  "stage's precharge), precharge (to spacer), the PS0 relation 3 t_eval + 2 t_cd + t_prech, and the "
+                  "robustness margin (the previous stage precharges this long after the last of this stage's other "
+                  "outputs turned valid).", "",
+                  "| stage | t_eval ps | t_cd ps | t_prech ps | PS0 relation ps | margin ps |", "|---|---|---|---|---|---|"]
+            L += [f"| {s['stage']} | {s['t_eval_ps']} | {s['t_cd_ps']} | {s['t_prech_ps']} | {s.get('ps0_ps')} | "
+                  f"{s['margin_ps']} |" for s in ref["stages"]]
+            L += ["", f"Measured cycle {ref['cycle_ps']:.0f} ps against the largest per-stage PS0 relation "
+                  f"{max(s.get('ps0_ps') or 0 for s in ref['stages']):.0f} ps."]
+        L.append("")
+    sims = [r["sim_s"] for r in rows]
+    L += ["## The bench", "",
+          f"{len(rows)} runs on {workers_used} workers in {wall_s / 60:.1f} min wall; one run {min(sims)}..{max(sims)} s "
+          f"of ngspice (KLU, waveforms saved only for the handshake, ports and gate outputs, written on a "
+          f"{bench.PRINT}s grid), largest ngspice {max(r.get('sim_peak_MB', 0) for r in rows)} MB resident; "
+          f"{max(r['devices'] for r in rows)} transistors in the largest DUT netlist.", "",
+          "Energy by pattern: build/png/multiplier_energy.png.", ""]
+    path.write_text("\n".join(L))
+    return path

@@ -1,0 +1,105 @@
+"""The multiplier's placement, tiled from the design description: one band of cell rows per
+stage (stage 1 at the top, data flowing down), and in every band one column slot per bit
+weight (the most significant on the left), so that a gate sits right under the gates it
+reads: an adder reads three values of its own weight from the stage above, its carry goes to
+the next weight's slot. A stage's handshake cells (detector, matched delay, control) sit in a
+slot of their own at the left end of its band, where its PCB line starts. Every slot is as
+wide as its widest tile over the stages (the tile's gates packed into the band's rows), plus
+a site of space between neighbours for the router's pin access.
+
+The floorplan (core and die) follows from the tiles; the flow (mult/config.mk) takes it as
+DIE_AREA/CORE_AREA and the positions as a Tcl script run after its global placement; its
+detailed placement then only legalises."""
+import math
+import re
+
+from ..params import ROOT
+
+ROW = 3.78          # the kit's row height
+SITE = 0.48         # the kit's site width
+# core to die: room for the platform's power ring (20 um or more), on the grid the flow
+# snaps the core to (sites across, rows up)
+MARGIN_X, MARGIN_Y = 42 * SITE, 6 * ROW
+GAP_SITES = 1       # empty sites after every cell: room for pin access
+HANDSHAKE = -1      # the column slot of a stage's handshake cells
+
+
+def cell_widths(lef=ROOT / "views" / "gigaslice.lef"):
+    """{cell: width um} from the library's LEF."""
+    text = lef.read_text()
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([\d.]+) BY", text, re.M)}
+
+
+def _snap(x):
+    return math.ceil(round(x / SITE, 6)) * SITE
+
+
+def _pack(widths, rows):
+    """Greedy: each width into the row with the least so far. Returns ([(row, x)], slot width)."""
+    fill, where = [0.0] * rows, []
+    for w in widths:
+        r = min(range(rows), key=lambda k: fill[k])
+        where.append((r, fill[r]))
+        fill[r] += _snap(w) + GAP_SITES * SITE
+    return where, max(fill)
+
+
+class Tiling:
+    """Positions of every gate of a design: x, y of its lower-left corner relative to the
+    core's, in um, and the core's size."""
+
+    def __init__(self, design, rows_per_band=2, widths=None):
+        self.d, self.rows = design, rows_per_band
+        w = widths or cell_widths()
+        tiles = {}
+        for g in design.gates:
+            col = g.col if g.role not in ("detect", "ctree", "drive", "delay", "control") else HANDSHAKE
+            tiles.setdefault((g.stage, col), []).append(g)
+        for gs in tiles.values():
+            gs.sort(key=lambda g: (-w[g.cell], g.name))
+        packed = {k: _pack([w[g.cell] for g in gs], rows_per_band) for k, gs in tiles.items()}
+        cols = sorted({c for _, c in tiles}, key=lambda c: (c != HANDSHAKE, -c))
+        slot = {c: max(p[1] for (s, cc), p in packed.items() if cc == c) for c in cols}
+        left, x = {}, 0.0
+        for c in cols:
+            left[c], x = x, x + slot[c]
+        stages = sorted({s for s, _ in tiles})
+        self.width = _snap(x)
+        self.height = len(stages) * rows_per_band * ROW
+        self.pos = {}
+        for (s, c), gs in tiles.items():
+            band_top = (stages[-1] - s + 1) * rows_per_band  # stage 1 on top
+            for g, (r, dx) in zip(gs, packed[(s, c)][0]):
+                row = band_top - 1 - r
+                self.pos[g.name] = (round(left[c] + dx, 3), round(row * ROW, 3), row)
+
+    def areas(self):
+        """(DIE_AREA, CORE_AREA) as the flow takes them: 'x0 y0 x1 y1' in um."""
+        w, h = self.width, self.height
+        return (f"0 0 {w + 2 * MARGIN_X:.2f} {h + 2 * MARGIN_Y:.2f}",
+                f"{MARGIN_X:.2f} {MARGIN_Y:.2f} {MARGIN_X + w:.2f} {MARGIN_Y + h:.2f}")
+
+    def tcl(self):
+        """OpenROAD Tcl placing every gate at its tile, in the orientation of its row."""
+        L = ["# written by gigaslice/mult/place.py from the design description: one band per stage,",
+             "# one column slot per bit weight; run after the flow's global placement",
+             "# (sourced inside the flow's procs: the script's state lives in ::gs)",
+             "set ::gs(block) [ord::get_db_block]", "set ::gs(dbu) [$::gs(block) getDbUnitsPerMicron]",
+             "set ::gs(x0) [[$::gs(block) getCoreArea] xMin]", "set ::gs(y0) [[$::gs(block) getCoreArea] yMin]",
+             "set ::gs(orient) {}",
+             "foreach r [$::gs(block) getRows] { dict set ::gs(orient) [lindex [$r getOrigin] 1] [$r getOrient] }",
+             "proc gs_place {name x y} {",
+             "  set inst [$::gs(block) findInst $name]",
+             "  if {$inst == \"NULL\"} { error \"gs_place: no instance $name\" }",
+             "  set yy [expr {$::gs(y0) + round($y * $::gs(dbu))}]",
+             "  $inst setOrient [dict get $::gs(orient) $yy]",
+             "  $inst setLocation [expr {$::gs(x0) + round($x * $::gs(dbu))}] $yy",
+             "  $inst setPlacementStatus PLACED",
+             "}"]
+        L += [f"gs_place {n} {x} {y}" for n, (x, y, _) in sorted(self.pos.items())]
+        return "\n".join(L) + "\n"
+
+    def utilisation(self, widths=None):
+        w = widths or cell_widths()
+        return sum(w[g.cell] for g in self.d.gates) * ROW / (self.width * self.height)
