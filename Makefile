@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 
 .PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check resim block sync targets release mult mult-block robust test clean
 
-all: setup tune robust cells drc lvs pex sim views resim block originality pictures targets
+all: setup tune robust cells drc lvs pex sim views resim block mult originality pictures targets
 
 # klayout-pex (the cross-check of Magic's extraction) needs Python 3.12 or later:
 # scripts/kpex_python.sh picks one (KPEX_PYTHON, else PATH, else pyenv) and says which.
@@ -51,15 +51,23 @@ block: setup
 # SYNC_PERIOD=<ns> sets the clock (default 2.0). About 1.5 h on 2 cores.
 sync: setup
 	$(PY) -m gigaslice sync --fastest
-# the multiplier's design description: netlists, counts, golden check, new cells' schematic checks
-mult: setup
+# the multipliers (gigaslice/mult/, docs/multiplier.md), stage by stage: the design description's
+# netlists, counts, golden check and new cells' schematic checks; the APCDP and lookahead-style
+# layouts (tiled placement, routed, kit DRC and LVS), their Magic extraction, the extracted
+# benches at typ and slow (tests/cases/multiplier_energy.csv, reports/multiplier.md) and the
+# comparison with the synchronous reference of `make sync` (reports/comparison.md)
+MULT_STYLES := APCDP,lookahead
+mult: setup cells
 	$(PY) -m gigaslice.mult views
 	$(PY) -m gigaslice.mult counts --doc
 	$(PY) -m gigaslice.mult golden
 	$(PY) -m gigaslice.mult cells
-# the APCDP and lookahead-style multipliers placed and routed with the library, kit DRC and LVS
-mult-block: setup
-	$(PY) -m gigaslice.mult block
+	$(PY) -m gigaslice.mult block --styles $(MULT_STYLES)
+	$(PY) -m gigaslice.mult pex --styles $(MULT_STYLES)
+	$(PY) -m gigaslice.mult bench --styles $(MULT_STYLES)
+	$(PY) -m gigaslice.mult compare
+mult-block: setup cells
+	$(PY) -m gigaslice.mult block --styles $(MULT_STYLES)
 originality: setup
 	$(PY) -m gigaslice originality
 report: setup

@@ -168,6 +168,13 @@ def run_deck(text, run_dir, seed=None):
     run_dir = Path(run_dir)
     _prepare(run_dir, text, seed)
     _ngspice(run_dir)
+    return read_run(run_dir)
+
+
+def read_run(run_dir):
+    """The waveforms a finished deck in run_dir wrote (out.dat), with its supply from bench.sp."""
+    run_dir = Path(run_dir)
+    text = (run_dir / "bench.sp").read_text()
     out = run_dir / "out.dat"
     if not out.is_file():
         raise GigasliceError(f"ngspice wrote no waveforms in {run_dir}; see ngspice.log")

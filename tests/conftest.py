@@ -43,6 +43,15 @@ def pytest_collection_finish(session):
                                                     stdout=log, stderr=subprocess.STDOUT, text=True)
 
 
+def start_after_cells(name, args):
+    """A long run that needs the cells' GDS, started in the background once the signoff
+    fixture has drawn them (the multipliers' flow, sign-off, extraction and short benches)."""
+    if name not in BACKGROUND:
+        with open(ROOT / "build" / f"{name}.log", "w") as log:
+            BACKGROUND[name] = subprocess.Popen([sys.executable, "-m", *args], cwd=ROOT, stdout=log,
+                                                stderr=subprocess.STDOUT, text=True)
+
+
 def background(name):
     """Wait for a run started at the session's start; returns (exit code, its output)."""
     proc = BACKGROUND.get(name)
@@ -61,6 +70,8 @@ def signoff():
         print(p.stdout)
         runs[step] = p
         assert p.returncode in (0, 1), f"{step} crashed: {p.stderr}"
+        if step == "cells" and p.returncode == 0:
+            start_after_cells("mult_check", ["gigaslice.mult", "check", "--styles", "APCDP,lookahead"])
     res = {"drc": {}, "lvs": {}}
     for f in [*(ROOT / "build/results").glob("drc_*.json"), *(ROOT / "build/results").glob("lvs_*.json")]:
         kind, cell = f.stem.split("_", 1)

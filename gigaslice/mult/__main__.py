@@ -7,6 +7,10 @@
   block    each style (--styles) placed and routed with the library, kit DRC and LVS of the
            merged GDS (writes reports/mult_block.md when every style signs off)
   pex      Magic R+C extraction of each routed style (build/mult_pex/<style>/)
+  compare  the comparison table of APCDP, lookahead-style and Sync from their committed figures
+           (reports/comparison.md, tests/cases/comparison_energy.csv, a PNG)
+  check    the test command's run of each style: block, pex, then the short bench at typ and
+           slow on the extracted netlist; the results in build/mult/check_<style>.json
   bench    each style's netlist (--netlist extracted|schematic) on the SPICE bench at --corners
            for the paper's patterns and random pairs; every product checked (--short: the four
            patterns and 8 random pairs in one run per corner, nothing written; otherwise
@@ -116,6 +120,38 @@ def cmd_pex(styles):
         print(f"[{k}/{len(styles)}] {style}: {path} ({secs:.0f} s)", flush=True)
 
 
+def cmd_check(styles, corners):
+    """Route, sign off, extract and run the short bench of each style, the styles side by
+    side (the cores shared between them); every step must pass. Writes what it found to
+    build/mult/check_<style>.json (a failed step writes its error there)."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    share = max(1, jobs() // len(styles))
+    with ThreadPoolExecutor(max_workers=len(styles)) as ex:
+        results = list(ex.map(lambda s: _check_one(s, corners, share), styles))
+    for res in results:
+        print(f"{res['style']}: {res.get('error', 'signed off, extracted, every product right')} ({res['seconds']} s)")
+    return 1 if any("error" in r for r in results) else 0
+
+
+def _check_one(style, corners, cores):
+    import json
+    from . import block, extract, measure
+    path = OUT / f"check_{style}.json"
+    path.unlink(missing_ok=True)
+    t0 = time.time()
+    res = {"style": style, "cores": cores}
+    try:
+        res["layout"] = block.route(style, cores, log=lambda m: print(f"    {m}", flush=True))
+        res["pex_s"] = round(extract.extract(style)[1])
+        runs = [(style, "extracted", c, "mixed", measure.SHORT) for c in corners]
+        res["bench"], _ = measure.run_all(runs, min(cores, len(runs)))
+    except GigasliceError as e:
+        res["error"] = str(e)
+    res["seconds"] = round(time.time() - t0)
+    _write(path, json.dumps(res, indent=1))
+    return res
+
+
 def cmd_bench(styles, kind, corners, short):
     from . import measure
     plan = measure.SHORT if short else measure.FULL
@@ -127,6 +163,12 @@ def cmd_bench(styles, kind, corners, short):
         return 0
     from . import block
     layout = {s: block.summary(s) for s in styles if kind == "extracted"}
+    for r in rows:
+        r["fet_width_um"] = STYLES[r["style"]]().build().counts()["fet_width_um"]
+        lay = layout.get(r["style"])
+        if lay:
+            r.update(cell_area_um2=round(lay["cell_area_um2"]), die_um2=round(lay["die"][0] * lay["die"][1]),
+                     drc_errors=lay["drc"], lvs="match" if lay["lvs_match"] else lay["lvs"])
     measure.write_csv(rows)
     measure.energy_png(rows)
     print(f"wrote {measure.write_report(rows, layout, wall, jobs())}, {measure.CSV}, {measure.PNG}")
@@ -136,7 +178,7 @@ def cmd_bench(styles, kind, corners, short):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gigaslice.mult", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("command", choices=["views", "counts", "golden", "cells", "block", "pex", "bench"])
+    ap.add_argument("command", choices=["views", "counts", "golden", "cells", "block", "pex", "bench", "check", "compare"])
     ap.add_argument("--styles", default="APCDP,lookahead", help="block: comma-separated styles")
     ap.add_argument("--doc", action="store_true", help="counts: rewrite the block in docs/multiplier.md")
     ap.add_argument("--random", type=int, default=100, help="golden: random operand pairs (default 100)")
@@ -153,6 +195,11 @@ def main(argv=None):
             return cmd_golden(a.random)
         elif a.command == "block":
             cmd_block(a.styles.split(","))
+        elif a.command == "compare":
+            from . import compare
+            print("wrote " + ", ".join(str(p) for p in compare.write()))
+        elif a.command == "check":
+            return cmd_check(a.styles.split(","), a.corners.split(","))
         elif a.command == "pex":
             cmd_pex(a.styles.split(","))
         elif a.command == "bench":

@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import pipeline, sim
+from ..pipeline import DIGITAL_DELAY
 from ..errors import GigasliceError
 from .golden import PATTERNS
 from .schedule import LAST, N, product
@@ -32,6 +33,13 @@ RESET = 1.5e-9       # PCB lines held low this long (the supplies ramp in pipeli
 SAMPLE = 20e-12      # a value is read this long before the stage that takes it precharges its source
 QSCALE = 1e-12       # the charge integrator's capacitor: volts on it are pC
 PRINT = "5p"         # the waveforms are written on this grid
+# ngspice's default truncation tolerances. Tightened as the characterisation's (charlib.SOLVER:
+# on a lone cell's few-fF nodes the defaults let the 20 ps largest step stride across an edge),
+# the schematic APCDP multiplier at typ, short vector set, read its cycle 0.3 %, energy per data
+# set 0.06 %, latency 0.2 % and margin 0.6 % apart from the defaults' (1332.1 against 1336.3 ps,
+# 5008.6 against 5011.6 fJ) at 5.5 times the run time: the multiplier's nodes carry wiring and
+# several gates, and its figures are averages over many edges.
+SOLVER = ""
 ENV = "env_"         # the source's and sink's cells: hand schematics under their own names
 
 
@@ -108,10 +116,21 @@ class Bench:
         ports = {n.lower() for n in nets}
         probes = [p if p.lower() in ports else f"xdut.{p}" for p in dict.fromkeys(self.probes())]
         L += [".save " + " ".join(f"v({p})" for p in probes[k:k + 20]) for k in range(0, len(probes), 20)]
-        L += [".save v(qdut) v(srcstep) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", "linearize", "wrdata out.dat v(qdut) v(srcstep) i(VDD) "
-              + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+        L += self._sink_count(len(pairs) + 2)
+        L += [".save v(qdut) v(srcstep) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu", SOLVER,
+              ".control", "set wr_singlescale", "set wr_vecnames", "stop when v(sinkdone) > 0.5", "run", "linearize",
+              "wrdata out.dat v(qdut) v(srcstep) i(VDD) " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
         return "\n".join(L) + "\n"
+
+    @staticmethod
+    def _sink_count(n):
+        """XSPICE: sinkdone rises once the sink has taken n products (a one shifted along n
+        flip-flops clocked as the sink precharges the last stage): the run stops there, so
+        its stop time is only a bound (a stall shows as missing products, not a longer run)."""
+        d = f"{DIGITAL_DELAY:.0e}"
+        L = [f"apcbl [PCB{LAST}] [dpcbl] adc_src", "ainvl dpcbl dsclk dinv", "apu one pu", ".model pu d_pullup(load=0)"]
+        L += [f"ak{k} {'one' if k == 0 else f'k{k - 1}'} dsclk nul nul k{k} kn{k} dff0" for k in range(n)]
+        return L + [f"adacdone [k{n - 1}] [sinkdone] dac_src"]
 
     def _source_gates(self, ports):
         L, b = [], 0
@@ -150,10 +169,16 @@ class Bench:
     # ---- running -------------------------------------------------------------------
     def run(self, pairs, corner, run_dir, tstop):
         t0 = time.time()
-        run = sim.run_deck(self.deck(pairs, corner, tstop), run_dir)
-        run.v = Nodes((k.lower().removeprefix("xdut."), v) for k, v in run.v.items())
-        run.q = run.v.pop("qdut")
-        return run, time.time() - t0
+        sim.run_deck(self.deck(pairs, corner, tstop), run_dir)
+        return load(run_dir), time.time() - t0
+
+
+def load(run_dir):
+    """A finished run's waveforms by the design's net names, and the DUT's charge."""
+    run = sim.read_run(run_dir)
+    run.v = Nodes((k.lower().removeprefix("xdut."), v) for k, v in run.v.items())
+    run.q = run.v.pop("qdut")
+    return run
 
 
 def _rises(run, node):

@@ -5,7 +5,7 @@ holds one row per style routed; a style whose flow or sign-off fails writes no r
 import json
 import re
 
-from .. import block, gds
+from .. import block, gds, png
 from ..errors import GigasliceError
 from ..params import ROOT
 from . import place
@@ -49,9 +49,10 @@ def route(style, jobs, log=print):
          "utilisation": util, "instances": sum(n for m, n in routed.items() if m.startswith("gs_")),
          "kit_instances": sum(n for m, n in routed.items() if not m.startswith("gs_") and "fill" not in m),
          **checks, "t_flow": round(t_flow), "jobs": jobs}
-    (d.work / "summary.json").write_text(json.dumps(s, indent=1))
     if s["drc"] or not s["lvs_match"]:
         raise GigasliceError(f"{d.name}: DRC {s['drc']} errors {s['drc_by_rule'] or ''}, LVS {s['lvs']}")
+    (d.work / "summary.json").write_text(json.dumps(s, indent=1))
+    log(f"[{d.name}] picture {png.render(d.name, 2400, d.results() / '6_final.gds')}")
     return s
 
 

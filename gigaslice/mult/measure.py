@@ -53,9 +53,9 @@ def netlist(style_name, kind):
 
 
 def cycle_bound(style_name):
-    """A stop time long enough for every pair: a cycle of 2.5 ns is slower than any style at
-    any corner we run (a stall shows as missing products, not as a longer run)."""
-    return 2.5e-9
+    """A stop time long enough for every pair: a cycle of 5 ns is slower than any style at any
+    corner we run. The bench stops itself once the sink has taken every product."""
+    return 5e-9
 
 
 def run_one(job):
@@ -107,7 +107,8 @@ CSV = ROOT / "tests" / "cases" / "multiplier_energy.csv"
 REPORT = ROOT / "reports" / "multiplier.md"
 PNG = gds.BUILD / "png" / "multiplier_energy.png"
 COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong", "energy_fJ", "cycle_ps",
-           "throughput_M_per_s", "latency_ps", "margin_ps", "devices", "sim_s", "sim_ns"]
+           "throughput_M_per_s", "latency_ps", "margin_ps", "devices", "fet_width_um", "cell_area_um2", "die_um2",
+           "drc_errors", "lvs", "sim_s", "sim_ns"]
 
 
 def write_csv(rows, path=CSV):

@@ -17,10 +17,15 @@ from ..params import ROOT
 
 ROW = 3.78          # the kit's row height
 SITE = 0.48         # the kit's site width
+GAP_SITES = 1       # empty sites after every cell: room for pin access
+# Every cell starts on a multiple of the least common multiple of the site (0.48) and the
+# vertical Metal2 track pitch (0.42): then all instances of a master in rows of one orientation
+# see the tracks alike, and the router analyses the pin access of each such pattern once
+# (on free x the 414 APCDP gates made 185 patterns, seven minutes of pin access on 3 cores).
+X_GRID = 7 * SITE   # 3.36 um = 8 Metal2 tracks
 # core to die: room for the platform's power ring (20 um or more), on the grid the flow
 # snaps the core to (sites across, rows up)
-MARGIN_X, MARGIN_Y = 42 * SITE, 6 * ROW
-GAP_SITES = 1       # empty sites after every cell: room for pin access
+MARGIN_X, MARGIN_Y = 6 * X_GRID, 6 * ROW
 HANDSHAKE = -1      # the column slot of a stage's handshake cells
 
 
@@ -31,8 +36,8 @@ def cell_widths(lef=ROOT / "views" / "gigaslice.lef"):
             re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([\d.]+) BY", text, re.M)}
 
 
-def _snap(x):
-    return math.ceil(round(x / SITE, 6)) * SITE
+def _snap(x, grid=SITE):
+    return round(math.ceil(round(x / grid, 6)) * grid, 4)
 
 
 def _pack(widths, rows):
@@ -41,7 +46,7 @@ def _pack(widths, rows):
     for w in widths:
         r = min(range(rows), key=lambda k: fill[k])
         where.append((r, fill[r]))
-        fill[r] += _snap(w) + GAP_SITES * SITE
+        fill[r] = _snap(fill[r] + _snap(w) + GAP_SITES * SITE, X_GRID)
     return where, max(fill)
 
 

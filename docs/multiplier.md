@@ -377,7 +377,59 @@ placer walks; the styles' `tb_data`/`tb_valid`/`tb_spacer`/`tb_product` describe
 (the SPICE bench's source and sink follow the same protocol). `gigaslice/mult/cells.py NEW_CELLS`
 lists the cells to add to `gigaslice.cells.NAMES` once their layouts exist.
 
-## 9. Open points
+## 9. Layout: tiled from the design description, routed by OpenROAD
+
+`gigaslice/mult/place.py` tiles each style from its design description: one band of cell rows
+per stage (stage 1 at the top, the data flowing down the block), and in every band one column
+slot per bit weight, most significant on the left. An adder reads three values of its own
+weight from the stage above (`pp_i_j`, the sum one column up, the carry of its own column), so
+every data wire runs straight down one band or to the neighbouring slot; the stage's handshake
+cells (APCDP: its detector; lookahead: matched delay and control) take a slot of their own at
+the left end of the band, where its PCB line starts. A slot is as wide as its widest tile over
+the stages (the tile's gates packed into the band's two rows), with one empty site after every
+cell for the router's pin access. The floorplan follows from the tiles (`Tiling.areas`: core
+from the bands and slots, a ring of about 20 um for the platform's power grid on the grid the
+flow snaps the core to).
+
+The flow (`mult/config.mk`, `gigaslice/mult/block.py`) is OpenROAD-flow-scripts with the
+library's committed views: it takes the floorplan as DIE_AREA/CORE_AREA, runs the tiling's Tcl
+after its global placement (`POST_GLOBAL_PLACE_TCL`: every gate set to its tile in the
+orientation of its row), legalises (cells move by less than a micron), and routes Metal2 to
+Metal5 over the cells. This is not the slice-by-slice abutment the first delivery's array
+uses: the multiplier's gates are of ten different widths per stage, and a column of slices
+would need the in-cell router to wire some thousand nets across the rows; OpenROAD's router
+does that wiring, our cells are dont-touch (no buffer or resize). The merged GDS is signed
+off with the kit's DRC (extra rules) and LVS (deep) against the netlist the flow wrote from
+the design's Verilog (`reports/mult_block.md`).
+
+## 10. The SPICE bench (`gigaslice/mult/bench.py`, `measure.py`)
+
+Each style's netlist -- the Magic R+C extraction of its routed layout (`extract.py`), or the
+schematic (top-level CDL from the design description with the cells' hand schematics) -- sits
+between a source and a sink that play the golden model's protocol, on their own supply:
+- *source*: one domino gate per operand port, precharged by `PCB0` (a synchronizing AND for a
+  dual-rail port, a domino AND for a single-rail one; the lookahead's request `R0` through two
+  domino ANDs, one gate after the data). Its pairs come from a ring of XSPICE flip-flops per bit
+  that steps while the source precharges (`pipeline.source_lines`);
+- *sink*: the style's own last handshake element on the product, so stage 15 sees a consumer
+  like another stage (APCDP: a detector on `P15`; lookahead: the stage control on `R15`);
+- *start*: every `PCB` line held low while the supplies ramp, then released (the golden
+  model's power-up: every stage precharged).
+
+Measured from the waveforms: each product at the moment the sink takes it (20 ps before it
+precharges stage 15), in order, against A times B of the pairs the source held as stage 1 took
+them; energy per data set from the DUT supply's charge, integrated by the simulator (a current
+mirror into a capacitor), between `PCB0` rises after the warm-up sets; cycle and throughput from
+the same window; forward latency from a handshake input bit to the product's handshake bit; per
+stage t_eval, t_cd, t_prech, the PS0 relation `3 t_eval + 2 t_cd + t_prech`, and the robustness
+margin: how long after the last of the stage's other outputs turned valid the previous stage
+starts to precharge (APCDP: the converters' true rails and the dual-rail sums beside the
+detected critical bit; lookahead: every gate output against its stage's bundling signal). A run
+with a wrong or missing product writes no figure. The main job runs each paper pattern 14 times
+(4 warm-up sets) and 100 seeded random pairs, at typ and slow; the test command runs the four
+patterns and 8 random pairs in one run per corner.
+
+## 11. Open points
 
 - Sizes are first choices on the layout band (NMOS <= 0.83 um, PMOS <= 1.24 um, 0.005 um grid);
   the tuner sizes the families and detector chains once layouts exist. gs_cd_x2/x4 are wanted at
