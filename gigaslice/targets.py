@@ -183,14 +183,28 @@ def _rows(path, what):
         return list(csv.DictReader(f))
 
 
+def _apcdp_extracted(corner="typ"):
+    rows = [r for r in _rows(MULT_CSV, "the extracted multiplier bench")
+            if (r["style"], r["netlist"], r["corner"]) == ("APCDP", "extracted", corner)]
+    if not rows:
+        raise NotMeasured(f"{MULT_CSV.relative_to(ROOT)} has no extracted APCDP row at {corner}")
+    return rows
+
+
 def mult_cycle():
-    rows = [r for r in _rows(MULT_CSV, "the extracted multiplier bench") if r["corner"] == "typ"]
+    rows = _apcdp_extracted()
     cyc = max(float(r["cycle_ps"]) for r in rows)
-    return cyc, f"slowest cycle at typ {cyc:.0f} ps ({1e3 / cyc:.2f} G data sets/s)"
+    worst = max(rows, key=lambda r: float(r["cycle_ps"]))
+    return cyc, (f"slowest cycle at typ {cyc:.0f} ps ({worst['pattern']}; {1e3 / cyc:.2f} G data sets/s), "
+                 f"every product right, least margin {min(float(r['margin_ps']) for r in rows):.0f} ps")
 
 
 def mult_energy_floor():
-    r = next(r for r in _rows(MULT_CSV, "the extracted multiplier bench") if (r["corner"], r["pattern"]) == ("typ", "random"))
+    r = next(r for r in _apcdp_extracted() if r["pattern"] == "random")
+    if not r.get("cv2_floor_fJ"):
+        raise NotMeasured("the C V^2 floor needs every switched node's capacitance, its devices' included; the "
+                          "extraction gives the wiring's alone: not built (energy measured: "
+                          f"{float(r['energy_fJ']):.0f} fJ)")
     ratio = float(r["energy_fJ"]) / float(r["cv2_floor_fJ"])
     return ratio, f"{ratio:.2f}x ({r['energy_fJ']} vs {r['cv2_floor_fJ']} fJ)"
 

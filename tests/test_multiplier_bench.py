@@ -60,7 +60,7 @@ def test_product_check_bites(checked):
     d = style.build()
     r = next(r for r in checked["APCDP"]["bench"] if r["corner"] == "typ")
     run = bench.load(measure.RUN_DIR / "APCDP" / "extracted_typ_mixed")
-    b = bench.Bench(style, d, measure.netlist("APCDP", "extracted")[2], {})
+    b = bench.Bench(style, d, measure.netlist("APCDP", "extracted")[2], {})  # the waveforms carry the design's names
     assert bench.measure(b, run, measure.SHORT.pairs("mixed"), measure.SHORT.warm)["wrong"] == 0
     swap = {"p0": "P1", "p1": "P0"}
     style.bench_product = lambda level, orig=style.bench_product: orig(lambda n: level(swap.get(n.lower(), n)))

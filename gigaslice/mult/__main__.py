@@ -101,12 +101,12 @@ def cmd_cells():
     return 0
 
 
-def cmd_block(styles):
+def cmd_block(styles, flow=True):
     from . import block
     rows = []
     for k, style in enumerate(styles, 1):
-        print(f"[{k}/{len(styles)}] {style}: flow and sign-off", flush=True)
-        s = block.route(style, jobs(), log=lambda m: print(f"    {m}", flush=True))
+        print(f"[{k}/{len(styles)}] {style}: {'flow and ' if flow else ''}sign-off", flush=True)
+        s = block.route(style, jobs(), log=lambda m: print(f"    {m}", flush=True), flow=flow)
         print(f"[{k}/{len(styles)}] {style}: {s['instances']} of our cells, DRC {s['drc']}, LVS {s['lvs']}")
         rows.append(s)
     block.write_report(rows)
@@ -184,6 +184,7 @@ def main(argv=None):
     ap.add_argument("--random", type=int, default=100, help="golden: random operand pairs (default 100)")
     ap.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"], help="bench: which netlist")
     ap.add_argument("--corners", default="typ,slow", help="bench: comma-separated corners")
+    ap.add_argument("--signoff-only", action="store_true", help="block: sign off the last flow's GDS again")
     ap.add_argument("--short", action="store_true", help="bench: the test command's short vector set, nothing written")
     a = ap.parse_args(argv)
     try:
@@ -194,7 +195,7 @@ def main(argv=None):
         elif a.command == "golden":
             return cmd_golden(a.random)
         elif a.command == "block":
-            cmd_block(a.styles.split(","))
+            cmd_block(a.styles.split(","), not a.signoff_only)
         elif a.command == "compare":
             from . import compare
             print("wrote " + ", ".join(str(p) for p in compare.write()))

@@ -14,6 +14,7 @@ Start: every PCB line is held low while the supplies ramp (all stages precharge,
 golden model's power-up does), then released.
 Energy: the DUT supply's charge, integrated by the simulator (a current mirror into a
 capacitor), between PCB0 rises of the measured window."""
+import json
 import random
 import re
 import time
@@ -32,7 +33,7 @@ SEED = 2015
 RESET = 1.5e-9       # PCB lines held low this long (the supplies ramp in pipeline.POWER_UP)
 SAMPLE = 20e-12      # a value is read this long before the stage that takes it precharges its source
 QSCALE = 1e-12       # the charge integrator's capacitor: volts on it are pC
-PRINT = "5p"         # the waveforms are written on this grid
+PRINT = "5p"         # the print step (the waveforms are written at the solver's own points)
 # ngspice's default truncation tolerances. Tightened as the characterisation's (charlib.SOLVER:
 # on a lone cell's few-fF nodes the defaults let the 20 ps largest step stride across an edge),
 # the schematic APCDP multiplier at typ, short vector set, read its cycle 0.3 %, energy per data
@@ -63,9 +64,10 @@ class Bench:
     """One style's bench: style is the style object (styles.py), design its built Design,
     dut the netlist file holding the design's subcircuit and every cell's."""
 
-    def __init__(self, style, design, dut, cells_nets):
+    def __init__(self, style, design, dut, cells_nets, names=None):
         self.style, self.d, self.dut = style, design, Path(dut)
         self.cells = cells_nets       # {cell: netlist path} of the source's and sink's cells
+        self.names = names or {}      # {design net: the DUT netlist's node} where they differ
         self.sources = [p for p in design.inputs if not p.startswith("PCB") and p != "R0"]
 
     def dut_ports(self):
@@ -114,11 +116,12 @@ class Bench:
         nets = self.dut_ports()
         L.append(f"Xdut {' '.join({'VDD': 'vdd', 'VSS': '0'}.get(n.upper(), n) for n in nets)} {self.d.name}")
         ports = {n.lower() for n in nets}
-        probes = [p if p.lower() in ports else f"xdut.{p}" for p in dict.fromkeys(self.probes())]
+        nodes = [self.names.get(p, p) for p in dict.fromkeys(self.probes())]
+        probes = [n if n.lower() in ports else f"xdut.{n}" for n in nodes]
         L += [".save " + " ".join(f"v({p})" for p in probes[k:k + 20]) for k in range(0, len(probes), 20)]
         L += self._sink_count(len(pairs) + 2)
-        L += [".save v(qdut) v(srcstep) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu", SOLVER,
-              ".control", "set wr_singlescale", "set wr_vecnames", "stop when v(sinkdone) > 0.5", "run", "linearize",
+        L += [".save v(qdut) v(srcstep) v(sinkdone) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu", SOLVER,
+              ".control", "set wr_singlescale", "set wr_vecnames", "stop when v(sinkdone) > 0.5", "run",
               "wrdata out.dat v(qdut) v(srcstep) i(VDD) " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
         return "\n".join(L) + "\n"
 
@@ -170,13 +173,19 @@ class Bench:
     def run(self, pairs, corner, run_dir, tstop):
         t0 = time.time()
         sim.run_deck(self.deck(pairs, corner, tstop), run_dir)
+        (Path(run_dir) / "names.json").write_text(json.dumps(self.names))
         return load(run_dir), time.time() - t0
 
 
 def load(run_dir):
     """A finished run's waveforms by the design's net names, and the DUT's charge."""
     run = sim.read_run(run_dir)
-    run.v = Nodes((k.lower().removeprefix("xdut."), v) for k, v in run.v.items())
+    names = json.loads((Path(run_dir) / "names.json").read_text())
+    back = {node.lower(): net for net, node in names.items()}
+    waves, run.v = run.v, Nodes()
+    for k, v in waves.items():
+        node = k.lower().removeprefix("xdut.")
+        run.v[back.get(node, node).lower()] = v
     run.q = run.v.pop("qdut")
     return run
 

@@ -37,10 +37,18 @@ def design(style, write=True):
                         check_inputs=block._inputs)
 
 
-def route(style, jobs, log=print):
-    """Flow and sign-off of one style: the summary dict (also kept in the work folder)."""
-    d = design(style)
-    t_flow = block.run_flow(d, jobs, log)
+def route(style, jobs, log=print, flow=True):
+    """Flow and sign-off of one style: the summary dict (also kept in the work folder).
+    flow=False signs off the last flow's GDS again (its flow time is read from its log)."""
+    d = design(style, write=flow)
+    if flow:
+        t_flow = block.run_flow(d, jobs, log)
+        (d.work / "flow_cores").write_text(str(jobs))
+    else:
+        if not (d.results() / "6_final.gds").is_file():
+            raise GigasliceError(f"{d.results() / '6_final.gds'} missing: run the flow first")
+        t_flow = _flow_seconds(d)
+        jobs = _flow_cores(d)
     checks = block.signoff(d, log)
     routed = block.masters((d.work / "routed.cdl").read_text())
     w, h, core = block.core_and_die(d)
@@ -54,6 +62,21 @@ def route(style, jobs, log=print):
     (d.work / "summary.json").write_text(json.dumps(s, indent=1))
     log(f"[{d.name}] picture {png.render(d.name, 2400, d.results() / '6_final.gds')}")
     return s
+
+
+def _flow_seconds(d):
+    """Wall time of the last flow, from the elapsed times its stage logs end with."""
+    total = 0.0
+    for log in d.logs().glob("*.log"):
+        m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)", log.read_text())
+        if m:
+            total += int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
+    return total
+
+
+def _flow_cores(d):
+    path = d.work / "flow_cores"
+    return int(path.read_text()) if path.is_file() else None
 
 
 def summary(style):

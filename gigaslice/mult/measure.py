@@ -39,16 +39,17 @@ SHORT = Plan(random_pairs=8)
 
 
 def netlist(style_name, kind):
-    """(style object, design, DUT netlist path) for a style; kind 'schematic' or 'extracted'."""
+    """(style object, design, DUT netlist path, {design net: DUT node}) for a style; kind
+    'schematic' or 'extracted'."""
     if style_name not in STYLES:
         raise GigasliceError(f"unknown multiplier style '{style_name}' (known: {', '.join(STYLES)})")
     style = STYLES[style_name]()
     d = style.build()
     if kind == "schematic":
-        return style, d, bench.schematic_netlist(d, RUN_DIR / style_name / "schematic.spice")
+        return style, d, bench.schematic_netlist(d, RUN_DIR / style_name / "schematic.spice"), {}
     if kind == "extracted":
         from . import extract
-        return style, d, extract.netlist_path(style_name)
+        return style, d, extract.netlist_path(style_name), json.loads(extract.map_path(style_name).read_text())
     raise GigasliceError(f"unknown netlist kind '{kind}' (schematic or extracted)")
 
 
@@ -61,9 +62,9 @@ def cycle_bound(style_name):
 def run_one(job):
     """One bench run: job = (style, kind, corner, pattern, plan). Returns the measured row."""
     style_name, kind, corner, pattern, plan = job
-    style, d, dut = netlist(style_name, kind)
+    style, d, dut, names = netlist(style_name, kind)
     cells = {c: bench.schematic_cell(c, RUN_DIR / "cells") for c in SOURCE_CELLS}
-    b = bench.Bench(style, d, dut, cells)
+    b = bench.Bench(style, d, dut, cells, names)
     pairs = plan.pairs(pattern)
     tstop = bench.RESET + (len(pairs) + 8) * cycle_bound(style_name)
     run_dir = RUN_DIR / style_name / f"{kind}_{corner}_{pattern.replace('*', 'x')}"
@@ -194,8 +195,8 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
     sims = [r["sim_s"] for r in rows]
     L += ["## The bench", "",
           f"{len(rows)} runs on {workers_used} workers in {wall_s / 60:.1f} min wall; one run {min(sims)}..{max(sims)} s "
-          f"of ngspice (KLU, waveforms saved only for the handshake, ports and gate outputs, written on a "
-          f"{bench.PRINT}s grid), largest ngspice {max(r.get('sim_peak_MB', 0) for r in rows)} MB resident; "
+          f"of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run "
+          f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB', 0) for r in rows)} MB resident; "
           f"{max(r['devices'] for r in rows)} transistors in the largest DUT netlist.", "",
           "Energy by pattern: build/png/multiplier_energy.png.", ""]
     path.write_text("\n".join(L))
