@@ -200,6 +200,10 @@ def main(argv=None):
     ap.add_argument("--figures-only", action="store_true",
                     help="tune: measure the reported figures again on params/, keep the last run's search summaries")
     ap.add_argument("--samples", type=int, default=200, help="robust: mismatch samples per corner")
+    ap.add_argument("--cost", action="store_true",
+                    help="robust: only the energy cost of robustness: params/before_robust/ against params/, "
+                         "energy at typ and every condition of the run on both (--samples per mismatch corner); its section of "
+                         "reports/robustness.md")
     ap.add_argument("--period", type=float, default=float(os.environ.get("SYNC_PERIOD", 2.0)),
                     help="sync: clock period, ns (default SYNC_PERIOD or 2.0)")
     ap.add_argument("--cycles", type=int, default=20, help="sync: cycles averaged per fixed pattern (even)")
@@ -263,6 +267,14 @@ def main(argv=None):
             return 0 if s["drc"] == 0 and s["lvs_match"] else 1
         if a.command == "robust":
             from . import robust
+            if a.cost:
+                c = robust.cost(jobs(), a.samples)
+                print("robust --cost: energy per data set at typ before -> after robustness: " + ", ".join(
+                    f"{p} {c['energy']['before'][p]['energy_fJ']:.1f} -> {c['energy']['after'][p]['energy_fJ']:.1f} fJ "
+                    f"({robust.cost_pct(c, p):+.1f}%)" for p in c["energy"]["before"])
+                    + f"; the sizes before miss {len(robust.missed(c, 'before'))} conditions, after "
+                    f"{len(robust.missed(c, 'after'))}; {c['seconds']:.0f} s; see reports/robustness.md")
+                return 0
             corners, mc, sweep = robust.run(jobs(), a.samples)
             print(f"robust: {sum(not r['why'] for r in corners)} of {len(corners)} corners pass; mismatch failures "
                   + ", ".join(f"{c} {robust.mc_summary(v)['failures']}/{len(v)}" for c, v in mc.items())

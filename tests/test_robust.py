@@ -1,8 +1,10 @@
 """Robustness of the tuned pipeline: every condition at every corner a user runs it at, and a
 short mismatch run whose samples really differ (the full 200 per corner run in the main job)."""
+import json
+
 import pytest
 
-from gigaslice import pipeline, robust, sim, tune
+from gigaslice import pipeline, robust, sim, tune, tune_report
 
 APCDP = pipeline.style("apcdp")
 SAMPLES = 20
@@ -56,3 +58,21 @@ def test_unknown_corner_is_refused():
     from gigaslice.errors import GigasliceError
     with pytest.raises(GigasliceError, match="unknown corner 'tt_hot'"):
         sim.corner("tt_hot")
+
+
+def test_cost_of_robustness_is_what_the_bench_measures(signoff):
+    """The committed energy cost of robustness (robust --cost): both parameter sets' typ random
+    energy is what the bench gives now (it repeats to the digit: same netlist, same seeded
+    source), the "after" figure is the tuning report's, and the report shows this entry."""
+    cost = json.loads(robust.SUMMARY.read_text())["cost"]
+    for which, folder in (("before", robust.BEFORE_DIR), ("after", None)):
+        res = tune.bench(tune.load_set(APCDP, folder), "typ", "random", APCDP, robust.COST_TIME)
+        assert not tune.verdict(res, None, APCDP), which
+        stored = cost["energy"][which]["random"]
+        assert not stored["why"]
+        assert f"{res['energy_fJ']:.1f}" == f"{stored['energy_fJ']:.1f}", which
+        assert f"{res['cycle_ps']:.0f}" == f"{stored['cycle_ps']:.0f}", which
+    tuned = next(r for r in json.loads(tune_report.BENCHES.read_text())
+                 if (r["design"], r["corner"], r["pattern"]) == ("tuned", "typ", "random"))
+    assert f"{tuned['energy_fJ']:.1f}" == f"{cost['energy']['after']['random']['energy_fJ']:.1f}"
+    assert "\n".join(robust.cost_lines(cost)) in robust.REPORT.read_text()

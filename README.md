@@ -44,6 +44,7 @@ with `openroad` and `sta` on the PATH for the block.
 | kit comparison | `gigaslice/kitcompare.py` |
 | pipeline bench: source, styles (APCDP, PS0-style reference) as objects, measurements | `gigaslice/pipeline.py` |
 | tuner and its reports (figures only from benches that passed) | `gigaslice/tune.py`, `gigaslice/tune_report.py` |
+| robustness: every pipeline condition at seven corners, under mismatch and over the supply; the energy cost of robustness (the sizes from before the tuner checked corners, `params/before_robust/`, against `params/`) | `gigaslice/robust.py`, `reports/robustness.md`, `make robust`, `python -m gigaslice robust --cost` |
 | every figure the project commits to, with its last measured value | `docs/targets.md` from `gigaslice/targets.py`; `make release` refuses while one is unmet |
 | views: LEF and Liberty (committed in `views/`), characterisation | `gigaslice/lef.py`, `gigaslice/liberty.py`, `gigaslice/charlib.py`, `docs/liberty.md` |
 | where a block router reaches each pin (drawn check, OpenROAD's pin access) | `gigaslice/access.py` |

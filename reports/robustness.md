@@ -63,3 +63,35 @@ Lowest supply from which every condition holds up to 1.32 V: 0.80 V.
 | 0.60 | failed: pipeline made only 1 cycles: it stalled | - | - | - |
 
 Wall time 1292 s on 8 workers.
+
+## Energy cost of robustness
+
+Written by `python -m gigaslice robust --cost`. Before: the APCDP sizes the tuner chose before it checked corners and mismatch (params/before_robust/: the tuned APCDP sizes of commit 6a87780 (the last full tune before the corner and mismatch conditions entered gigaslice/tune.py in 84afd33), as committed at 244b254 (the same sizes with gs_slg_and2's true-rail width wnt = 0.4 that the current drawing needs, the value params/ also holds); they are the start column of reports/tuning.md, from which the robust tuner run on the dense cells searched). After: the current tuned sizes (params/). Both measured in this run on the same cell drawings and bench: energy per data set at typ (80 ns benches, the tuning report's length; each bench passed every condition), then every condition above on both (30 ns benches): the corners, 200 mismatch samples at typ and at slow, the supply sweep. These are this run's samples (seeds 1 upwards); the mismatch sections above keep the last make robust run's.
+
+| pattern | before: fJ per data set, cycle ps | after: fJ per data set, cycle ps | energy after / before - 1 |
+|---|---|---|---|
+| all-zero | 167.1, 1084 | 161.1, 1117 | -3.6% |
+| all-one | 441.0, 1013 | 428.4, 1054 | -2.8% |
+| random | 227.8, 1060 | 223.1, 1101 | -2.1% |
+
+| corner | before: verdict | worst margin ps | after: verdict | worst margin ps |
+|---|---|---|---|---|
+| typ | pass | 132.1 | pass | 140.6 |
+| slow | pass | 213.2 | pass | 223.3 |
+| fast | pass | 87.5 | pass | 93.9 |
+| sf | pass | 137.0 | pass | 139.9 |
+| fs | pass | 127.4 | pass | 140.2 |
+| slow_cold | pass | 213.5 | pass | 204.9 |
+| typ_1v08 | pass | 166.4 | pass | 176.7 |
+| typ_1v32 | pass | 110.1 | pass | 118.7 |
+
+| mismatch | before: failing; worst margin mean / sigma / lowest / 3-sigma low, ps | after: the same |
+|---|---|---|
+| typ | 0 of 200, 131.7 / 2.7 / 124.6 / 123.7 | 0 of 200, 137.9 / 6.4 / 116.7 / 118.6 |
+| slow | 0 of 200, 212.2 / 5.5 / 197.6 / 195.6 | 0 of 200, 217.3 / 12.5 / 169.1 / 179.9 |
+
+Lowest supply from which every condition holds up to 1.32 V: before 0.80 V, after 0.80 V.
+
+The sizes before hold every condition here too, so on these drawings the robustness conditions forced no change of size: the energy difference is not a price of robustness but what the later tuner run found. The current sizes hold every condition.
+
+Wall time 5284 s on 2 workers.
