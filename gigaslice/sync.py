@@ -76,6 +76,17 @@ def stage_delays(text):
     return out
 
 
+def worst_setup(text):
+    """The worst max-delay path OpenSTA reported (one per path group: the data paths' 'clk' and
+    rst_n's 'asynchronous' recovery checks): {group, start, end, check, slack} or None."""
+    paths = []
+    for m in re.finditer(r"^Startpoint: (\S+).*?\nEndpoint: (\S+) \(([^)]*)\)\nPath Group: (\S+)\n"
+                         r"Path Type: max\n.*?^\s+(-?[\d.]+)\s+slack", text, re.M | re.S):
+        paths.append({"start": m.group(1), "end": m.group(2), "check": m.group(3), "group": m.group(4),
+                      "slack": float(m.group(5))})
+    return min(paths, key=lambda x: x["slack"]) if paths else None
+
+
 def unannotated(text):
     """Drivers without parasitics, except CTS's dummy loads (clkload*: inverters whose output
     drives no net, so there is nothing to annotate)."""
@@ -127,7 +138,7 @@ def build(period=PERIOD, jobs=1, log=print):
             "flip_flops_rtl": syncmult.flip_flops(), "cell_area_um2": area, "utilisation_pct": util,
             "die_um": [w, h], "core_area_um2": core,
             "slack_setup_ns": block.worst_slack(sta, "max"), "slack_hold_ns": block.worst_slack(sta, "min"),
-            "stage_arrival_ns": stage_delays(sta), "unannotated": unannotated(sta),
+            "stage_arrival_ns": stage_delays(sta), "worst_setup": worst_setup(sta), "unannotated": unannotated(sta),
             "unconstrained": "unconstrained endpoint" in sta,
             **checks, "t_flow_s": round(t_flow, 1), "jobs": jobs}
 

@@ -4,6 +4,7 @@ energy per data set. Each file is written to a temporary name, then renamed."""
 import csv
 import io
 import json
+import re
 
 from . import sync, syncmult
 from .params import ROOT
@@ -79,7 +80,7 @@ def markdown(r):
     L += [f"| {k} | {a:.3f} | {s:.3f} |" for k, (a, s) in sorted(b["stage_arrival_ns"].items(), key=lambda x: int(x[0]))]
     L += ["", "## Flow and sign-off", "", "| item | value |", "|---|---|",
           f"| clock period (given) | {b['period_ns']} ns |",
-          f"| worst slack at typ, routed parasitics (every path; the worst setup one is rst_n's recovery check) | setup {b['slack_setup_ns']:.3f} ns, hold {b['slack_hold_ns']:.3f} ns |",
+          f"| worst slack at typ, routed parasitics (every path{_worst_setup_text(b)}) | setup {b['slack_setup_ns']:.3f} ns, hold {b['slack_hold_ns']:.3f} ns |",
           f"| fastest period closed (setup and hold at typ, DRC, LVS) | {_fastest(r)} |",
           f"| die / core | {w:.1f} x {h:.1f} um / {b['core_area_um2']:.0f} um2 |",
           f"| standard-cell area, utilisation | {b['cell_area_um2']:.0f} um2, {b['utilisation_pct']:.0f} % |",
@@ -96,7 +97,7 @@ def markdown(r):
           f"capacitance from the SPEF ({en['netlist']['wire_c_pf']} pF in all, lumped to ground; the SPEF's coupling",
           "capacitances are zero). Wire resistance is left out: it does not change the charge a transition",
           f"draws; the largest R_total x C_total of a net is {en['netlist']['max_wire_rc_ps']} ps (an upper bound of",
-          "its Elmore delay, on the clock root), against 50 ps clock edges.",
+          f"its Elmore delay, on {_max_rc_net(b)}), against 50 ps clock edges.",
           f"Clock period {b['period_ns']} ns, ideal clock with 50 ps edges (the tree's buffers draw from VDD; the",
           f"source itself charges only the clk port's wire, {_clk_port_ff(b):.1f} fF, and the root buffer's input,",
           "which the figures leave out);",
@@ -115,7 +116,7 @@ def markdown(r):
         L.append(f"| {e['pattern']} | {e['energy_fj']:.1f} | {e['n']} | {e['cycle_fj_min']:.0f}..{e['cycle_fj_max']:.0f} "
                  f"| {e['checked']} | {e['wall_s']:.0f} |")
     L += ["", f"ngspice: one single-threaded run per pattern, {r['energy_jobs']} at a time; KLU solver; the kit's",
-          "tolerances (no option loosened). About 11 s of wall time per simulated nanosecond each (the",
+          f"tolerances (no option loosened). {_s_per_ns(r)} s of wall time per simulated nanosecond each (the",
           "PSP model evaluation of ~6900 transistors is 90 % of it), so the fixed patterns, which repeat",
           "every two cycles, are averaged over 20 cycles instead of the paper's 100 (a two-cycle run gives",
           "the same mean within 0.1 %); the random stream over 100. ff*00 after ff*00 moves no data: its",
@@ -124,10 +125,44 @@ def markdown(r):
     return "\n".join(L)
 
 
+def _s_per_ns(r):
+    """Wall seconds per simulated ns of the ngspice runs: 'a to b' (a bench simulates its data
+    sets, the latency and one and a half periods more: sync_energy.deck)."""
+    from .sync_energy import LATENCY
+    rate = [e["wall_s"] / ((e["checked"] + LATENCY + 1.5) * r["block"]["period_ns"]) for e in r["energy"]["benches"]]
+    lo, hi = min(rate), max(rate)
+    return f"About {lo:.0f}" if round(lo) == round(hi) else f"{lo:.0f} to {hi:.0f}"
+
+
 def _clk_port_ff(b):
+    return _spef(b)["clk"][0] * 1e15
+
+
+def _spef(b):
     from .sync_energy import parse_spef
-    spef = sync.block.Design(b["design"], sync.work(b["period_ns"]), None).results() / "6_final.spef"
-    return parse_spef(spef)["clk"][0] * 1e15
+    return parse_spef(sync.block.Design(b["design"], sync.work(b["period_ns"]), None).results() / "6_final.spef")
+
+
+def _max_rc_net(b):
+    net = max(_spef(b).items(), key=lambda x: x[1][1])[0]
+    return f"the clock root, {net}" if net == "clknet_0_clk" else f"net {net}"
+
+
+def _worst_setup_text(b):
+    """'; the worst setup one is ...' from the run's OpenSTA report (block.json from before
+    worst_setup was recorded: the work folder's sta.log)."""
+    ws = b.get("worst_setup")
+    if ws is None:
+        log = sync.work(b["period_ns"]) / "sta.log"
+        ws = sync.worst_setup(log.read_text()) if log.is_file() else None
+    if ws is None:
+        return ""
+    if ws["group"] == "asynchronous":
+        return "; the worst setup one is rst_n's recovery check"
+    start, end = (re.sub(r"\$_DFF\w*$", "", x) for x in (ws["start"], ws["end"]))
+    stage = re.search(r"_q(\d+)$", end)
+    whose = f"stage {stage.group(1)}'s" if stage else "a"
+    return f"; the worst setup one is {whose} data path, {start} to {end}"
 
 
 def sync_energy_warm():
@@ -138,7 +173,7 @@ def sync_energy_warm():
 def _fastest(r):
     f = r.get("fastest")
     if not f:
-        return "not searched in this run"
+        return "not searched in this run (`python -m gigaslice sync --fastest-only` searches from its block)"
 
     def one(t):
         if "error" in t:

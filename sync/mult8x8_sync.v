@@ -24,9 +24,9 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
   reg a0_q1, a1_q1, a2_q1, a3_q1, a4_q1, a5_q1, a6_q1, a7_q1, b3_q1, b4_q1, b5_q1, b6_q1, b7_q1, pp0_0_q1, s2_0_q1, s3_0_q1, c3_0_q1, s3_1_q1, c3_1_q1, s3_2_q1, c3_2_q1, s3_3_q1, c3_3_q1, s3_4_q1, c3_4_q1, s3_5_q1, c3_5_q1, s3_6_q1, c3_6_q1, s1_0_q1;  // bank 1: 30 flip-flops
   reg a0_q2, a1_q2, a2_q2, a3_q2, a4_q2, a5_q2, a6_q2, a7_q2, b5_q2, b6_q2, b7_q2, pp0_0_q2, s2_0_q2, s3_0_q2, s1_0_q2, s4_0_q2, s5_0_q2, c5_0_q2, s5_1_q2, c5_1_q2, s5_2_q2, c5_2_q2, s5_3_q2, c5_3_q2, s5_4_q2, c5_4_q2, s5_5_q2, c5_5_q2, s5_6_q2, c5_6_q2;  // bank 2: 30 flip-flops
   reg a7_q3, b7_q3, pp0_0_q3, s2_0_q3, s3_0_q3, s1_0_q3, s4_0_q3, s5_0_q3, s6_0_q3, s7_0_q3, c7_0_q3, s7_1_q3, c7_1_q3, s7_2_q3, c7_2_q3, s7_3_q3, c7_3_q3, s7_4_q3, c7_4_q3, s7_5_q3, c7_5_q3, s7_6_q3, c7_6_q3;  // bank 3: 23 flip-flops
-  reg a7_q4, b7_q4, pp0_0_q4, s2_0_q4, s3_0_q4, s1_0_q4, s4_0_q4, s5_0_q4, s6_0_q4, s7_0_q4, c7_4_q4, s7_5_q4, c7_5_q4, s7_6_q4, c7_6_q4, p8_q4, p9_q4, p10_q4, p11_q4, k3_q4;  // bank 4: 20 flip-flops
-  reg pp0_0_q5, s2_0_q5, s3_0_q5, s1_0_q5, s4_0_q5, s5_0_q5, s6_0_q5, s7_0_q5, p8_q5, p9_q5, p10_q5, p11_q5, p12_q5, p13_q5, p14_q5, k6_q5;  // bank 5: 16 flip-flops
-  wire pp0_0, pp0_1, pp0_2, pp0_3, pp0_4, pp0_5, pp0_6, pp0_7, pp1_0, pp1_1, pp1_2, pp1_3, pp1_4, pp1_5, pp1_6, pp1_7, pp2_0, pp2_1, pp2_2, pp2_3, pp2_4, pp2_5, pp2_6, pp2_7, pp3_0, pp3_1, pp3_2, pp3_3, pp3_4, pp3_5, pp3_6, s2_0, c2_0, s2_1, c2_1, s2_2, c2_2, s2_3, c2_3, s2_4, c2_4, s2_5, c2_5, s2_6, c2_6, s3_0, c3_0, s3_1, c3_1, s3_2, c3_2, s3_3, c3_3, s3_4, c3_4, s3_5, c3_5, s3_6, c3_6, s1_0, c1_0, s1_1, c1_1, s1_2, c1_2, s1_3, c1_3, s1_4, c1_4, s1_5, c1_5, s1_6, c1_6, pp3_7, pp4_0, pp4_1, pp4_2, pp4_3, pp4_4, pp4_5, pp4_6, pp4_7, pp5_0, pp5_1, pp5_2, pp5_3, pp5_4, pp5_5, pp5_6, s4_0, c4_0, s4_1, c4_1, s4_2, c4_2, s4_3, c4_3, s4_4, c4_4, s4_5, c4_5, s4_6, c4_6, s5_0, c5_0, s5_1, c5_1, s5_2, c5_2, s5_3, c5_3, s5_4, c5_4, s5_5, c5_5, s5_6, c5_6, pp5_7, pp6_0, pp6_1, pp6_2, pp6_3, pp6_4, pp6_5, pp6_6, pp6_7, pp7_0, pp7_1, pp7_2, pp7_3, pp7_4, pp7_5, pp7_6, s6_0, c6_0, s6_1, c6_1, s6_2, c6_2, s6_3, c6_3, s6_4, c6_4, s6_5, c6_5, s6_6, c6_6, s7_0, c7_0, s7_1, c7_1, s7_2, c7_2, s7_3, c7_3, s7_4, c7_4, s7_5, c7_5, s7_6, c7_6, p8, k0, p9, k1, p10, k2, p11, k3, pp7_7, p12, k4, p13, k5, p14, k6;
+  reg a7_q4, b7_q4, pp0_0_q4, s2_0_q4, s3_0_q4, s1_0_q4, s4_0_q4, s5_0_q4, s6_0_q4, s7_0_q4, c7_4_q4, s7_5_q4, c7_5_q4, s7_6_q4, c7_6_q4, ms8_q4, ms9_q4, ms10_q4, ms11_q4, k3_q4;  // bank 4: 20 flip-flops
+  reg pp0_0_q5, s2_0_q5, s3_0_q5, s1_0_q5, s4_0_q5, s5_0_q5, s6_0_q5, s7_0_q5, ms8_q5, ms9_q5, ms10_q5, ms11_q5, ms12_q5, ms13_q5, ms14_q5, k6_q5;  // bank 5: 16 flip-flops
+  wire pp0_0, pp0_1, pp0_2, pp0_3, pp0_4, pp0_5, pp0_6, pp0_7, pp1_0, pp1_1, pp1_2, pp1_3, pp1_4, pp1_5, pp1_6, pp1_7, pp2_0, pp2_1, pp2_2, pp2_3, pp2_4, pp2_5, pp2_6, pp2_7, pp3_0, pp3_1, pp3_2, pp3_3, pp3_4, pp3_5, pp3_6, s2_0, c2_0, s2_1, c2_1, s2_2, c2_2, s2_3, c2_3, s2_4, c2_4, s2_5, c2_5, s2_6, c2_6, s3_0, c3_0, s3_1, c3_1, s3_2, c3_2, s3_3, c3_3, s3_4, c3_4, s3_5, c3_5, s3_6, c3_6, s1_0, c1_0, s1_1, c1_1, s1_2, c1_2, s1_3, c1_3, s1_4, c1_4, s1_5, c1_5, s1_6, c1_6, pp3_7, pp4_0, pp4_1, pp4_2, pp4_3, pp4_4, pp4_5, pp4_6, pp4_7, pp5_0, pp5_1, pp5_2, pp5_3, pp5_4, pp5_5, pp5_6, s4_0, c4_0, s4_1, c4_1, s4_2, c4_2, s4_3, c4_3, s4_4, c4_4, s4_5, c4_5, s4_6, c4_6, s5_0, c5_0, s5_1, c5_1, s5_2, c5_2, s5_3, c5_3, s5_4, c5_4, s5_5, c5_5, s5_6, c5_6, pp5_7, pp6_0, pp6_1, pp6_2, pp6_3, pp6_4, pp6_5, pp6_6, pp6_7, pp7_0, pp7_1, pp7_2, pp7_3, pp7_4, pp7_5, pp7_6, s6_0, c6_0, s6_1, c6_1, s6_2, c6_2, s6_3, c6_3, s6_4, c6_4, s6_5, c6_5, s6_6, c6_6, s7_0, c7_0, s7_1, c7_1, s7_2, c7_2, s7_3, c7_3, s7_4, c7_4, s7_5, c7_5, s7_6, c7_6, ms8, k0, ms9, k1, ms10, k2, ms11, k3, pp7_7, ms12, k4, ms13, k5, ms14, k6;
   // clocked stage 1
   sync_and2 u_pp0_0 (.a(a0_q0), .b(b0_q0), .y(pp0_0));
   sync_and2 u_pp0_1 (.a(a1_q0), .b(b0_q0), .y(pp0_1));
@@ -143,15 +143,15 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
   sync_fa u_fa7_5 (.a(pp7_5), .b(s6_6), .c(c6_5), .s(s7_5), .co(c7_5));
   sync_fa u_fa7_6 (.a(pp7_6), .b(pp6_7), .c(c6_6), .s(s7_6), .co(c7_6));
   // clocked stage 4
-  sync_ha u_mg0 (.a(c7_0_q3), .b(s7_1_q3), .s(p8), .co(k0));
-  sync_fa u_mg1 (.a(s7_2_q3), .b(c7_1_q3), .c(k0), .s(p9), .co(k1));
-  sync_fa u_mg2 (.a(s7_3_q3), .b(c7_2_q3), .c(k1), .s(p10), .co(k2));
-  sync_fa u_mg3 (.a(s7_4_q3), .b(c7_3_q3), .c(k2), .s(p11), .co(k3));
+  sync_ha u_mg0 (.a(c7_0_q3), .b(s7_1_q3), .s(ms8), .co(k0));
+  sync_fa u_mg1 (.a(s7_2_q3), .b(c7_1_q3), .c(k0), .s(ms9), .co(k1));
+  sync_fa u_mg2 (.a(s7_3_q3), .b(c7_2_q3), .c(k1), .s(ms10), .co(k2));
+  sync_fa u_mg3 (.a(s7_4_q3), .b(c7_3_q3), .c(k2), .s(ms11), .co(k3));
   // clocked stage 5
   sync_and2 u_pp7_7 (.a(a7_q4), .b(b7_q4), .y(pp7_7));
-  sync_fa u_mg4 (.a(s7_5_q4), .b(c7_4_q4), .c(k3_q4), .s(p12), .co(k4));
-  sync_fa u_mg5 (.a(s7_6_q4), .b(c7_5_q4), .c(k4), .s(p13), .co(k5));
-  sync_fa u_mg6 (.a(pp7_7), .b(c7_6_q4), .c(k5), .s(p14), .co(k6));
+  sync_fa u_mg4 (.a(s7_5_q4), .b(c7_4_q4), .c(k3_q4), .s(ms12), .co(k4));
+  sync_fa u_mg5 (.a(s7_6_q4), .b(c7_5_q4), .c(k4), .s(ms13), .co(k5));
+  sync_fa u_mg6 (.a(pp7_7), .b(c7_6_q4), .c(k5), .s(ms14), .co(k6));
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       a0_q0 <= 1'b0;
@@ -268,10 +268,10 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
       c7_5_q4 <= 1'b0;
       s7_6_q4 <= 1'b0;
       c7_6_q4 <= 1'b0;
-      p8_q4 <= 1'b0;
-      p9_q4 <= 1'b0;
-      p10_q4 <= 1'b0;
-      p11_q4 <= 1'b0;
+      ms8_q4 <= 1'b0;
+      ms9_q4 <= 1'b0;
+      ms10_q4 <= 1'b0;
+      ms11_q4 <= 1'b0;
       k3_q4 <= 1'b0;
       pp0_0_q5 <= 1'b0;
       s2_0_q5 <= 1'b0;
@@ -281,13 +281,13 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
       s5_0_q5 <= 1'b0;
       s6_0_q5 <= 1'b0;
       s7_0_q5 <= 1'b0;
-      p8_q5 <= 1'b0;
-      p9_q5 <= 1'b0;
-      p10_q5 <= 1'b0;
-      p11_q5 <= 1'b0;
-      p12_q5 <= 1'b0;
-      p13_q5 <= 1'b0;
-      p14_q5 <= 1'b0;
+      ms8_q5 <= 1'b0;
+      ms9_q5 <= 1'b0;
+      ms10_q5 <= 1'b0;
+      ms11_q5 <= 1'b0;
+      ms12_q5 <= 1'b0;
+      ms13_q5 <= 1'b0;
+      ms14_q5 <= 1'b0;
       k6_q5 <= 1'b0;
     end else begin
       a0_q0 <= a[0];
@@ -404,10 +404,10 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
       c7_5_q4 <= c7_5_q3;
       s7_6_q4 <= s7_6_q3;
       c7_6_q4 <= c7_6_q3;
-      p8_q4 <= p8;
-      p9_q4 <= p9;
-      p10_q4 <= p10;
-      p11_q4 <= p11;
+      ms8_q4 <= ms8;
+      ms9_q4 <= ms9;
+      ms10_q4 <= ms10;
+      ms11_q4 <= ms11;
       k3_q4 <= k3;
       pp0_0_q5 <= pp0_0_q4;
       s2_0_q5 <= s2_0_q4;
@@ -417,13 +417,13 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
       s5_0_q5 <= s5_0_q4;
       s6_0_q5 <= s6_0_q4;
       s7_0_q5 <= s7_0_q4;
-      p8_q5 <= p8_q4;
-      p9_q5 <= p9_q4;
-      p10_q5 <= p10_q4;
-      p11_q5 <= p11_q4;
-      p12_q5 <= p12;
-      p13_q5 <= p13;
-      p14_q5 <= p14;
+      ms8_q5 <= ms8_q4;
+      ms9_q5 <= ms9_q4;
+      ms10_q5 <= ms10_q4;
+      ms11_q5 <= ms11_q4;
+      ms12_q5 <= ms12;
+      ms13_q5 <= ms13;
+      ms14_q5 <= ms14;
       k6_q5 <= k6;
     end
   assign p[0] = pp0_0_q5;
@@ -434,12 +434,12 @@ module mult8x8_sync (input clk, input rst_n, input [7:0] a, input [7:0] b, outpu
   assign p[5] = s5_0_q5;
   assign p[6] = s6_0_q5;
   assign p[7] = s7_0_q5;
-  assign p[8] = p8_q5;
-  assign p[9] = p9_q5;
-  assign p[10] = p10_q5;
-  assign p[11] = p11_q5;
-  assign p[12] = p12_q5;
-  assign p[13] = p13_q5;
-  assign p[14] = p14_q5;
+  assign p[8] = ms8_q5;
+  assign p[9] = ms9_q5;
+  assign p[10] = ms10_q5;
+  assign p[11] = ms11_q5;
+  assign p[12] = ms12_q5;
+  assign p[13] = ms13_q5;
+  assign p[14] = ms14_q5;
   assign p[15] = k6_q5;
 endmodule

@@ -68,6 +68,9 @@ def test_block_signs_off_in_kit_cells_only(sync_quick):
     assert b["lvs_match"], b["lvs"]
     assert b["slack_setup_ns"] >= 0 and b["slack_hold_ns"] >= 0
     assert b["unannotated"] == [] and not b["unconstrained"]
+    # the report names the worst setup path: the one OpenSTA's worst slack comes from
+    assert b["worst_setup"]["slack"] == b["slack_setup_ns"], b["worst_setup"]
+    assert b["worst_setup"]["group"] in ("clk", "asynchronous")
     assert all(m.startswith("sg13g2_") for m in b["masters"]), b["masters"]
     assert b["flip_flops"] == syncmult.flip_flops()
     assert b["transistors"] > 0 and b["fet_width_um"] > 0
