@@ -145,9 +145,11 @@ def _prepare(run_dir, text, seed=None):
 def _ngspice(run_dir):
     # one thread each: the benches already run side by side, one per core
     env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root().parent), "OMP_NUM_THREADS": "1"}
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
-    (run_dir / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 and not _gave_up_at_stop(run_dir, p.stdout + p.stderr):
+    # written as it runs: a long bench shows how far it has simulated ('Reference value')
+    with open(run_dir / "ngspice.log", "w") as log:
+        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                           text=True, env=env)
+    if p.returncode != 0 and not _gave_up_at_stop(run_dir, (run_dir / "ngspice.log").read_text()):
         raise GigasliceError(f"ngspice failed in {run_dir} (exit {p.returncode}); see ngspice.log")
 
 

@@ -109,7 +109,11 @@ def cmd_block(styles, flow=True):
         s = block.route(style, jobs(), log=lambda m: print(f"    {m}", flush=True), flow=flow)
         print(f"[{k}/{len(styles)}] {style}: {s['instances']} of our cells, DRC {s['drc']}, LVS {s['lvs']}")
         rows.append(s)
-    block.write_report(rows)
+    done = {r["style"] for r in rows}
+    for style in STYLES:  # the other styles' last signed-off runs stay in the report
+        if style not in done and (block.design(style, write=False).work / "summary.json").is_file():
+            rows.append(block.summary(style))
+    block.write_report(sorted(rows, key=lambda r: list(STYLES).index(r["style"])))
     print(f"wrote {block.REPORT}")
 
 
@@ -154,9 +158,9 @@ def _check_one(style, corners, cores):
 
 def cmd_bench(styles, kind, corners, short):
     from . import measure
-    plan = measure.SHORT if short else measure.FULL
     pats = ["mixed"] if short else list(measure.PATTERNS)
-    runs = [(s, kind, c, p, plan) for s in styles for c in corners for p in pats]
+    runs = [(s, kind, c, p, measure.SHORT if short else measure.FULL[s]) for s in styles for c in corners for p in pats]
+    runs.sort(key=lambda r: -r[4].pairs(r[3]).__len__())  # the longest first
     print(f"{len(runs)} bench runs ({', '.join(styles)}; {kind}; {', '.join(corners)}) on {jobs()} workers", flush=True)
     rows, wall = measure.run_all(runs, jobs())
     if short:
@@ -169,6 +173,9 @@ def cmd_bench(styles, kind, corners, short):
         if lay:
             r.update(cell_area_um2=round(lay["cell_area_um2"]), die_um2=round(lay["die"][0] * lay["die"][1]),
                      drc_errors=lay["drc"], lvs="match" if lay["lvs_match"] else lay["lvs"])
+    rows = measure.merged(rows)
+    for s in {r["style"] for r in rows} - set(layout):
+        layout[s] = block.summary(s)
     measure.write_csv(rows)
     measure.energy_png(rows)
     print(f"wrote {measure.write_report(rows, layout, wall, jobs())}, {measure.CSV}, {measure.PNG}")

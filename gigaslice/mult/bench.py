@@ -119,7 +119,7 @@ class Bench:
         nodes = [self.names.get(p, p) for p in dict.fromkeys(self.probes())]
         probes = [n if n.lower() in ports else f"xdut.{n}" for n in nodes]
         L += [".save " + " ".join(f"v({p})" for p in probes[k:k + 20]) for k in range(0, len(probes), 20)]
-        L += self._sink_count(len(pairs) + 2)
+        L += self._sink_count(len(pairs) + 2 + self.style.bench_flush)
         L += [".save v(qdut) v(srcstep) v(sinkdone) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu", SOLVER,
               ".control", "set wr_singlescale", "set wr_vecnames", "stop when v(sinkdone) > 0.5", "run",
               "wrdata out.dat v(qdut) v(srcstep) i(VDD) " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
@@ -229,13 +229,15 @@ def measure(bench, run, pairs, warm):
     errors = []
     if [tuple(x) for x in taken[:len(pairs)]] != [tuple(p) for p in pairs[:len(taken)]]:
         errors.append(f"source: the pairs taken {taken[:4]}... are not the sequence {pairs[:4]}...")
+    flush = _flush(got, want, st.bench_flush)
+    got = got[flush:]
     n = min(len(got), len(want))
     bad = [(k, got[k], want[k]) for k in range(n) if got[k] != want[k]]
     for k, g, w in bad[:5]:
         errors.append(f"product {k}: {taken[k][0]:02x}*{taken[k][1]:02x} gave {g:04x}, expected {w:04x}")
     if n < len(pairs):
         errors.append(f"only {n} products of {len(pairs)} operand pairs reached the sink")
-    out = {"pairs": len(pairs), "products": n, "wrong": len(bad), "errors": errors}
+    out = {"pairs": len(pairs), "products": n, "wrong": len(bad), "flushed": flush, "errors": errors}
     if n < warm + 3:
         return out
     # steady window: from the PCB0 rise after the warm-up sets to the last PCB0 rise whose set
@@ -247,18 +249,31 @@ def measure(bench, run, pairs, warm):
     out["energy_fJ"] = round(abs(q[1] - q[0]) * QSCALE * run.vdd * 1e15 / sets, 2)
     out["cycle_ps"] = round(1e12 * (t1 - t0) / sets, 1)
     out["throughput_M_per_s"] = round(1e6 / out["cycle_ps"], 1)
-    # forward latency: a handshake bit of the set at the source to its product at the sink
+    # forward latency: a handshake bit of the set at the source to its product's at the sink
     valid_in, valid_out = _any_rise(run, st.bench_request(d)), _any_rise(run, st.bench_done(d))
     lat = []
     for k in range(warm, last_ok):
         tin = pipeline._first_in(valid_in, pr0[k], pf0[k] if k < len(pf0) else np.inf)
-        if tin is not None and k < len(valid_out):
-            lat.append(valid_out[k] - tin)
+        tout = pipeline._before(valid_out, sink_takes[k + flush])
+        if tin is not None and tout is not None:
+            lat.append(tout - tin)
     out["latency_ps"] = round(1e12 * float(np.mean(lat)), 1) if lat else None
     out["stages"] = stage_timing(bench, run, t0, t1)
     margins = [s["margin_ps"] for s in out["stages"] if s["margin_ps"] is not None]
     out["margin_ps"] = round(min(margins), 1) if margins else None
     return out
+
+
+def _flush(got, want, most):
+    """How many of the first products the sink took are the start-up flush: what the stages
+    held when the supplies came up, drained before the first data set (a style without a
+    reset of its handshake has them; at most `most`). The least count after which the
+    products agree with the sets taken; 0 where none does (the errors then say what differs)."""
+    for k in range(min(most, len(got)) + 1):
+        n = min(len(got) - k, len(want))
+        if n > 0 and got[k:k + n] == want[:n]:
+            return k
+    return 0
 
 
 def stage_timing(bench, run, t0, t1):

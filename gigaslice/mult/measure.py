@@ -34,7 +34,11 @@ class Plan:
         return bench.pairs_for(pattern, self.random_pairs if pattern == "random" else self.repeats)
 
 
-FULL = Plan()
+# The main job's: every paper pattern 10 times (the first 4 left out: a constant pattern's
+# cycles are alike once the pipeline holds only it), 100 seeded random pairs through APCDP;
+# the lookahead style's extracted bench is about twice as slow a data set (its cycle is twice
+# APCDP's and it drains its start-up state first), so 24 random pairs there.
+FULL = {"APCDP": Plan(repeats=10, random_pairs=100), "lookahead": Plan(repeats=10, random_pairs=24)}
 SHORT = Plan(random_pairs=8)
 
 
@@ -107,9 +111,28 @@ from ..params import ROOT  # noqa: E402
 CSV = ROOT / "tests" / "cases" / "multiplier_energy.csv"
 REPORT = ROOT / "reports" / "multiplier.md"
 PNG = gds.BUILD / "png" / "multiplier_energy.png"
-COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong", "energy_fJ", "cycle_ps",
+COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong", "flushed", "energy_fJ", "cycle_ps",
            "throughput_M_per_s", "latency_ps", "margin_ps", "devices", "fet_width_um", "cell_area_um2", "die_um2",
-           "drc_errors", "lvs", "sim_s", "sim_ns"]
+           "drc_errors", "lvs", "sim_s", "sim_ns", "sim_peak_MB"]
+
+
+def merged(rows, path=CSV):
+    """The committed rows of the styles not run now, then this run's rows."""
+    import csv
+    run = {r["style"] for r in rows}
+    old = [r for r in csv.DictReader(path.open())] if path.is_file() else []
+    keep = [{k: _number(v) for k, v in r.items()} for r in old if r["style"] not in run]
+    return keep + rows
+
+
+def _number(v):
+    try:
+        return int(v)
+    except ValueError:
+        try:
+            return float(v)
+        except ValueError:
+            return v
 
 
 def write_csv(rows, path=CSV):
@@ -180,6 +203,9 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
                      f"{r['cycle_ps']:.0f} | {r['throughput_M_per_s'] / 1000:.2f} | {r['latency_ps']} | "
                      f"{r['margin_ps']} | {r['sim_s']} |")
         ref = next((r for r in rows if r["style"] == style and r["pattern"] == "random" and r["corner"] == "typ"), None)
+        if ref and "stages" not in ref:
+            kept = RUN_DIR / style / f"{ref['netlist']}_typ_random" / "measured.json"
+            ref = json.loads(kept.read_text()) if kept.is_file() else None
         if ref:
             L += ["", f"Per stage, {ref['netlist']} netlist, typ, random pairs: evaluation (from the later of the "
                   "previous stage's handshake bit and this stage's release), detection (handshake bit to the previous "
@@ -194,9 +220,9 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
         L.append("")
     sims = [r["sim_s"] for r in rows]
     L += ["## The bench", "",
-          f"{len(rows)} runs on {workers_used} workers in {wall_s / 60:.1f} min wall; one run {min(sims)}..{max(sims)} s "
+          f"The last run: {wall_s / 60:.1f} min wall on {workers_used} workers; one run {min(sims)}..{max(sims)} s "
           f"of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run "
-          f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB', 0) for r in rows)} MB resident; "
+          f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB') or 0 for r in rows)} MB resident; "
           f"{max(r['devices'] for r in rows)} transistors in the largest DUT netlist.", "",
           "Energy by pattern: build/png/multiplier_energy.png.", ""]
     path.write_text("\n".join(L))

@@ -102,6 +102,9 @@ class Style:
         raise NotImplementedError
 
     # ---- the environment and what is measured, as the SPICE bench sees it (bench.py) ----
+    # products the sink may take after power-up before the first data set's (bench._flush)
+    bench_flush = 0
+
     def bench_sink(self):
         """(cell, pins) of the sink: the style's own last handshake element on the product."""
         raise NotImplementedError
@@ -248,6 +251,10 @@ class Lookahead(Traditional):
 
     def tb_spacer(self):
         return f"R{LAST} === 1'b0"
+
+    # no reset: its matched delays and controls come up in any state, and what the stages hold
+    # drains to the sink first (at most one token a stage)
+    bench_flush = LAST
 
     def bench_sink(self):
         # the stage control of a stage 16 that evaluates at once: PCB15 = NOT R15

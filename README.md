@@ -11,7 +11,10 @@ make all     # set up (venvs with gdstk, numpy, scipy, matplotlib; klayout-pex),
              # PS0-style reference's, params/ps0/; figures in tests/cases/), then generate
              # every cell, the slice and the array, run the kit's DRC and LVS, extract and
              # simulate them, rebuild the views and route a block with them (OpenROAD-flow-
-             # scripts, then the kit's DRC and LVS on the merged GDS); reports in reports/
+             # scripts, then the kit's DRC and LVS on the merged GDS), then the 8x8
+             # multipliers (APCDP and lookahead-style: tiled, routed, signed off, extracted,
+             # every product checked at typ and slow, energy by pattern, the comparison with
+             # the synchronous reference of `make sync`); reports in reports/
              # and tests/cases/, PNGs in build/png/, the targets list docs/targets.md
 make test    # the test suite; .ci/run calls this on a clean clone; it ends by printing the
              # rows of docs/targets.md not yet met
@@ -55,7 +58,11 @@ with `openroad` and `sta` on the PATH for the block.
 | 8x8 multiplier: design description (schedule, styles, views, golden check) | `gigaslice/mult/`, `docs/multiplier.md`, `make mult` |
 | new cells' schematic-level checks (CDL in ngspice against the model) | `gigaslice/cellcheck.py`, `reports/multiplier_cells.md` |
 | the Liberty against a gate-driven re-simulation (every table value's error; its worst is a target) | `gigaslice/resim.py`, `tests/cases/liberty_resim.csv`, `make resim` |
+| the multiplier's placement, tiled from the design description (a band per stage, a slot per bit weight) | `gigaslice/mult/place.py` |
 | the multiplier's styles placed and routed with the library (flow, kit DRC and LVS) | `mult/`, `gigaslice/mult/block.py`, `reports/mult_block.md`, `make mult-block` |
+| the routed multipliers' Magic extraction, their nets named again by the design's | `gigaslice/mult/extract.py` |
+| the multiplier's SPICE bench (source, sink, products against A*B, energy, cycle, latency, per-stage margin) and its runs | `gigaslice/mult/bench.py`, `gigaslice/mult/measure.py`, `tests/cases/multiplier_energy.csv`, `reports/multiplier.md` |
+| APCDP, lookahead-style and Sync side by side (the paper's Table IV and Fig. 13) | `gigaslice/mult/compare.py`, `reports/comparison.md`, `tests/cases/comparison_energy.csv` |
 | reports written by runs | `reports/` (short, committed); PNGs and all build output in `build/` |
 
 ## Cells
@@ -76,7 +83,7 @@ with `openroad` and `sta` on the PATH for the block.
 
 `PCB` low precharges, high evaluates. Step by step: `make tune`, `make cells`, `make drc`,
 `make lvs`, `make pex`, `make sim`, `make views`, `make resim`, `make block`, `make pictures`, `make targets`,
-`make release`; `make sync` (the synchronous reference, about 1.5 h on 2 cores; `SYNC_PERIOD=<ns>`); `python -m gigaslice drc gs_c2` checks one cell; `python -m gigaslice tune --help`
+`make release`; `make sync` (the synchronous reference, about 1.5 h on 2 cores; `SYNC_PERIOD=<ns>`); `make mult` (the multipliers, stage by stage: `python -m gigaslice.mult --help`); `python -m gigaslice drc gs_c2` checks one cell; `python -m gigaslice tune --help`
 lists the tuner's options (style, variables, population, generations, cycle bound, `--no-apply`,
 `--figures-only` to measure the reported figures again after the drawing code changed).
 `make views-check` regenerates every view and compares it with the committed one; the test
