@@ -86,6 +86,11 @@ def test_placement_is_the_tiling(style):
     for spans in rows.values():
         spans.sort()
         assert all(a[1] <= b[0] + 1e-6 for a, b in zip(spans, spans[1:]))
+    # every instance of a master at its one offset on the grid the tracks repeat on
+    off = place.best_offsets()
+    for g in d.gates:
+        assert abs((t.pos[g.name][0] - off[g.cell]) / place.X_GRID % 1) < 1e-6 or \
+            abs((t.pos[g.name][0] - off[g.cell]) / place.X_GRID % 1 - 1) < 1e-6, g.name
 
 
 def test_committed_figures_passed_their_checks():

@@ -18,15 +18,52 @@ from ..params import ROOT
 ROW = 3.78          # the kit's row height
 SITE = 0.48         # the kit's site width
 GAP_SITES = 1       # empty sites after every cell: room for pin access
-# Every cell starts on a multiple of the least common multiple of the site (0.48) and the
-# vertical Metal2 track pitch (0.42): then all instances of a master in rows of one orientation
-# see the tracks alike, and the router analyses the pin access of each such pattern once
-# (on free x the 414 APCDP gates made 185 patterns, seven minutes of pin access on 3 cores).
+# Every instance of a master starts at the same offset from a multiple of the least common
+# multiple of the site (0.48) and the vertical Metal2 track pitch (0.42): then they all see the
+# tracks alike, and the router analyses the pin access of each such pattern once (on free x
+# the 414 APCDP gates made 185 patterns, seven minutes of pin access on 3 cores). The offset
+# is the one that brings the master's pin pads nearest to the tracks (best_offsets): on offset 0
+# no pad of gs_s2d or gs_s2d_and2 took an on-track via, and the router was left with 70 to 130
+# Metal2 spacing violations at those pins after ten iterations.
 X_GRID = 7 * SITE   # 3.36 um = 8 Metal2 tracks
 # core to die: room for the platform's power ring (20 um or more), on the grid the flow
 # snaps the core to (sites across, rows up)
 MARGIN_X, MARGIN_Y = 6 * X_GRID, 6 * ROW
 HANDSHAKE = -1      # the column slot of a stage's handshake cells
+
+
+M2_PITCH = 0.42     # the vertical Metal2 tracks, from x = 0 (the core starts on one)
+
+
+def pin_pads(lef=ROOT / "views" / "gigaslice.lef"):
+    """{cell: [x centre of each signal pin's widest Metal1 pad]}: where a router's Via1 lands."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", lef.read_text(), re.M | re.S):
+        centres = []
+        for p in re.finditer(r"PIN (\S+)\n(.*?)END \1", m.group(2), re.S):
+            if p.group(1) in ("VDD", "VSS"):
+                continue
+            rects = [tuple(map(float, r.groups())) for r in
+                     re.finditer(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", p.group(2))]
+            x0, _, x1, _ = max(rects, key=lambda r: min(r[2] - r[0], r[3] - r[1]))
+            centres.append((x0 + x1) / 2)
+        out[m.group(1)] = centres
+    return out
+
+
+def best_offsets(lef=ROOT / "views" / "gigaslice.lef"):
+    """{cell: x offset within X_GRID}: the site offset at which most of its pin pads take a
+    Via1 centred on a Metal2 track (a 0.29 um pad leaves the 0.19 um via 0.04 um either way
+    inside its 0.01 um enclosure), then the least sum of the pads' distances to the tracks."""
+    from ..rules import r
+    slack = (0.29 - r("V1_a")) / 2 - r("V1_c")
+    out = {}
+    for cell, xs in pin_pads(lef).items():
+        def miss(k):
+            d = [abs(((x + k * SITE) + M2_PITCH / 2) % M2_PITCH - M2_PITCH / 2) for x in xs]
+            return (-sum(v <= slack + 1e-9 for v in d), sum(d))
+        out[cell] = min(range(round(X_GRID / SITE)), key=miss) * SITE
+    return out
 
 
 def cell_widths(lef=ROOT / "views" / "gigaslice.lef"):
@@ -40,13 +77,15 @@ def _snap(x, grid=SITE):
     return round(math.ceil(round(x / grid, 6)) * grid, 4)
 
 
-def _pack(widths, rows):
-    """Greedy: each width into the row with the least so far. Returns ([(row, x)], slot width)."""
+def _pack(cells, rows, width, offset):
+    """Greedy: each cell into the row with the least so far, at the next x that is its offset
+    on the X_GRID. Returns ([(row, x)], slot width)."""
     fill, where = [0.0] * rows, []
-    for w in widths:
+    for c in cells:
         r = min(range(rows), key=lambda k: fill[k])
-        where.append((r, fill[r]))
-        fill[r] = _snap(fill[r] + _snap(w) + GAP_SITES * SITE, X_GRID)
+        x = _snap(fill[r] - offset[c], X_GRID) + offset[c]
+        where.append((r, round(x, 4)))
+        fill[r] = _snap(x + width[c] + GAP_SITES * SITE, X_GRID)
     return where, max(fill)
 
 
@@ -63,7 +102,8 @@ class Tiling:
             tiles.setdefault((g.stage, col), []).append(g)
         for gs in tiles.values():
             gs.sort(key=lambda g: (-w[g.cell], g.name))
-        packed = {k: _pack([w[g.cell] for g in gs], rows_per_band) for k, gs in tiles.items()}
+        off = best_offsets()
+        packed = {k: _pack([g.cell for g in gs], rows_per_band, w, off) for k, gs in tiles.items()}
         cols = sorted({c for _, c in tiles}, key=lambda c: (c != HANDSHAKE, -c))
         slot = {c: max(p[1] for (s, cc), p in packed.items() if cc == c) for c in cols}
         left, x = {}, 0.0
