@@ -131,7 +131,24 @@ def ci_two_cores():
     if "total_s" not in entry:
         raise NotMeasured("no 2-core run recorded")
     t = entry["total_s"]
-    return t, f"{int(t) // 60} min {int(t) % 60:02d} s (commit {entry.get('commit', '?')}, {entry.get('date', '?')})"
+    text = f"{int(t) // 60} min {int(t) % 60:02d} s (commit {entry.get('commit', '?')}, {entry.get('date', '?')})"
+    changed = _tests_changed_since(entry.get("commit"))
+    if changed:
+        raise NotMeasured(f"the last 2-core run, {text}, is older than the test command (changed in {changed})")
+    return t, text
+
+
+def _tests_changed_since(commit):
+    """The newest commit that changed what the test command runs (tests/, the Makefile) and
+    that does not contain `commit`; None if there is none or git cannot tell."""
+    import subprocess
+    git = ["git", "-C", str(ROOT)]
+    last = subprocess.run([*git, "log", "-1", "--format=%h", "--", "tests", "Makefile", ".ci"],
+                          capture_output=True, text=True).stdout.strip()
+    if not (commit and last):
+        return None
+    known = subprocess.run([*git, "merge-base", "--is-ancestor", last, commit], capture_output=True)
+    return None if known.returncode in (0, 128) else last
 
 
 def _robust():

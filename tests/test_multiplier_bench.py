@@ -38,12 +38,14 @@ def test_layout_signs_off(checked, style):
 
 @pytest.mark.parametrize("style", STYLES_CHECKED)
 def test_products_right_after_extraction(checked, style):
+    plan, corners = measure.CHECK[style]
     runs = {r["corner"]: r for r in checked[style]["bench"]}
-    assert set(runs) == {"typ", "slow"}
+    assert set(runs) == set(corners)
     for corner, r in runs.items():
         assert r["netlist"] == "extracted" and r["devices"] >= STYLES[style]().build().counts()["transistors"]
         assert r["wrong"] == 0 and not r["errors"], (corner, r["errors"])
-        assert r["products"] >= r["pairs"] == 12, (corner, r["products"])
+        assert r["products"] >= r["pairs"] == len(plan.pairs("mixed")) >= 8, (corner, r["products"])
+    assert "slow" in runs or style != "APCDP"
 
 
 @pytest.mark.parametrize("style", STYLES_CHECKED)

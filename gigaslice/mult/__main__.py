@@ -147,7 +147,8 @@ def _check_one(style, corners, cores):
     try:
         res["layout"] = block.route(style, cores, log=lambda m: print(f"    {m}", flush=True))
         res["pex_s"] = round(extract.extract(style)[1])
-        runs = [(style, "extracted", c, "mixed", measure.SHORT) for c in corners]
+        plan, check_corners = measure.CHECK[style]
+        runs = [(style, "extracted", c, "mixed", plan) for c in check_corners if c in corners]
         res["bench"], _ = measure.run_all(runs, min(cores, len(runs)))
     except GigasliceError as e:
         res["error"] = str(e)
@@ -156,10 +157,14 @@ def _check_one(style, corners, cores):
     return res
 
 
-def cmd_bench(styles, kind, corners, short):
+def cmd_bench(styles, kind, corners, short, patterns=None):
     from . import measure
-    pats = ["mixed"] if short else list(measure.PATTERNS)
-    runs = [(s, kind, c, p, measure.SHORT if short else measure.FULL[s]) for s in styles for c in corners for p in pats]
+    pats = ["mixed"] if short else (patterns or list(measure.PATTERNS))
+    bad = [p for p in pats if p not in measure.PATTERNS + ("mixed",)]
+    if bad:
+        raise GigasliceError(f"unknown pattern '{bad[0]}' (known: {', '.join(measure.PATTERNS)}, mixed)")
+    runs = [(s, kind, c, p, measure.SHORT if short or p == "mixed" else measure.FULL[s])
+            for s in styles for c in corners for p in pats]
     runs.sort(key=lambda r: -r[4].pairs(r[3]).__len__())  # the longest first
     print(f"{len(runs)} bench runs ({', '.join(styles)}; {kind}; {', '.join(corners)}) on {jobs()} workers", flush=True)
     rows, wall = measure.run_all(runs, jobs())
@@ -191,6 +196,8 @@ def main(argv=None):
     ap.add_argument("--random", type=int, default=100, help="golden: random operand pairs (default 100)")
     ap.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"], help="bench: which netlist")
     ap.add_argument("--corners", default="typ,slow", help="bench: comma-separated corners")
+    ap.add_argument("--patterns", help="bench: comma-separated patterns (default: the four paper patterns and "
+                    "random; 'mixed' is the short set: the four and 8 random pairs in one run)")
     ap.add_argument("--signoff-only", action="store_true", help="block: sign off the last flow's GDS again")
     ap.add_argument("--short", action="store_true", help="bench: the test command's short vector set, nothing written")
     a = ap.parse_args(argv)
@@ -211,7 +218,8 @@ def main(argv=None):
         elif a.command == "pex":
             cmd_pex(a.styles.split(","))
         elif a.command == "bench":
-            return cmd_bench(a.styles.split(","), a.netlist, a.corners.split(","), a.short)
+            return cmd_bench(a.styles.split(","), a.netlist, a.corners.split(","), a.short,
+                             a.patterns.split(",") if a.patterns else None)
         else:
             return cmd_cells()
     except GigasliceError as e:

@@ -37,7 +37,7 @@ def table():
     """[row per design and pattern] at typ from the committed figures."""
     out = []
     for r in _rows(measure.CSV):
-        if r["corner"] != "typ" or r["style"] not in DESIGNS or r["netlist"] != "extracted":
+        if r["corner"] != "typ" or r["style"] not in DESIGNS or r["netlist"] != "extracted" or r["pattern"] not in PATTERNS:
             continue
         c = STYLES[r["style"]]().build().counts()
         out.append({"design": r["style"], "pattern": r["pattern"], "energy_fJ": float(r["energy_fJ"]),

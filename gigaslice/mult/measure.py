@@ -17,6 +17,7 @@ from .styles import STYLES
 
 RUN_DIR = gds.BUILD / "mult" / "bench"
 PATTERNS = ("00*00", "ff*00", "ff*0f", "ff*ff", "random")
+ORDER = PATTERNS + ("mixed",)  # mixed: the four patterns and 8 random pairs in one run
 SOURCE_CELLS = ("gs_slg_and2", "gs_dom_and2", "gs_cd", "gs_lpctl")
 
 
@@ -39,7 +40,11 @@ class Plan:
 # the lookahead style's extracted bench is about twice as slow a data set (its cycle is twice
 # APCDP's and it drains its start-up state first), so 24 random pairs there.
 FULL = {"APCDP": Plan(repeats=10, random_pairs=100), "lookahead": Plan(repeats=10, random_pairs=24)}
+# The test command's: the four patterns and 8 random pairs in one run, at typ and slow for
+# APCDP; 4 random pairs and typ alone for the lookahead style, whose extracted bench at slow
+# takes close to an hour (the main job runs its slow corner on the 8 pairs)
 SHORT = Plan(random_pairs=8)
+CHECK = {"APCDP": (SHORT, ("typ", "slow")), "lookahead": (Plan(random_pairs=4), ("typ",))}
 
 
 def netlist(style_name, kind):
@@ -117,11 +122,12 @@ COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong"
 
 
 def merged(rows, path=CSV):
-    """The committed rows of the styles not run now, then this run's rows."""
+    """The committed rows this run did not measure again, then this run's rows."""
     import csv
-    run = {r["style"] for r in rows}
+    key = ("style", "netlist", "corner", "pattern")
+    run = {tuple(r[k] for k in key) for r in rows}
     old = [r for r in csv.DictReader(path.open())] if path.is_file() else []
-    keep = [{k: _number(v) for k, v in r.items()} for r in old if r["style"] not in run]
+    keep = [{k: _number(v) for k, v in r.items()} for r in old if tuple(r[k] for k in key) not in run]
     return keep + rows
 
 
@@ -141,7 +147,7 @@ def write_csv(rows, path=CSV):
     with open(tmp, "w", newline="") as f:
         w = csv.DictWriter(f, COLUMNS, extrasaction="ignore")
         w.writeheader()
-        for r in sorted(rows, key=lambda r: (r["style"], r["netlist"], r["corner"], PATTERNS.index(r["pattern"]))):
+        for r in sorted(rows, key=lambda r: (r["style"], r["netlist"], r["corner"], ORDER.index(r["pattern"]))):
             w.writerow(r)
     tmp.replace(path)
 
@@ -198,7 +204,7 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
         L += ["", "| netlist | corner | pattern | pairs checked | energy per data set fJ | cycle ps | "
               "throughput G/s | forward latency ps | worst margin ps | sim s |", "|---|---|---|---|---|---|---|---|---|---|"]
         for r in sorted((r for r in rows if r["style"] == style),
-                        key=lambda r: (r["netlist"], r["corner"], PATTERNS.index(r["pattern"]))):
+                        key=lambda r: (r["netlist"], r["corner"], ORDER.index(r["pattern"]))):
             L.append(f"| {r['netlist']} | {r['corner']} | {r['pattern']} | {r['products']} | {r['energy_fJ']:.1f} | "
                      f"{r['cycle_ps']:.0f} | {r['throughput_M_per_s'] / 1000:.2f} | {r['latency_ps']} | "
                      f"{r['margin_ps']} | {r['sim_s']} |")

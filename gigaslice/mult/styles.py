@@ -253,8 +253,9 @@ class Lookahead(Traditional):
         return f"R{LAST} === 1'b0"
 
     # no reset: its matched delays and controls come up in any state, and what the stages hold
-    # drains to the sink first (at most one token a stage)
-    bench_flush = LAST
+    # drains to the sink first (at most one token a stage; the extracted layout drained 4). The
+    # bench runs this many products longer; a longer flush shows as missing products
+    bench_flush = 6
 
     def bench_sink(self):
         # the stage control of a stage 16 that evaluates at once: PCB15 = NOT R15
