@@ -15,6 +15,7 @@ golden model's power-up does), then released.
 Energy: the DUT supply's charge, integrated by the simulator (a current mirror into a
 capacitor), between PCB0 rises of the measured window."""
 import json
+import os
 import random
 import re
 import time
@@ -332,7 +333,9 @@ def schematic_netlist(design, path):
     text = design.cdl() + "".join(schematic.render(c, params.load(c)) for c in used)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cdl_to_spice(text))
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")  # workers write it side by side
+    tmp.write_text(cdl_to_spice(text))
+    tmp.replace(path)
     return path
 
 
@@ -345,7 +348,7 @@ def schematic_cell(cell, out_dir):
     path.parent.mkdir(parents=True, exist_ok=True)
     text = cdl_to_spice(schematic.render(cell, params.load(cell)))
     text = re.sub(rf"^(\.SUBCKT) {cell}\b", rf"\1 {ENV}{cell}", text, flags=re.M | re.I)
-    tmp = path.with_suffix(".tmp")
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")  # workers write it side by side
     tmp.write_text(text)
     tmp.replace(path)
     return path
