@@ -28,10 +28,15 @@ def _sync_quick_args():
     import csv
     period = next(r["period_ns"] for r in csv.DictReader((ROOT / "tests/cases/sync_energy.csv").open())
                   if r["pattern"] == "ff*ff")
-    return ["sync", "--quick", "--period", period, "--patterns", "ff*ff", "--cycles", "2", "--warm", "1"]
+    return ["gigaslice", "sync", "--quick", "--period", period, "--patterns", "ff*ff", "--cycles", "2", "--warm", "1"]
 
 
-STARTERS = {"sync_quick": ("tests/test_sync.py", _sync_quick_args)}
+def _mult_short_args():
+    return ["gigaslice.mult", "bench", "--styles", "APCDP,lookahead", "--netlist", "schematic", "--corners", "typ", "--short"]
+
+
+STARTERS = {"sync_quick": ("tests/test_sync.py", _sync_quick_args),
+            "mult_short": ("tests/test_multiplier_bench.py", _mult_short_args)}
 
 
 def pytest_collection_finish(session):
@@ -39,17 +44,8 @@ def pytest_collection_finish(session):
         if any(item.nodeid.startswith(module) and name in getattr(item, "fixturenames", ()) for item in session.items):
             (ROOT / "build").mkdir(exist_ok=True)
             with open(ROOT / "build" / f"{name}.log", "w") as log:
-                BACKGROUND[name] = subprocess.Popen([sys.executable, "-m", "gigaslice", *args()], cwd=ROOT,
+                BACKGROUND[name] = subprocess.Popen([sys.executable, "-m", *args()], cwd=ROOT,
                                                     stdout=log, stderr=subprocess.STDOUT, text=True)
-
-
-def start_after_cells(name, args):
-    """A long run that needs the cells' GDS, started in the background once the signoff
-    fixture has drawn them (the multipliers' flow, sign-off, extraction and short benches)."""
-    if name not in BACKGROUND:
-        with open(ROOT / "build" / f"{name}.log", "w") as log:
-            BACKGROUND[name] = subprocess.Popen([sys.executable, "-m", *args], cwd=ROOT, stdout=log,
-                                                stderr=subprocess.STDOUT, text=True)
 
 
 def background(name):
@@ -70,8 +66,7 @@ def signoff():
         print(p.stdout)
         runs[step] = p
         assert p.returncode in (0, 1), f"{step} crashed: {p.stderr}"
-        if step == "cells" and p.returncode == 0:
-            start_after_cells("mult_check", ["gigaslice.mult", "check", "--styles", "APCDP,lookahead"])
+
     res = {"drc": {}, "lvs": {}}
     for f in [*(ROOT / "build/results").glob("drc_*.json"), *(ROOT / "build/results").glob("lvs_*.json")]:
         kind, cell = f.stem.split("_", 1)

@@ -1,82 +1,81 @@
-"""The multipliers as layouts and after extraction (gigaslice/mult/): each style placed by its
-tiling of the design description and routed, clean in the kit's DRC and matching the design's
-netlist in the kit's LVS, extracted by Magic, and on the SPICE bench at typ and slow: the four
-paper patterns and eight random pairs, every product right, every stage's margin held. The
-main job's figures (tests/cases/multiplier_energy.csv) come from runs that passed the same
-checks."""
+"""The multipliers on the SPICE bench (gigaslice/mult/bench.py): each style's schematic netlist,
+built from the design description, between the source and sink of the protocol at typ: the
+four paper patterns and eight random pairs, every product right against A times B, every
+stage's margin held. The layouts' flow, extraction and the extracted benches are the main
+job's (`make mult`, about two hours); the figures they committed
+(tests/cases/multiplier_energy.csv, tests/cases/comparison_energy.csv) are checked here for
+coming from runs that passed, and the comparison table for being theirs."""
 import csv
 import json
 
 import pytest
 
 from conftest import ROOT, background
-from gigaslice.mult import bench, measure, place
+from gigaslice.mult import bench, compare, extract, measure, place
 from gigaslice.mult.styles import STYLES
 
-STYLES_CHECKED = ("APCDP", "lookahead")
+STYLES_RUN = ("APCDP", "lookahead")
 
 
 @pytest.fixture(scope="module")
-def checked(signoff):
-    """build/mult/check_<style>.json of `python -m gigaslice.mult check` (started in the
-    background as soon as the signoff fixture drew the cells)."""
-    rc, out = background("mult_check")
-    print(out[-4000:])
-    res = {s: json.loads((ROOT / "build" / "mult" / f"check_{s}.json").read_text())
-           for s in STYLES_CHECKED if (ROOT / "build" / "mult" / f"check_{s}.json").is_file()}
+def short_bench():
+    """measured.json of `python -m gigaslice.mult bench --netlist schematic --corners typ
+    --short` for both styles, started with the session (conftest.STARTERS)."""
+    rc, out = background("mult_short")
+    print(out[-3000:])
     assert rc == 0, out[-3000:]
-    return res
+    return {s: json.loads((measure.RUN_DIR / s / "schematic_typ_mixed" / "measured.json").read_text())
+            for s in STYLES_RUN}
 
 
-@pytest.mark.parametrize("style", STYLES_CHECKED)
-def test_layout_signs_off(checked, style):
-    lay = checked[style]["layout"]
-    assert lay["drc"] == 0, lay["drc_by_rule"]
-    assert lay["lvs_match"], lay["lvs"]
-    assert lay["instances"] == len(STYLES[style]().build().gates)
+@pytest.mark.parametrize("style", STYLES_RUN)
+def test_every_product_right(short_bench, style):
+    r = short_bench[style]
+    assert r["wrong"] == 0 and not r["errors"], r["errors"]
+    assert r["products"] >= r["pairs"] == len(measure.SHORT.pairs("mixed")) == 12
+    assert r["flushed"] <= STYLES[style].bench_flush
 
 
-@pytest.mark.parametrize("style", STYLES_CHECKED)
-def test_products_right_after_extraction(checked, style):
-    plan, corners = measure.CHECK[style]
-    runs = {r["corner"]: r for r in checked[style]["bench"]}
-    assert set(runs) == set(corners)
-    for corner, r in runs.items():
-        assert r["netlist"] == "extracted" and r["devices"] >= STYLES[style]().build().counts()["transistors"]
-        assert r["wrong"] == 0 and not r["errors"], (corner, r["errors"])
-        assert r["products"] >= r["pairs"] == len(plan.pairs("mixed")) >= 8, (corner, r["products"])
-    assert "slow" in runs or style != "APCDP"
+@pytest.mark.parametrize("style", STYLES_RUN)
+def test_every_stage_holds_its_margin(short_bench, style):
+    stages = short_bench[style]["stages"]
+    assert [s["stage"] for s in stages] == list(range(1, 16))
+    assert all(s["margin_ps"] is not None and s["margin_ps"] > 0 for s in stages), stages
+    # each stage's PS0 relation is a cycle of its own: the pipeline cannot beat its slowest
+    assert short_bench[style]["cycle_ps"] >= 0.9 * max(s["ps0_ps"] for s in stages)
 
 
-@pytest.mark.parametrize("style", STYLES_CHECKED)
-def test_every_stage_holds_its_margin(checked, style):
-    for r in checked[style]["bench"]:
-        margins = [s["margin_ps"] for s in r["stages"]]
-        assert len(margins) == 15 and None not in margins, (r["corner"], margins)
-        assert min(margins) > 0, (r["corner"], margins)
-
-
-def test_product_check_bites(checked):
+def test_product_check_bites(short_bench):
     """The same waveforms read with two product bits exchanged give wrong products."""
     style = STYLES["APCDP"]()
     d = style.build()
-    r = next(r for r in checked["APCDP"]["bench"] if r["corner"] == "typ")
-    run = bench.load(measure.RUN_DIR / "APCDP" / "extracted_typ_mixed")
-    b = bench.Bench(style, d, measure.netlist("APCDP", "extracted")[2], {})  # the waveforms carry the design's names
-    assert bench.measure(b, run, measure.SHORT.pairs("mixed"), measure.SHORT.warm)["wrong"] == 0
+    run = bench.load(measure.RUN_DIR / "APCDP" / "schematic_typ_mixed")
+    b = bench.Bench(style, d, measure.RUN_DIR / "APCDP" / "schematic.spice", {})
+    pairs = measure.SHORT.pairs("mixed")
+    assert bench.measure(b, run, pairs, measure.SHORT.warm)["wrong"] == 0
     swap = {"p0": "P1", "p1": "P0"}
     style.bench_product = lambda level, orig=style.bench_product: orig(lambda n: level(swap.get(n.lower(), n)))
-    m = bench.measure(b, run, measure.SHORT.pairs("mixed"), measure.SHORT.warm)
+    m = bench.measure(b, run, pairs, measure.SHORT.warm)
     assert m["wrong"] > 0 and m["errors"], m
-    assert r["products"] == m["products"]
 
 
-@pytest.mark.parametrize("style", STYLES_CHECKED)
+def test_flush_is_bounded():
+    """Leading products are a start-up flush only when everything after them is right."""
+    want = [1, 2, 3, 4]
+    assert bench._flush([-1, 7, 1, 2, 3, 4], want, 15) == 2
+    assert bench._flush([1, 2, 3, 4], want, 15) == 0
+    assert bench._flush([-1, 1, 2, 9, 4], want, 15) == 0   # a wrong product is not explained away
+    assert bench._flush([-1] * 5 + want, want, 3) == 0      # nor a flush longer than allowed
+
+
+@pytest.mark.parametrize("style", STYLES_RUN)
 def test_placement_is_the_tiling(style):
-    """Every gate in its stage's band, no two cells of a row overlapping, inside the core."""
+    """Every gate in its stage's band, no two cells of a row overlapping, inside the core,
+    every instance of a master at that master's offset on the track grid."""
     d = STYLES[style]().build()
     t = place.Tiling(d)
     w = place.cell_widths()
+    off = place.best_offsets()
     assert set(t.pos) == {g.name for g in d.gates}
     rows = {}
     for g in d.gates:
@@ -85,22 +84,47 @@ def test_placement_is_the_tiling(style):
         band = (len({h.stage for h in d.gates}) - g.stage) * t.rows
         assert band <= row < band + t.rows, (g.name, g.stage, row)
         rows.setdefault(row, []).append((x, x + w[g.cell]))
+        k = (x - off[g.cell]) / place.X_GRID
+        assert abs(k - round(k)) < 1e-6, g.name
     for spans in rows.values():
         spans.sort()
         assert all(a[1] <= b[0] + 1e-6 for a, b in zip(spans, spans[1:]))
-    # every instance of a master at its one offset on the grid the tracks repeat on
-    off = place.best_offsets()
-    for g in d.gates:
-        assert abs((t.pos[g.name][0] - off[g.cell]) / place.X_GRID % 1) < 1e-6 or \
-            abs((t.pos[g.name][0] - off[g.cell]) / place.X_GRID % 1 - 1) < 1e-6, g.name
+
+
+def test_net_map_names_the_design_nets(tmp_path):
+    """Magic's instances found by place, their pins' nets named by the design's; a gate with
+    no instance at its place is an error."""
+    d = STYLES["APCDP"]().build()
+    g = next(x for x in d.gates if x.cell == "gs_s2d_and2")
+    pins = list(g.pins)
+    (tmp_path / "t.def").write_text(f"UNITS DISTANCE MICRONS 1000 ;\n    - {g.name} gs_s2d_and2 + PLACED "
+                                    "( 2000 3780 ) FS ;\n")
+    # FS: mirrored about x, so Magic's origin sits at the top edge of the row
+    (tmp_path / "t.ext").write_text(f"use gs_s2d_and2 gs_s2d_and2_0 1 0 400 0 -1 {round(7.56 / extract.EXT_UNIT_UM)}\n")
+    (tmp_path / "t.spice").write_text(".subckt gs_s2d_and2 " + " ".join(reversed(pins)) + " VDD VSS\n.ends\n"
+                                      f".subckt {d.name} X\nXgs_s2d_and2_0 " + " ".join(f"n_{p}" for p in reversed(pins))
+                                      + " VDD VSS gs_s2d_and2\n.ends\n")
+    d.gates = [g]
+    names = extract.net_map(d, tmp_path / "t.def", tmp_path / "t.ext", tmp_path / "t.spice")
+    assert names == {g.pins[p]: f"n_{p}" for p in pins}
+    (tmp_path / "t.def").write_text(f"UNITS DISTANCE MICRONS 1000 ;\n    - {g.name} gs_s2d_and2 + PLACED "
+                                    "( 2480 3780 ) FS ;\n")
+    with pytest.raises(Exception, match="no gs_s2d_and2 of the layout at the place"):
+        extract.net_map(d, tmp_path / "t.def", tmp_path / "t.ext", tmp_path / "t.spice")
 
 
 def test_committed_figures_passed_their_checks():
     rows = list(csv.DictReader(measure.CSV.open()))
-    assert {(r["style"], r["pattern"]) for r in rows if r["corner"] == "typ"} >= {("APCDP", p) for p in measure.PATTERNS}
+    assert {r["style"] for r in rows} >= set(STYLES_RUN)
     for r in rows:
         assert int(r["wrong"]) == 0 and int(r["products"]) >= int(r["pairs"]), r
-        assert float(r["energy_fJ"]) > 0 and float(r["cycle_ps"]) > 0
+        assert float(r["energy_fJ"]) > 0 and float(r["cycle_ps"]) > 0 and float(r["margin_ps"]) > 0
     text = measure.REPORT.read_text()
     for r in rows:
         assert f"| {r['netlist']} | {r['corner']} | {r['pattern']} | {r['products']} | {float(r['energy_fJ']):.1f} |" in text
+
+
+def test_comparison_is_the_committed_figures():
+    rows = compare.table()
+    assert compare.CSV.read_text() == compare.csv_text(rows)
+    assert compare.REPORT.read_text() == compare.markdown(rows)
