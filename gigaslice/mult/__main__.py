@@ -157,7 +157,7 @@ def _check_one(style, corners, cores):
     return res
 
 
-def cmd_bench(styles, kind, corners, short, patterns=None):
+def cmd_bench(styles, kind, corners, short, patterns=None, report_only=False):
     from . import measure
     pats = ["mixed"] if short else (patterns or list(measure.PATTERNS))
     bad = [p for p in pats if p not in measure.PATTERNS + ("mixed",)]
@@ -167,7 +167,10 @@ def cmd_bench(styles, kind, corners, short, patterns=None):
             for s in styles for c in corners for p in pats]
     runs.sort(key=lambda r: -r[4].pairs(r[3]).__len__())  # the longest first
     print(f"{len(runs)} bench runs ({', '.join(styles)}; {kind}; {', '.join(corners)}) on {jobs()} workers", flush=True)
-    rows, wall = measure.run_all(runs, jobs())
+    if report_only:
+        rows, wall = measure.last_runs(runs), 0.0
+    else:
+        rows, wall = measure.run_all(runs, jobs())
     if short:
         return 0
     from . import block
@@ -180,7 +183,8 @@ def cmd_bench(styles, kind, corners, short, patterns=None):
                      drc_errors=lay["drc"], lvs="match" if lay["lvs_match"] else lay["lvs"])
     rows = measure.merged(rows)
     for s in {r["style"] for r in rows} - set(layout):
-        layout[s] = block.summary(s)
+        if (block.design(s, write=False).work / "summary.json").is_file():
+            layout[s] = block.summary(s)
     measure.write_csv(rows)
     measure.energy_png(rows)
     print(f"wrote {measure.write_report(rows, layout, wall, jobs())}, {measure.CSV}, {measure.PNG}")
@@ -198,6 +202,8 @@ def main(argv=None):
     ap.add_argument("--corners", default="typ,slow", help="bench: comma-separated corners")
     ap.add_argument("--patterns", help="bench: comma-separated patterns (default: the four paper patterns and "
                     "random; 'mixed' is the short set: the four and 8 random pairs in one run)")
+    ap.add_argument("--report-only", action="store_true",
+                    help="bench: write the CSV and report from the runs' kept results (build/mult/bench/), none run")
     ap.add_argument("--signoff-only", action="store_true", help="block: sign off the last flow's GDS again")
     ap.add_argument("--short", action="store_true", help="bench: the test command's short vector set, nothing written")
     a = ap.parse_args(argv)
@@ -219,7 +225,7 @@ def main(argv=None):
             cmd_pex(a.styles.split(","))
         elif a.command == "bench":
             return cmd_bench(a.styles.split(","), a.netlist, a.corners.split(","), a.short,
-                             a.patterns.split(",") if a.patterns else None)
+                             a.patterns.split(",") if a.patterns else None, a.report_only)
         else:
             return cmd_cells()
     except GigasliceError as e:

@@ -33,18 +33,29 @@ def _rows(path):
     return list(csv.DictReader(path.open()))
 
 
+def netlist_kind(rows):
+    """The domino styles are compared on one kind of netlist: extracted where both have every
+    pattern at typ after extraction, else their schematics."""
+    have = {(r["style"], r["netlist"], r["pattern"]) for r in rows if r["corner"] == "typ"}
+    full = all((d, "extracted", p) in have for d in DESIGNS[:2] for p in PATTERNS)
+    return "extracted" if full else "schematic"
+
+
 def table():
     """[row per design and pattern] at typ from the committed figures."""
     out = []
-    for r in _rows(measure.CSV):
-        if r["corner"] != "typ" or r["style"] not in DESIGNS or r["netlist"] != "extracted" or r["pattern"] not in PATTERNS:
+    rows = _rows(measure.CSV)
+    kind = netlist_kind(rows)
+    for r in rows:
+        if r["corner"] != "typ" or r["style"] not in DESIGNS or r["netlist"] != kind or r["pattern"] not in PATTERNS:
             continue
         c = STYLES[r["style"]]().build().counts()
         out.append({"design": r["style"], "pattern": r["pattern"], "energy_fJ": float(r["energy_fJ"]),
                     "cycle_ps": float(r["cycle_ps"]), "throughput_Gdps": round(1e3 / float(r["cycle_ps"]), 3),
                     "latency_ps": float(r["latency_ps"]), "transistors": c["transistors"],
-                    "fet_width_um": c["fet_width_um"], "cell_area_um2": float(r["cell_area_um2"]),
-                    "die_um2": float(r["die_um2"]), "netlist": "extracted (Magic R+C)",
+                    "fet_width_um": c["fet_width_um"], "cell_area_um2": _float(r["cell_area_um2"]),
+                    "die_um2": _float(r["die_um2"]),
+                    "netlist": "extracted (Magic R+C)" if kind == "extracted" else "schematic (hand CDL, kit estimates)",
                     "source": "tests/cases/multiplier_energy.csv"})
     for r in _rows(sync_report.CSV):
         if r["corner"] != "typ":
@@ -60,6 +71,10 @@ def table():
     if missing:
         raise GigasliceError(f"comparison: no typ figure for {missing[0][0]} {missing[0][1]}")
     return out
+
+
+def _float(v):
+    return float(v) if v not in ("", None) else None
 
 
 def csv_text(rows):
@@ -80,9 +95,11 @@ def markdown(rows):
     first = {d: t[(d, "random")] for d in DESIGNS}
     L = ["# APCDP, lookahead-style and synchronous multipliers, side by side", "",
          "Written by `python -m gigaslice.mult compare` (gigaslice/mult/compare.py) from the committed figures of",
-         "each design's bench, at typ (1.2 V, 25 C): the domino multipliers extracted from their routed layouts",
-         "(tests/cases/multiplier_energy.csv), the synchronous one in the kit's cells on its routed netlist",
-         "(tests/cases/sync_energy.csv). Every figure comes from a run whose products all checked right.", "",
+         "each design's bench, at typ (1.2 V, 25 C): the two domino multipliers on one kind of netlist (extracted",
+         "from their routed layouts once both have every pattern there, else their schematics; the row `netlist`",
+         "says which; tests/cases/multiplier_energy.csv), the synchronous one in the kit's cells on its routed",
+         "netlist with SPEF wire capacitance (tests/cases/sync_energy.csv). Every figure comes from a run whose",
+         "products all checked right.", "",
          "| | APCDP | lookahead-style (LP2/2-SR) | Sync (kit cells) | paper APCDP / LP2/2-SR / Sync |",
          "|---|---|---|---|---|"]
 
@@ -91,8 +108,9 @@ def markdown(rows):
 
     line("transistors", "transistors", str, "7375 / 9874 / 9010")
     line("total FET width um", "fet_width_um", lambda v: f"{v:.0f}", "3075 / 4726 / 5065")
-    line("cell area um2", "cell_area_um2", lambda v: f"{v:.0f}")
-    line("die um2", "die_um2", lambda v: f"{v:.0f}")
+    line("netlist", "netlist", str)
+    line("cell area um2 (routed)", "cell_area_um2", lambda v: f"{v:.0f}" if v else "no clean layout yet")
+    line("die um2 (routed)", "die_um2", lambda v: f"{v:.0f}" if v else "no clean layout yet")
     line("forward latency ns", "latency_ps", lambda v: f"{v / 1e3:.2f}", "0.44 / 0.37 / 1.3")
     line("cycle ns (random data)", "cycle_ps", lambda v: f"{v / 1e3:.3f}")
     line("throughput G data sets/s", "throughput_Gdps", lambda v: f"{v:.2f}", "4 / 5.2 / 4 (schematic)")

@@ -87,6 +87,27 @@ def run_one(job):
     return m
 
 
+def last_runs(jobs_list):
+    """The kept results of the runs named (each run's measured.json), checked as run_all checks
+    them; a run that never finished is an error."""
+    out = []
+    for style, kind, corner, pattern, _ in jobs_list:
+        path = RUN_DIR / style / f"{kind}_{corner}_{pattern.replace('*', 'x')}" / "measured.json"
+        if not path.is_file():
+            raise GigasliceError(f"{path} missing: that run has not finished")
+        out.append(json.loads(path.read_text()))
+    return _passed(out)
+
+
+def _passed(out):
+    bad = [m for m in out if m["errors"] or "energy_fJ" not in m]
+    if bad:
+        m = bad[0]
+        why = m["errors"][0] if m["errors"] else f"only {m['products']} products: too few to measure"
+        raise GigasliceError(f"{m['style']} {m['netlist']} {m['corner']} {m['pattern']}: {why}")
+    return out
+
+
 def run_all(jobs_list, workers, log=print):
     """Runs the jobs side by side; every run must have checked all its products right."""
     t0, out = time.time(), []
@@ -98,12 +119,7 @@ def run_all(jobs_list, workers, log=print):
                 f"{m['products']} products, {m['wrong']} wrong, cycle {m.get('cycle_ps')} ps, "
                 f"{m.get('energy_fJ')} fJ per data set ({m['sim_s']} s)")
             out.append(m)
-    bad = [m for m in out if m["errors"] or "energy_fJ" not in m]
-    if bad:
-        m = bad[0]
-        why = m["errors"][0] if m["errors"] else f"only {m['products']} products: too few to measure"
-        raise GigasliceError(f"{m['style']} {m['netlist']} {m['corner']} {m['pattern']}: {why}")
-    return out, time.time() - t0
+    return _passed(out), time.time() - t0
 
 
 def workers():
@@ -226,7 +242,8 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
         L.append("")
     sims = [r["sim_s"] for r in rows]
     L += ["## The bench", "",
-          f"The last run: {wall_s / 60:.1f} min wall on {workers_used} workers; one run {min(sims)}..{max(sims)} s "
+          (f"The last run: {wall_s / 60:.1f} min wall on {workers_used} workers; " if wall_s else
+           "Written from the runs' kept results (`bench --report-only`); ") + f"one run {min(sims)}..{max(sims)} s "
           f"of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run "
           f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB') or 0 for r in rows)} MB resident; "
           f"{max(r['devices'] for r in rows)} transistors in the largest DUT netlist.", "",
