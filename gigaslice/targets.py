@@ -226,18 +226,25 @@ def mult_energy_floor():
     return ratio, f"{ratio:.2f}x ({r['energy_fJ']} vs {r['cv2_floor_fJ']} fJ)"
 
 
+def _compared(pattern):
+    rows = {r["design"]: r for r in _rows(COMPARISON_CSV, "the comparison") if r["pattern"] == pattern}
+    return {d: float(r["energy_fJ"]) for d, r in rows.items()}, rows["APCDP"]["netlist"]
+
+
 def lookahead_saving(pattern):
     def measure():
-        e = {r["design"]: float(r["energy_fJ"]) for r in _rows(COMPARISON_CSV, "the comparison")
-             if r["pattern"] == pattern}
+        e, kind = _compared(pattern)
         s = 1 - e["APCDP"] / e["lookahead"]
-        return s, f"{s:.1%} ({e['APCDP']:.1f} vs {e['lookahead']:.1f} fJ)"
+        return s, f"{s:.1%} ({e['APCDP']:.1f} vs {e['lookahead']:.1f} fJ; both {kind})"
     return measure
 
 
 def below_sync():
-    e = {r["design"]: float(r["energy_fJ"]) for r in _rows(COMPARISON_CSV, "the comparison") if r["pattern"] == "random"}
-    return e["APCDP"] / e["Sync"], f"{e['APCDP']:.1f} vs {e['Sync']:.1f} fJ"
+    e, kind = _compared("random")
+    rows = {r["design"]: r for r in _rows(COMPARISON_CSV, "the comparison") if r["pattern"] == "random"}
+    return e["APCDP"] / e["Sync"], (f"{e['APCDP']:.1f} vs {e['Sync']:.1f} fJ (APCDP {kind}, cycle "
+                                   f"{float(rows['APCDP']['cycle_ps']):.0f} ps; Sync routed, clock "
+                                   f"{float(rows['Sync']['cycle_ps']):.0f} ps)")
 
 
 def liberty_resim():

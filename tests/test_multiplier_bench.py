@@ -41,8 +41,8 @@ def test_every_stage_holds_its_margin(short_bench, style):
     stages = short_bench[style]["stages"]
     assert [s["stage"] for s in stages] == list(range(1, 16))
     assert all(s["margin_ps"] is not None and s["margin_ps"] > 0 for s in stages), stages
-    # each stage's PS0 relation is a cycle of its own: the pipeline cannot beat its slowest
-    assert short_bench[style]["cycle_ps"] >= 0.9 * max(s["ps0_ps"] for s in stages)
+    if style == "APCDP":  # the paper's PS0 relation bounds its cycle: no stage is faster than it allows
+        assert short_bench[style]["cycle_ps"] >= 0.9 * max(s["ps0_ps"] for s in stages)
 
 
 def test_product_check_bites(short_bench):

@@ -352,8 +352,3 @@ def schematic_cell(cell, out_dir):
     tmp.write_text(text)
     tmp.replace(path)
     return path
-
-
-def device_count(netlist):
-    """Transistors in a netlist file (instances of the kit's MOS models)."""
-    return len(re.findall(r"^X\S*\s.*\bsg13_lv_[np]mos\b", Path(netlist).read_text(), re.M | re.I))

@@ -80,7 +80,7 @@ def run_one(job):
     run, secs = b.run(pairs, corner, run_dir, tstop)
     m = bench.measure(b, run, pairs, plan.warm)
     m.update({"style": style_name, "netlist": kind, "corner": corner, "pattern": pattern,
-              "sim_s": round(secs), "sim_ns": round(tstop * 1e9, 1), "devices": bench.device_count(dut),
+              "sim_s": round(secs), "sim_ns": round(tstop * 1e9, 1),
               # the largest ngspice this worker has run so far (kB -> MB)
               "sim_peak_MB": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024)})
     (run_dir / "measured.json").write_text(json.dumps(m, indent=1))
@@ -133,7 +133,7 @@ CSV = ROOT / "tests" / "cases" / "multiplier_energy.csv"
 REPORT = ROOT / "reports" / "multiplier.md"
 PNG = gds.BUILD / "png" / "multiplier_energy.png"
 COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong", "flushed", "energy_fJ", "cycle_ps",
-           "throughput_M_per_s", "latency_ps", "margin_ps", "devices", "fet_width_um", "cell_area_um2", "die_um2",
+           "throughput_M_per_s", "latency_ps", "margin_ps", "fet_width_um", "cell_area_um2", "die_um2",
            "drc_errors", "lvs", "sim_s", "sim_ns", "sim_peak_MB"]
 
 
@@ -217,7 +217,7 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
             w, h = lay["die"]
             L += [f"| layout (routed block) | {w:.1f} x {h:.1f} um die, aspect {w / h:.2f}, {lay['cell_area_um2']:.0f} um2 "
                   f"in cells ({lay['utilisation']:.0f} %), DRC {lay['drc']}, LVS {lay['lvs']} | |"]
-        L += ["", "| netlist | corner | pattern | pairs checked | energy per data set fJ | cycle ps | "
+        L += ["", "| netlist | corner | pattern | products checked | energy per data set fJ | cycle ps | "
               "throughput G/s | forward latency ps | worst margin ps | sim s |", "|---|---|---|---|---|---|---|---|---|---|"]
         for r in sorted((r for r in rows if r["style"] == style),
                         key=lambda r: (r["netlist"], r["corner"], ORDER.index(r["pattern"]))):
@@ -245,8 +245,8 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
           (f"The last run: {wall_s / 60:.1f} min wall on {workers_used} workers; " if wall_s else
            "Written from the runs' kept results (`bench --report-only`); ") + f"one run {min(sims)}..{max(sims)} s "
           f"of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run "
-          f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB') or 0 for r in rows)} MB resident; "
-          f"{max(r['devices'] for r in rows)} transistors in the largest DUT netlist.", "",
+          f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB') or 0 for r in rows)} MB "
+          "resident.", "",
           "Energy by pattern: build/png/multiplier_energy.png.", ""]
     path.write_text("\n".join(L))
     return path
