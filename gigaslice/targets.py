@@ -241,6 +241,9 @@ def lookahead_saving(pattern):
 
 def below_sync():
     e, kind = _compared("random")
+    if not kind.startswith("extracted"):
+        raise NotMeasured(f"APCDP measured on its schematic only ({e['APCDP']:.1f} fJ against Sync's "
+                          f"{e['Sync']:.1f} fJ on its routed netlist): a fair comparison waits for APCDP's layout")
     rows = {r["design"]: r for r in _rows(COMPARISON_CSV, "the comparison") if r["pattern"] == "random"}
     return e["APCDP"] / e["Sync"], (f"{e['APCDP']:.1f} vs {e['Sync']:.1f} fJ (APCDP {kind}, cycle "
                                    f"{float(rows['APCDP']['cycle_ps']):.0f} ps; Sync routed, clock "

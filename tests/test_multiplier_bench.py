@@ -18,7 +18,7 @@ STYLES_RUN = ("APCDP", "lookahead")
 
 
 @pytest.fixture(scope="module")
-def short_bench():
+def mult_short():
     """measured.json of `python -m gigaslice.mult bench --netlist schematic --corners typ
     --short` for both styles, started with the session (conftest.STARTERS)."""
     rc, out = background("mult_short")
@@ -29,23 +29,23 @@ def short_bench():
 
 
 @pytest.mark.parametrize("style", STYLES_RUN)
-def test_every_product_right(short_bench, style):
-    r = short_bench[style]
+def test_every_product_right(mult_short, style):
+    r = mult_short[style]
     assert r["wrong"] == 0 and not r["errors"], r["errors"]
     assert r["products"] >= r["pairs"] == len(measure.SHORT.pairs("mixed")) == 12
     assert r["flushed"] <= STYLES[style].bench_flush
 
 
 @pytest.mark.parametrize("style", STYLES_RUN)
-def test_every_stage_holds_its_margin(short_bench, style):
-    stages = short_bench[style]["stages"]
+def test_every_stage_holds_its_margin(mult_short, style):
+    stages = mult_short[style]["stages"]
     assert [s["stage"] for s in stages] == list(range(1, 16))
     assert all(s["margin_ps"] is not None and s["margin_ps"] > 0 for s in stages), stages
     if style == "APCDP":  # the paper's PS0 relation bounds its cycle: no stage is faster than it allows
-        assert short_bench[style]["cycle_ps"] >= 0.9 * max(s["ps0_ps"] for s in stages)
+        assert mult_short[style]["cycle_ps"] >= 0.9 * max(s["ps0_ps"] for s in stages)
 
 
-def test_product_check_bites(short_bench):
+def test_product_check_bites(mult_short):
     """The same waveforms read with two product bits exchanged give wrong products."""
     style = STYLES["APCDP"]()
     d = style.build()

@@ -174,7 +174,8 @@ def cmd_bench(styles, kind, corners, short, patterns=None, report_only=False):
     if short:
         return 0
     from . import block
-    layout = {s: block.summary(s) for s in styles if kind == "extracted"}
+    # each style's signed-off layout, whatever netlist the bench ran on
+    layout = {s: block.summary(s) for s in STYLES if (block.design(s, write=False).work / "summary.json").is_file()}
     for r in rows:
         r["fet_width_um"] = STYLES[r["style"]]().build().counts()["fet_width_um"]
         lay = layout.get(r["style"])
@@ -182,9 +183,6 @@ def cmd_bench(styles, kind, corners, short, patterns=None, report_only=False):
             r.update(cell_area_um2=round(lay["cell_area_um2"]), die_um2=round(lay["die"][0] * lay["die"][1]),
                      drc_errors=lay["drc"], lvs="match" if lay["lvs_match"] else lay["lvs"])
     rows = measure.merged(rows)
-    for s in {r["style"] for r in rows} - set(layout):
-        if (block.design(s, write=False).work / "summary.json").is_file():
-            layout[s] = block.summary(s)
     measure.write_csv(rows)
     measure.energy_png(rows)
     print(f"wrote {measure.write_report(rows, layout, wall, jobs())}, {measure.CSV}, {measure.PNG}")

@@ -5,7 +5,7 @@ read from that report by code (`python -m gigaslice targets` writes this file; t
 rewrites it after a full passing run and prints the rows not yet met at its end). `make release`
 refuses while any row is unmet.
 
-9 of 21 met.
+8 of 21 met.
 
 | row | figure | target | measured by | last measured | met |
 |---|---|---|---|---|---|
@@ -24,9 +24,9 @@ refuses while any row is unmet.
 | supply | every pipeline condition holds over the supply at typ process, 25 C | from 0.90 V to 1.32 V | make robust -> reports/robustness.json | every condition holds from 0.80 V to 1.32 V | yes |
 | liberty-resim | Liberty tables against a gate-driven re-simulation between table points (typ, slow) | every value within 10 % | make resim -> tests/cases/liberty_resim.csv | worst +18.0% (gs_lpctl R->Y rise_transition, typ, 2 fF); over 10%: 0 delays, 25 transitions of 2100 values | **no** |
 | mult-fets | transistors of the 8x8 APCDP multiplier | <= 7375 (the paper's) | make mult -> docs/multiplier.md | 3654 (design description; the paper's APCDP: 7375) | yes |
-| mult-cycle | 8x8 APCDP multiplier after extraction, every condition met (typ) | cycle <= 1 ns (1 G data sets/s) | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv missing: the extracted multiplier bench not built yet | **no** |
-| mult-cv2 | 8x8 APCDP multiplier energy per data set, random (typ) | <= 1.5x the sum of C V^2 over switched nodes | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv missing: the extracted multiplier bench not built yet | **no** |
-| lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | not measured: tests/cases/comparison_energy.csv missing: the comparison not built yet | **no** |
-| lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | not measured: tests/cases/comparison_energy.csv missing: the comparison not built yet | **no** |
-| sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: tests/cases/comparison_energy.csv missing: the comparison not built yet | **no** |
-| ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | 46 min 48 s (commit 090141a, 2026-12-17) | yes |
+| mult-cycle | 8x8 APCDP multiplier after extraction, every condition met (typ) | cycle <= 1 ns (1 G data sets/s) | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
+| mult-cv2 | 8x8 APCDP multiplier energy per data set, random (typ) | <= 1.5x the sum of C V^2 over switched nodes | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
+| lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 60.0% (3761.3 vs 9406.7 fJ; both schematic (hand CDL, kit estimates)) | **no** |
+| lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (hand CDL, kit estimates)) | **no** |
+| sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
+| ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 46 min 48 s (commit 090141a, 2026-12-17), is older than the test command (changed in 0c6a938) | **no** |
