@@ -230,7 +230,7 @@ def measure(bench, run, pairs, warm):
     errors = []
     if [tuple(x) for x in taken[:len(pairs)]] != [tuple(p) for p in pairs[:len(taken)]]:
         errors.append(f"source: the pairs taken {taken[:4]}... are not the sequence {pairs[:4]}...")
-    flush = _flush(got, want, LAST)
+    flush = _flush(got, want, st.bench_flush)
     got = got[flush:]
     n = min(len(got), len(want))
     bad = [(k, got[k], want[k]) for k in range(n) if got[k] != want[k]]
@@ -268,8 +268,9 @@ def measure(bench, run, pairs, warm):
 def _flush(got, want, most):
     """How many of the first products the sink took are the start-up flush: what the stages
     held when the supplies came up, drained before the first data set (a style without a
-    reset of its handshake has them; at most one a stage). The least count after which the
-    products agree with the sets taken; 0 where none does (the errors then say what differs)."""
+    reset of its handshake has them; at most `most`, the style's bound: APCDP none). The least
+    count after which the products agree with the sets taken; 0 where none does (the errors
+    then say what differs)."""
     for k in range(min(most, len(got)) + 1):
         n = min(len(got) - k, len(want))
         if n > 0 and got[k:k + n] == want[:n]:

@@ -253,8 +253,8 @@ class Lookahead(Traditional):
         return f"R{LAST} === 1'b0"
 
     # no reset: its matched delays and controls come up in any state, and what the stages hold
-    # drains to the sink first (at most one token a stage; the extracted layout drained 4). The
-    # bench runs this many products longer; a longer flush shows as missing products
+    # drains to the sink first (the extracted layout drained 4). The bench runs this many
+    # products longer and takes at most this many as the flush: a longer one is an error
     bench_flush = 6
 
     def bench_sink(self):
