@@ -131,23 +131,10 @@ def markdown(rows):
 
 
 def png(rows, path=PNG):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     t = _by(rows)
-    fig, ax = plt.subplots(figsize=(8, 4))
-    w = 0.27
-    for k, d in enumerate(DESIGNS):
-        ax.bar([i + k * w for i in range(len(PATTERNS))], [t[(d, p)]["energy_fJ"] / 1e3 for p in PATTERNS], w, label=d)
-    ax.set_xticks([i + w for i in range(len(PATTERNS))], PATTERNS)
-    ax.set_ylabel("energy per data set (pJ), typ")
-    ax.set_title("8x8 multiplier: energy per data set by pattern (cf. the paper's Fig. 13)")
-    ax.legend()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.tight_layout()
-    fig.savefig(path, dpi=120)
-    plt.close(fig)
-    return path
+    return measure.bars({d: {p: t[(d, p)]["energy_fJ"] for p in PATTERNS} for d in DESIGNS},
+                        "energy per data set (pJ), typ",
+                        "8x8 multiplier: energy per data set by pattern (cf. the paper's Fig. 13)", path)
 
 
 def write():

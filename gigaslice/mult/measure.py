@@ -169,19 +169,26 @@ def write_csv(rows, path=CSV):
 
 
 def energy_png(rows, path=PNG):
-    """Energy per data set by pattern, a bar per style and corner (the paper's Fig. 13)."""
+    """Energy per data set by pattern, a bar per style, netlist and corner (the paper's Fig. 13)."""
+    series = {}
+    for r in rows:
+        if r["pattern"] in PATTERNS:
+            series.setdefault(f"{r['style']} {r['netlist']} {r['corner']}", {})[r["pattern"]] = r["energy_fJ"]
+    return bars(dict(sorted(series.items())), "energy per data set (pJ)", "8x8 multiplier: energy per data set", path)
+
+
+def bars(series, ylabel, title, path):
+    """A PNG of grouped bars: {label: {pattern: fJ}}, one group per pattern."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    keys = sorted({(r["style"], r["corner"]) for r in rows})
     fig, ax = plt.subplots(figsize=(8, 4))
-    w = 0.8 / len(keys)
-    for k, key in enumerate(keys):
-        e = {r["pattern"]: r["energy_fJ"] for r in rows if (r["style"], r["corner"]) == key}
-        ax.bar([i + k * w for i in range(len(PATTERNS))], [e.get(p, 0) / 1000 for p in PATTERNS], w,
-               label=f"{key[0]} {key[1]}")
-    ax.set_xticks([i + w * (len(keys) - 1) / 2 for i in range(len(PATTERNS))], PATTERNS)
-    ax.set_ylabel("energy per data set (pJ)")
+    w = 0.8 / len(series)
+    for k, (label, e) in enumerate(series.items()):
+        ax.bar([i + k * w for i in range(len(PATTERNS))], [float(e.get(p, 0)) / 1e3 for p in PATTERNS], w, label=label)
+    ax.set_xticks([i + w * (len(series) - 1) / 2 for i in range(len(PATTERNS))], PATTERNS)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
     ax.legend()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
