@@ -27,7 +27,7 @@ from .. import pipeline, sim
 from ..pipeline import DIGITAL_DELAY
 from ..errors import GigasliceError
 from .golden import PATTERNS
-from .schedule import LAST, N, product
+from .schedule import LAST, product
 
 PATTERN_NAMES = {"00*00": PATTERNS[0], "ff*00": PATTERNS[1], "ff*0f": PATTERNS[2], "ff*ff": PATTERNS[3]}
 SEED = 2015

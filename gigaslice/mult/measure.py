@@ -8,10 +8,10 @@ import os
 import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 from .. import gds
 from ..errors import GigasliceError
+from ..params import ROOT
 from . import bench
 from .styles import STYLES
 
@@ -127,8 +127,6 @@ def workers():
 
 
 # ---- what a run writes ------------------------------------------------------------------
-from ..params import ROOT  # noqa: E402
-
 CSV = ROOT / "tests" / "cases" / "multiplier_energy.csv"
 REPORT = ROOT / "reports" / "multiplier.md"
 PNG = gds.BUILD / "png" / "multiplier_energy.png"
