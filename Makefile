@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 
 .PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check resim block sync targets release mult mult-block robust test clean
 
-all: setup tune robust cells drc lvs pex sim views resim block mult originality pictures targets
+all: setup tune robust cells drc lvs pex sim views resim block originality pictures mult targets
 
 # klayout-pex (the cross-check of Magic's extraction) needs Python 3.12 or later:
 # scripts/kpex_python.sh picks one (KPEX_PYTHON, else PATH, else pyenv) and says which.
