@@ -134,7 +134,8 @@ def ci_two_cores():
     text = f"{int(t) // 60} min {int(t) % 60:02d} s (commit {entry.get('commit', '?')}, {entry.get('date', '?')})"
     changed = _tests_changed_since(entry.get("commit"))
     if changed:
-        raise NotMeasured(f"the last 2-core run, {text}, is older than the test command (changed in {changed})")
+        # the changing commit is not named: a text that named it would go stale with every such commit
+        raise NotMeasured(f"the last 2-core run, {text}, is older than the test command's last change")
     return t, text
 
 

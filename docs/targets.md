@@ -29,4 +29,4 @@ refuses while any row is unmet.
 | lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 60.0% (3761.3 vs 9406.7 fJ; both schematic (hand CDL, kit estimates)) | **no** |
 | lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (hand CDL, kit estimates)) | **no** |
 | sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
-| ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 46 min 48 s (commit 090141a, 2026-12-17), is older than the test command (changed in 93b2f94) | **no** |
+| ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 46 min 48 s (commit 090141a, 2026-12-17), is older than the test command's last change | **no** |
