@@ -144,8 +144,11 @@ def _tests_changed_since(commit):
     that does not contain `commit`; None if there is none or git cannot tell."""
     import subprocess
     git = ["git", "-C", str(ROOT)]
-    last = subprocess.run([*git, "log", "-1", "--format=%h", "--", "tests", "Makefile", ".ci"],
-                          capture_output=True, text=True).stdout.strip()
+    try:
+        last = subprocess.run([*git, "log", "-1", "--format=%h", "--", "tests", "Makefile", ".ci"],
+                              capture_output=True, text=True).stdout.strip()
+    except OSError:  # no git: nothing to tell
+        return None
     if not (commit and last):
         return None
     known = subprocess.run([*git, "merge-base", "--is-ancestor", last, commit], capture_output=True)
