@@ -338,7 +338,12 @@ def _dual_edges(run, bit, rising):
 def _window_max(run, bits, starts, rising):
     """For each window [starts[k], starts[k+1]): the time the last of `bits` turned valid
     (rising) or back to the spacer (falling); None where a bit made no such edge."""
-    ev = [_dual_edges(run, b, rising) for b in bits]
+    return last_in_windows([_dual_edges(run, b, rising) for b in bits], starts)
+
+
+def last_in_windows(ev, starts):
+    """For each window [starts[k], starts[k+1]): the latest of the first edge of every array
+    of ev in it; None where an array has none there."""
     out = []
     for t0, t1 in zip(starts, list(starts[1:]) + [np.inf]):
         firsts = [_first_in(e, t0, t1) for e in ev]

@@ -290,12 +290,7 @@ def stage_timing(bench, run, t0, t1):
     done = {0: _any_rise(run, st.bench_request(d))}
     for s in range(1, LAST + 1):
         ev = [_any_rise(run, bit) for bit in st.bench_detected(d, s)]
-        times = []
-        for a, b in zip(pr[s], list(pr[s][1:]) + [np.inf]):
-            firsts = [pipeline._first_in(e, a, b) for e in ev]
-            if None not in firsts:
-                times.append(max(firsts))
-        done[s] = np.array(times)
+        done[s] = np.array([t for t in pipeline.last_in_windows(ev, pr[s]) if t is not None])
     rows = []
     for s in range(1, LAST + 1):
         ev, cd, pre, margin = [], [], [], []
@@ -312,8 +307,9 @@ def stage_timing(bench, run, t0, t1):
             if tf is not None and tp is not None and end is not None and late_nodes:
                 late = [r for e in late_rises.values() for r in e if tp <= r <= end]
                 margin.append(tf - max(late + [tc]))
+        spacer = [_any_fall(run, bit) for bit in st.bench_detected(d, s)]
         for tp in pf[s][(pf[s] > t0) & (pf[s] < t1)]:
-            resets = [pipeline._after(_any_fall(run, bit), tp) for bit in st.bench_detected(d, s)]
+            resets = [pipeline._after(e, tp) for e in spacer]
             if None not in resets:
                 pre.append(max(resets) - tp)
         ps = lambda v: round(1e12 * float(np.mean(v)), 1) if v else None
