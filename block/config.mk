@@ -14,6 +14,10 @@ export ADDITIONAL_TYP_LIBS  = $(GS_ROOT)/views/gigaslice_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(GS_ROOT)/views/gigaslice_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(GS_ROOT)/views/gigaslice_fast_1p32V_m40C.lib
 
+# routing tracks from the kit's tech LEF (gigaslice/tracks.py): the platform's installed
+# make_tracks.tcl has the horizontal and vertical pitches the other way round
+export MAKE_TRACKS = $(GS_ROOT)/views/make_tracks.tcl
+
 # the power grid of this platform needs a die of about 100 um
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 20 20 80 80

@@ -8,7 +8,7 @@ import difflib
 import re
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, charlib, gds, lef, liberty, params, schematic
+from . import cells, charlib, gds, lef, liberty, params, schematic, tracks
 from .errors import GigasliceError
 from .params import ROOT
 
@@ -16,6 +16,7 @@ VIEWS = ROOT / "views"
 LEF_NAME = "gigaslice.lef"
 CDL_NAME = "gigaslice.cdl"
 VERILOG_NAME = "gigaslice.v"
+TRACKS_NAME = "make_tracks.tcl"   # every flow of the project sources it (MAKE_TRACKS)
 
 
 def write_cdl(path):
@@ -34,7 +35,8 @@ def write_verilog(path):
 
 def build(out_dir, jobs=2, log=print, liberty_too=True):
     out_dir.mkdir(parents=True, exist_ok=True)
-    paths = [lef.write(out_dir / LEF_NAME), write_cdl(out_dir / CDL_NAME), write_verilog(out_dir / VERILOG_NAME)]
+    paths = [lef.write(out_dir / LEF_NAME), write_cdl(out_dir / CDL_NAME), write_verilog(out_dir / VERILOG_NAME),
+             tracks.write(out_dir / TRACKS_NAME)]
     return paths + (liberty.write(out_dir, jobs, log) if liberty_too else [])
 
 
@@ -142,7 +144,7 @@ def check(jobs=2, sample=False, log=print):
         committed = VIEWS / path.name
         if not committed.is_file():
             raise GigasliceError(f"{committed} is not committed: run 'make views' and commit it")
-        if path.suffix in (".lef", ".cdl", ".v"):
+        if path.suffix in (".lef", ".cdl", ".v", ".tcl"):
             a, b = committed.read_text(), path.read_text()
             if path.suffix == ".lef":
                 a, b = lef_units(a), lef_units(b)

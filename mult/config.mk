@@ -15,6 +15,10 @@ export ADDITIONAL_TYP_LIBS  = $(GS_ROOT)/views/gigaslice_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(GS_ROOT)/views/gigaslice_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(GS_ROOT)/views/gigaslice_fast_1p32V_m40C.lib
 
+# routing tracks from the kit's tech LEF (gigaslice/tracks.py): the platform's installed
+# make_tracks.tcl has the horizontal and vertical pitches the other way round
+export MAKE_TRACKS = $(GS_ROOT)/views/make_tracks.tcl
+
 # the floorplan and placement tiled from the design description (gigaslice/mult/place.py):
 # one band of rows per stage, a column slot per bit weight; the flow's detailed placement
 # only legalises what the script placed after its global placement

@@ -8,6 +8,10 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(GS_ROOT)/sync/mult8x8_sync.v
 export SDC_FILE      = $(GS_SDC)
 
+# routing tracks from the kit's tech LEF (gigaslice/tracks.py): the platform's installed
+# make_tracks.tcl has the horizontal and vertical pitches the other way round
+export MAKE_TRACKS = $(GS_ROOT)/views/make_tracks.tcl
+
 # the floorplan from the cell area; the platform's core margin holds the power rings
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
