@@ -183,10 +183,29 @@ def cmd_sync(a):
     return 0
 
 
+def cmd_pincheck(a):
+    """Via1 access on the tracks of every signal pin; writes reports/pin_access.md when it
+    checked the committed views (a report of another LEF would not be theirs)."""
+    from . import pincheck
+    lef, trk = Path(a.lef or pincheck.LEF), Path(a.tracks or pincheck.TRACKS)
+    if a.lef or a.tracks:
+        ours, dense = pincheck.check_file(lef, trk), pincheck.multiplier_cells()
+    else:
+        ours, dense = pincheck.write()
+        print(f"wrote {pincheck.REPORT.relative_to(params.ROOT)}")
+    bad, t = pincheck.failures(ours, dense), pincheck.totals(ours, dense)
+    for line in bad:
+        print(line)
+    print(f"pincheck: {t['failing']} of {t['pins']} signal pins fail ({t['off_track']} with no on-track Via1 access "
+          f"point, {t['few']} of the multipliers' cells with fewer than two tracks)")
+    return 1 if bad else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
     ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune", "originality", "views",
-                                        "views-check", "resim", "block", "sync", "targets", "release", "robust"])
+                                        "views-check", "resim", "block", "sync", "targets", "release", "robust",
+                                        "pincheck"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
     ap.add_argument("--out", help="GDS folder for 'cells' (default: build/gds)")
@@ -219,6 +238,9 @@ def main(argv=None):
     ap.add_argument("--sample", action="store_true",
                     help="views-check: the Liberty on one arc of every cell at every corner, not all of it")
     ap.add_argument("--rtl", action="store_true", help="sync: rewrite sync/mult8x8_sync.v from its generator and stop")
+    ap.add_argument("--lef", help="pincheck: the LEF to check (default: views/gigaslice.lef; another LEF is "
+                                  "checked and listed, reports/pin_access.md is left as it is)")
+    ap.add_argument("--tracks", help="pincheck: the tracks file (default: views/make_tracks.tcl)")
     a = ap.parse_args(argv)
     try:
         for n in a.names:
@@ -282,6 +304,8 @@ def main(argv=None):
             return 0 if all(not r["why"] for r in corners) else 1
         if a.command == "sync":
             return cmd_sync(a)
+        if a.command == "pincheck":
+            return cmd_pincheck(a)
         if a.command == "targets":
             from . import targets
             print(f"wrote {targets.write().relative_to(params.ROOT)}")

@@ -270,6 +270,18 @@ def liberty_resim():
         f"{over['rise_tr'] + over['fall_tr']} transitions of {len(rows)} values")
 
 
+def pins_off_track():
+    """Failing pins of the pin-access check, as reports/pin_access.md states them."""
+    from .errors import GigasliceError
+    from .pincheck import REPORT, reported
+    try:
+        fail, pins, off, few, kit_ok, kit_pins = reported(REPORT)
+    except GigasliceError as e:
+        raise NotMeasured(str(e)) from None
+    return fail, (f"{fail} of {pins} ({off} with no on-track point, {few} of the multipliers' cells with one "
+                  f"track); the kit's cells: {kit_ok} of {kit_pins} on a track")
+
+
 TARGETS = [
     Target("ps0-zero", "energy per data set, tuned APCDP vs tuned PS0-style reference, all-zero (typ)",
            ">= 65 % saved", "make tune -> tests/cases/energy_per_cycle.csv", saving("tuned", "ps0-tuned", "all-zero"),
@@ -311,6 +323,9 @@ TARGETS = [
            "comparison -> tests/cases/comparison_energy.csv", lookahead_saving("ff*ff"), lambda v: v >= 0.245),
     Target("sync-random", "energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput",
            "APCDP below Sync", "comparison -> tests/cases/comparison_energy.csv", below_sync, lambda v: v < 1.0),
+    Target("pins-on-track", "signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), "
+           "and pins of the multipliers' cells with fewer than two", "0",
+           "python -m gigaslice pincheck -> reports/pin_access.md", pins_off_track, lambda v: v == 0),
     Target("ci-2-cores", "CI (.ci/run on a clean clone) on 2 cores", "<= 60 min",
            "make test -> reports/ci_time.json", ci_two_cores, lambda v: v <= 3600),
 ]
