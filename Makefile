@@ -9,9 +9,9 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check resim block sync targets release mult mult-block robust test clean
+.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check resim block fixture sync targets release mult mult-block robust test clean
 
-all: setup tune robust cells drc lvs pex sim views resim block originality pictures mult targets
+all: setup tune robust cells drc lvs pex sim views resim block fixture originality pictures mult targets
 
 # klayout-pex (the cross-check of Magic's extraction) needs Python 3.12 or later:
 # scripts/kpex_python.sh picks one (KPEX_PYTHON, else PATH, else pyenv) and says which.
@@ -46,6 +46,10 @@ resim: setup
 	$(PY) -m gigaslice resim
 block: setup
 	$(PY) -m gigaslice block
+# the routing fixture: every cell several times, abutted in every orientation, through the
+# block's flow with the project's tracks; router violations, kit DRC, LVS (reports/fixture.md)
+fixture: setup
+	$(PY) -m gigaslice fixture
 # the synchronous reference in the kit's cells (sync/): flow, sign-off, timing, energy per data
 # set, the fastest period that closes; reports/sync.md, tests/cases/sync_energy.csv.
 # SYNC_PERIOD=<ns> sets the clock (default 2.0). About 1.5 h on 2 cores.

@@ -227,6 +227,43 @@ def core_and_die(d=None):
     return w, h, float(core.group(1))
 
 
+ROUTE_LOG = "5_2_route.log"
+_ITER_START = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) [\w ]+ iteration\.")
+_ITER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+
+
+def route_violations(d=None):
+    """The detailed router's violations after each of its iterations, from the flow's log of
+    design d (the last is the final count). A missing log is an error, not zero."""
+    path = (d or APCDP).logs() / ROUTE_LOG
+    if not path.is_file():
+        raise GigasliceError(f"{path} missing: no detailed routing to read")
+    return violations_per_iteration(path.read_text(), path.name)
+
+
+def violations_per_iteration(text, where="router log"):
+    """[violations after iteration 0, 1, ...] from a detailed-routing log. Every iteration
+    the router starts must end with its count, and every count line must read whole: a log
+    cut short or garbled is an error, never a count."""
+    starts, counts = [], []
+    for n, line in enumerate(text.splitlines(), 1):
+        if "DRT-0195" in line or re.search(r"Start .* iteration", line):   # "optimization", "guides tiles"
+            m = _ITER_START.search(line)
+            if not m:
+                raise GigasliceError(f"{where} line {n}: unreadable iteration start {line.strip()!r}")
+            starts.append(int(m.group(1)))
+        elif "Number of violations" in line:
+            m = _ITER_COUNT.search(line)
+            if not m or len(counts) >= len(starts):
+                raise GigasliceError(f"{where} line {n}: unreadable violation count {line.strip()!r}")
+            counts.append(int(m.group(1)))
+    if not starts:
+        raise GigasliceError(f"{where}: no detailed-routing iteration in the log")
+    if len(counts) != len(starts) or any(b not in (0, a + 1) for a, b in zip(starts, starts[1:])):
+        raise GigasliceError(f"{where}: {len(starts)} iterations started, {len(counts)} counts read")
+    return counts
+
+
 def run(jobs, log=print):
     """The whole block: flow, sign-off, timing, report. Returns the summary dict."""
     t_flow = run_flow(APCDP, jobs, log)

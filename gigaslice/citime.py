@@ -27,6 +27,8 @@ STAGES = {   # shared fixture or test module -> what it runs
     "test_views": "views rebuilt and compared (LEF, Liberty characterisation); LEF checks",
     "test_liberty": "Liberty read by OpenSTA and Yosys; re-simulation check",
     "test_block": "checks on the routed block's reports",
+    "fixture fixture_flow": "routing fixture: flow (started once the cells are built), router log, merged-GDS DRC and LVS",
+    "test_fixture": "routing fixture's gates; the router log's reader; the generator",
     "test_damage": "damage suite (DRC, LVS, bench against model)",
     "test_tune": "tuner: short run, pipeline damages, bad input",
     "test_originality": "XOR against every kit cell",

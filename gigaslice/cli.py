@@ -201,10 +201,21 @@ def cmd_pincheck(a):
     return 1 if bad else 0
 
 
+def cmd_fixture(a):
+    """The routing fixture: flow, router log, sign-off; 0 only with every gate met."""
+    from . import fixture
+    per_cell = a.per_cell or fixture.PER_CELL
+    s = fixture.run(jobs(), per_cell, flow=not a.no_flow)
+    print(f"fixture: router violations per iteration {s['violations']} (final {s['final']}), DRC {s['drc']} "
+          f"errors, LVS {s['lvs']}, placement {'kept' if not s['moved'] else 'moved'}; "
+          f"{s['t_total']:.0f} s on {s['jobs']} cores; see {fixture.report_path(per_cell).relative_to(params.ROOT)}")
+    return 0 if fixture.met(s) else 1
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="gigaslice")
     ap.add_argument("command", choices=["cells", "drc", "lvs", "report", "pictures", "pex", "sim", "tune", "originality", "views",
-                                        "views-check", "resim", "block", "sync", "targets", "release", "robust",
+                                        "views-check", "resim", "block", "fixture", "sync", "targets", "release", "robust",
                                         "pincheck"])
     ap.add_argument("names", nargs="*", help="cells to check (default: all)")
     ap.add_argument("--params", help="folder of <cell>.json parameter sets (default: params/)")
@@ -218,6 +229,10 @@ def main(argv=None):
     ap.add_argument("--no-apply", action="store_true", help="tune: never write params/")
     ap.add_argument("--figures-only", action="store_true",
                     help="tune: measure the reported figures again on params/, keep the last run's search summaries")
+    ap.add_argument("--per-cell", type=int, default=None,
+                    help="fixture: instances of every cell (default: gigaslice/fixture.py's PER_CELL)")
+    ap.add_argument("--no-flow", action="store_true",
+                    help="fixture: sign off the last flow (of the same --per-cell) again, no new flow")
     ap.add_argument("--samples", type=int, default=200, help="robust: mismatch samples per corner")
     ap.add_argument("--cost", action="store_true",
                     help="robust: only the energy cost of robustness: params/before_robust/ against params/, "
@@ -287,6 +302,8 @@ def main(argv=None):
             print(f"block: DRC {s['drc']} errors, LVS {s['lvs']}, worst setup slack {s['slack_max']} ns; "
                   f"see {block.REPORT.relative_to(block.ROOT)}")
             return 0 if s["drc"] == 0 and s["lvs_match"] else 1
+        if a.command == "fixture":
+            return cmd_fixture(a)
         if a.command == "robust":
             from . import robust
             if a.cost:

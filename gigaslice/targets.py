@@ -282,6 +282,23 @@ def pins_off_track():
                   f"track); the kit's cells: {kit_ok} of {kit_pins} on a track")
 
 
+def fixture_route():
+    """The routing fixture's three gates from reports/fixture.md: 0 when all are met."""
+    from .errors import GigasliceError
+    from .fixture import PER_CELL, reported
+    try:
+        per_iter, drc, lvs, per_cell, kept = reported()
+    except GigasliceError as e:
+        raise NotMeasured(str(e)) from None
+    if per_cell != PER_CELL:
+        raise NotMeasured(f"reports/fixture.md is of {per_cell} instances per cell, the fixture has {PER_CELL}")
+    if not kept:
+        raise NotMeasured("the flow moved the fixture's instances: not the fixture placed")
+    ok = per_iter[-1] == 0 and drc == 0 and lvs.startswith("match:")
+    return (0 if ok else 1), (f"{per_iter[-1]} violations after {len(per_iter)} iterations (per iteration: "
+                              f"{', '.join(map(str, per_iter))}), DRC {drc} errors, LVS {lvs} ({per_cell} per cell)")
+
+
 TARGETS = [
     Target("ps0-zero", "energy per data set, tuned APCDP vs tuned PS0-style reference, all-zero (typ)",
            ">= 65 % saved", "make tune -> tests/cases/energy_per_cycle.csv", saving("tuned", "ps0-tuned", "all-zero"),
@@ -326,6 +343,8 @@ TARGETS = [
     Target("pins-on-track", "signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), "
            "and pins of the multipliers' cells with fewer than two", "0",
            "python -m gigaslice pincheck -> reports/pin_access.md", pins_off_track, lambda v: v == 0),
+    Target("fixture-route", "routing fixture of every cell: router violations, kit DRC, LVS",
+           "0 violations, DRC 0, LVS match", "make fixture -> reports/fixture.md", fixture_route, lambda v: v == 0),
     Target("ci-2-cores", "CI (.ci/run on a clean clone) on 2 cores", "<= 60 min",
            "make test -> reports/ci_time.json", ci_two_cores, lambda v: v <= 3600),
 ]

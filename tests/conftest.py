@@ -39,13 +39,32 @@ STARTERS = {"sync_quick": ("tests/test_sync.py", _sync_quick_args),
             "mult_short": ("tests/test_multiplier_bench.py", _mult_short_args)}
 
 
+def _fixture_flow_args():
+    from test_fixture import PER_CELL
+    return ["gigaslice", "fixture", "--per-cell", str(PER_CELL)]
+
+
+# -- long runs that need the cells: started as soon as the signoff fixture has built them (the
+# routing fixture's flow spends minutes in the router's pin access, beside the cells' sign-off)
+AFTER_CELLS = {"fixture_flow": ("tests/test_fixture.py", _fixture_flow_args)}
+PENDING, STARTED = {}, {}
+
+
+def _start(name, args):
+    (ROOT / "build").mkdir(exist_ok=True)
+    STARTED[name] = time.time()
+    with open(ROOT / "build" / f"{name}.log", "w") as log:
+        BACKGROUND[name] = subprocess.Popen([sys.executable, "-m", *args()], cwd=ROOT,
+                                            stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
 def pytest_collection_finish(session):
-    for name, (module, args) in STARTERS.items():
+    for name, (module, args) in {**STARTERS, **AFTER_CELLS}.items():
         if any(item.nodeid.startswith(module) and name in getattr(item, "fixturenames", ()) for item in session.items):
-            (ROOT / "build").mkdir(exist_ok=True)
-            with open(ROOT / "build" / f"{name}.log", "w") as log:
-                BACKGROUND[name] = subprocess.Popen([sys.executable, "-m", *args()], cwd=ROOT,
-                                                    stdout=log, stderr=subprocess.STDOUT, text=True)
+            if name in STARTERS:
+                _start(name, args)
+            else:
+                PENDING[name] = args
 
 
 def background(name):
@@ -66,6 +85,9 @@ def signoff():
         print(p.stdout)
         runs[step] = p
         assert p.returncode in (0, 1), f"{step} crashed: {p.stderr}"
+        if step == "cells":
+            for name in list(PENDING):
+                _start(name, PENDING.pop(name))
 
     res = {"drc": {}, "lvs": {}}
     for f in [*(ROOT / "build/results").glob("drc_*.json"), *(ROOT / "build/results").glob("lvs_*.json")]:

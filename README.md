@@ -10,12 +10,13 @@ make all     # set up (venvs with gdstk, numpy, scipy, matplotlib; klayout-pex),
              # (APCDP sizes for the least energy per data set, written to params/, and the
              # PS0-style reference's, params/ps0/; figures in tests/cases/), then generate
              # every cell, the slice and the array, run the kit's DRC and LVS, extract and
-             # simulate them, rebuild the views and route a block with them (OpenROAD-flow-
-             # scripts, then the kit's DRC and LVS on the merged GDS), then the 8x8
-             # multipliers (APCDP and lookahead-style: tiled, routed, signed off, extracted,
-             # every product checked at typ and slow, energy by pattern, the comparison with
-             # the synchronous reference of `make sync`); reports in reports/
-             # and tests/cases/, PNGs in build/png/, the targets list docs/targets.md
+             # simulate them, rebuild the views and route a block and a fixture of every
+             # cell with them (OpenROAD-flow-scripts, then the kit's DRC and LVS on the
+             # merged GDS), then the 8x8 multipliers (APCDP and lookahead-style: tiled,
+             # routed, signed off, extracted, every product checked at typ and slow, energy
+             # by pattern, the comparison with the synchronous reference of `make sync`);
+             # reports in reports/ and tests/cases/, PNGs in build/png/, the targets
+             # list docs/targets.md
 make test    # the test suite; .ci/run calls this on a clean clone; it ends by printing the
              # rows of docs/targets.md not yet met
 ```
@@ -54,6 +55,7 @@ with `openroad` and `sta` on the PATH for the block.
 | pin access on the tracks: a Via1 of the kit's forms on a Metal2 track of every signal pin in every orientation (two tracks for the multipliers' cells), from the LEF, the tracks file and the tech LEF; the kit's cells measured beside | `gigaslice/pincheck.py`, `reports/pin_access.md`, `python -m gigaslice pincheck` |
 | originality XOR against the kit's cells | `gigaslice/originality.py`, `scripts/originality.py` |
 | routed block (Verilog, SDC, ORFS config; runner) | `block/`, `gigaslice/block.py`, `reports/block.md` |
+| routing fixture: every cell several times, abutted in rows in every orientation, script-placed and routed by the block's flow with the project's tracks (router violations per iteration, kit DRC, LVS) | `fixture/`, `gigaslice/fixture.py`, `reports/fixture.md`, `make fixture` |
 | synchronous reference in the kit's cells (RTL from the schedule, ORFS config, SDC; flow and sign-off through `block.py`; ngspice energy bench; report) | `sync/`, `gigaslice/syncmult.py`, `gigaslice/sync.py`, `gigaslice/sync_energy.py`, `gigaslice/sync_report.py`, `reports/sync.md`, `tests/cases/sync_energy.csv`, `make sync` |
 | CI time per stage and core count | `gigaslice/citime.py`, `reports/ci_time.md` |
 | 8x8 multiplier: design description (schedule, styles, views, golden check) | `gigaslice/mult/`, `docs/multiplier.md`, `make mult` |
@@ -83,7 +85,7 @@ with `openroad` and `sta` on the PATH for the block.
 | `gs_buf` | A -> Y | even inverter chain (drives a precharge line) |
 
 `PCB` low precharges, high evaluates. Step by step: `make tune`, `make cells`, `make drc`,
-`make lvs`, `make pex`, `make sim`, `make views`, `make resim`, `make block`, `make pictures`, `make targets`,
+`make lvs`, `make pex`, `make sim`, `make views`, `make resim`, `make block`, `make fixture`, `make pictures`, `make targets`,
 `make release`; `make sync` (the synchronous reference, about 1.5 h on 2 cores; `SYNC_PERIOD=<ns>`); `make mult` (the multipliers, stage by stage: `python -m gigaslice.mult --help`); `python -m gigaslice drc gs_c2` checks one cell; `python -m gigaslice tune --help`
 lists the tuner's options (style, variables, population, generations, cycle bound, `--no-apply`,
 `--figures-only` to measure the reported figures again after the drawing code changed).
