@@ -24,25 +24,59 @@ def pin_shapes(cell, layer="Metal1"):
     return out
 
 
-def _escapes(x, y, m2, width, height):
-    """A Metal2 wire of minimum width from (x, y) out of the cell, keeping Mn.b from every
-    in-cell Metal2 shape, straight up, down, left or right. OpenROAD's detailed router takes a
-    pin only where its Via1's Metal2 can leave that way: a pad walled in by in-cell Metal2 on
-    all four sides got no access point (DRT-0073) although the Via1 and its pad fitted."""
+def track_pitch():
+    from .tracks import layer
+    return layer("Metal2").pitch
+
+
+def track_xs(width):
+    """x of the vertical Metal2 tracks over a cell of this width, in its own coordinates: the
+    flows place cell origins on the site grid, and the tracks file starts its Metal2 tracks on
+    it too (x = offset + k * pitch from the die's origin)."""
+    from .tracks import layer
+    return [round(x, 4) for x in layer("Metal2").positions(0.0, width)]
+
+
+def metal1_tracks():
+    """y of the horizontal Metal1 tracks over a row cell, in its own coordinates (rows sit on
+    the track grid: a row is a whole number of Metal1 pitches high)."""
+    from .floorplan import floorplan
+    from .tracks import layer
+    return [round(y, 4) for y in layer("Metal1").positions(0.0, floorplan().height)]
+
+
+def _escapes(x, y, m2, height):
+    """A Metal2 wire of minimum width from (x, y) along its track to the top or the bottom of
+    the cell, keeping Mn.b from every in-cell Metal2 shape (Metal2 runs vertical: a pin whose
+    track the cell's own Metal2 closes both ways is walled in; a pad walled in on all sides
+    got no access point, DRT-0073)."""
     h = r("Mn_a") / 2 + r("Mn_b")
-    for x0, y0, x1, y1 in ((x - h, y, x + h, height), (x - h, 0, x + h, y), (0, y - h, x, y + h),
-                           (x, y - h, width, y + h)):
+    for x0, y0, x1, y1 in ((x - h, y, x + h, height), (x - h, 0, x + h, y)):
         if not gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), m2, "and"):
             return True
     return False
 
 
+def _via_fits(x, y, box):
+    """A Via1 centred at (x, y) has its Metal1 enclosure (either orientation) inside box."""
+    a, c, c1 = r("V1_a") / 2, r("V1_c"), r("V1_c1")
+    x0, y0, x1, y1 = box
+    return any(x - hx >= x0 - 1e-9 and x + hx <= x1 + 1e-9 and y - hy >= y0 - 1e-9 and y + hy <= y1 + 1e-9
+               for hx, hy in ((a + c1, a + c), (a + c, a + c1)))
+
+
+def _spot_ys(poly):
+    """Where a router's Via1 may sit up a pad: on each Metal1 track across it, and its middle."""
+    (_, y0), (_, y1) = poly.bounding_box()
+    return [y for y in metal1_tracks() if y0 < y < y1] + [round((y0 + y1) / 2, 4)]
+
+
 def pin_access(cell):
-    """{pin: where a block router reaches it}: the first pin pad centre (x, y) where a
-    router's Via1 keeps V1.b from every in-cell Via1, a minimum-area Metal2 pad around it
-    (holding either orientation of the kit's Via1) keeps Mn.b from every in-cell Metal2
-    shape, and a Metal2 wire can leave it (_escapes); None when no pad of the pin has such
-    a spot."""
+    """{pin: where a block router reaches it}: the first spot (x, y) on a Metal2 track inside
+    a pin pad where a router's Via1 with its Metal1 enclosure fits in the pad, keeps V1.b from
+    every in-cell Via1, a minimum-area Metal2 pad around it (holding either orientation of the
+    kit's Via1) keeps Mn.b from every in-cell Metal2 shape, and a Metal2 wire can leave it along
+    the track (_escapes); None when no pad of the pin has such a spot."""
     from .floorplan import floorplan
     fp = floorplan()
     m2, v1 = _rects(cell, "Metal2"), _rects(cell, "Via1")
@@ -54,13 +88,14 @@ def pin_access(cell):
         if net in POWER:
             continue
         out[net] = None
-        for p in polys:
+        for p, x, y in ((p, x, y) for p in polys for x in track_xs(width) for y in _spot_ys(p)):
             (x0, y0), (x1, y1) = p.bounding_box()
-            x, y = round((x0 + x1) / 2, 4), round((y0 + y1) / 2, 4)
+            if not _via_fits(x, y, (x0, y0, x1, y1)):
+                continue
             keep2 = gdstk.rectangle((x - pad, y - pad), (x + pad, y + pad))
             cut = gdstk.rectangle((x - hv, y - hv), (x + hv, y + hv))
             if not gdstk.boolean(keep2, m2, "and") and not gdstk.boolean(cut, v1, "and") and \
-                    _escapes(x, y, m2, width, fp.height):
+                    _escapes(x, y, m2, fp.height):
                 out[net] = (x, y)
                 break
     return out
@@ -83,23 +118,23 @@ exit
 
 def drt_pin_access(lef_path, cell, pins, run_dir, x=10.08):
     """OpenROAD's detailed router (TritonRoute) asked for an access point on every signal pin
-    of one placed instance of the cell, on the flow's routing layers and tracks: None when it
+    of one placed instance of the cell, on the flow's routing layers and the project's tracks (views/make_tracks.tcl): None when it
     finds them all, else the first pin it reports without one (DRT-0073)."""
     import os
     import re
     import subprocess
     from pathlib import Path
     from .errors import GigasliceError
+    from .params import ROOT
     from .rules import pdk_root
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     nets = [f"n{k}" for k in range(len(pins))]
     conns = ", ".join(f".{p}({n})" for p, n in zip(pins, nets))
     (run_dir / "top.v").write_text(f"module top ();\n  wire {', '.join(nets)};\n  {cell} u0 ({conns});\nendmodule\n")
-    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     (run_dir / "pa.tcl").write_text(DRT_TCL.format(
         tech=pdk_root() / "libs.ref/sg13g2_stdcell/lef", lef=Path(lef_path).resolve(), verilog=run_dir / "top.v",
-        w=60, cw=54.72, x=x, tracks=flow / "platforms/ihp-sg13g2/make_tracks.tcl"))
+        w=60, cw=54.72, x=x, tracks=ROOT / "views" / "make_tracks.tcl"))
     p = subprocess.run(["openroad", "-no_splash", "-exit", str(run_dir / "pa.tcl")], capture_output=True, text=True)
     m = re.search(r"DRT-0073\] No access point for u0/(\S+)", p.stdout + p.stderr)
     if m:

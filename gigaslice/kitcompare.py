@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import gds, params, pex, schematic, sim, stimuli
+from .errors import GigasliceError
 from .params import ROOT
 from .rules import pdk_root
 
@@ -164,7 +165,7 @@ def write_report(rows):
     for r in rows:
         lines.append(f"| {r['cell']} | {r['kit']['cells']} | " +
                      " | ".join(f"{r['ours'][k]} / {r['kit'][k]}" for k, _ in keys) + " |")
-    lines += [""] + density_lines(rows)
+    lines += [""] + density_lines(rows) + [""] + track_cost_lines(rows)
     REPORT.write_text("\n".join(lines) + "\n")
     (gds.BUILD / "results" / "kit_comparison.json").write_text(json.dumps(rows, indent=1))
 
@@ -186,6 +187,34 @@ def density_lines(rows):
         o = r["ours"]
         out.append(f"| {r['cell']} | {o['fets']} | {o['area_um2']} | {o['um2_per_fet']} | "
                    f"{'at or below' if o['um2_per_fet'] <= kit_med + 1e-9 else 'above'} |")
+    return out
+
+
+WIDTHS_BEFORE = ROOT / "tests" / "cases" / "cell_widths_before_tracks.csv"
+
+
+def track_cost_lines(rows):
+    """Each cell's area against its width before its pin pads were put on the routing tracks
+    (the LEF of the library before that change, kept in WIDTHS_BEFORE): what routable pins cost."""
+    import csv
+    if not WIDTHS_BEFORE.is_file():
+        raise GigasliceError(f"{WIDTHS_BEFORE.relative_to(ROOT)} missing")
+    before = {r["cell"]: float(r["width_um"]) for r in csv.DictReader(WIDTHS_BEFORE.open())}
+    h = gds.floorplan().height
+    out = ["## Area of pins on the routing tracks", "",
+           "Every signal pin pad spans two routing tracks (two Metal2 tracks side by side, or two Metal1 "
+           "tracks on one Metal2 track) so a block router has a Via1 spot on a track in every orientation "
+           f"(reports/pin_access.md). Area before: the width in the library's LEF before that change "
+           f"({WIDTHS_BEFORE.relative_to(ROOT)}), times the row height.", "",
+           "| cell | area before um2 | area now um2 | change |", "|---|---|---|---|"]
+    total = [0.0, 0.0]
+    for r in rows:
+        old = round(before[r["cell"]] * h, 2)
+        new = r["ours"]["area_um2"]
+        total[0] += old
+        total[1] += new
+        out.append(f"| {r['cell']} | {old} | {new} | {(new / old - 1):+.1%} |")
+    out.append(f"| all {len(rows)} cells | {total[0]:.2f} | {total[1]:.2f} | {(total[1] / total[0] - 1):+.1%} |")
     return out
 
 

@@ -67,6 +67,7 @@ class Elem:
     base: float = 1.0
     xy: tuple = (0.0, 0.0)
     adj: list = field(default_factory=list)
+    also: list = field(default_factory=list)   # further routing nodes it joins (a pad over two)
 
 
 class Unroutable(Exception):
@@ -392,7 +393,8 @@ def net_rects(g, tree, layer):
 
 def near_misses(g, trees, layers):
     """Elements whose same-net shapes, once facing gaps are filled, still meet at corners
-    closer than the layer's space (or overlap off-centre into a neck)."""
+    closer than the layer's space, overlap off-centre into a neck, or leave a part narrower than
+    the layer's width."""
     bad = set()
     space = spacing()
     for net, tree in trees.items():
@@ -401,9 +403,10 @@ def near_misses(g, trees, layers):
             if not rects:
                 continue
             boxes = [b for b, _ in rects]
-            for pt in corner_misses(boxes + same_net_fills(boxes, space[layer]), space[layer], width(layer)):
-                bad |= {e for b, e in rects if not g.elems[e].fixed
-                        and b[0] - 1e-9 <= pt[0] <= b[2] + 1e-9 and b[1] - 1e-9 <= pt[1] <= b[3] + 1e-9}
+            merged = boxes + same_net_fills(boxes, space[layer])
+            spots = [(x, y, x, y) for x, y in corner_misses(merged, space[layer], width(layer))]
+            for spot in spots + narrow_parts(merged, width(layer)):
+                bad |= {e for b, e in rects if not g.elems[e].fixed and max(gap(b, spot)) <= 1e-9}
     return sorted(bad)
 
 
@@ -553,6 +556,25 @@ def corner_misses(boxes, space, width):
             d = math.hypot(p[0] - q[0], p[1] - q[1])
             if 0 < d < (space if cp else width) - 1e-9 and _faces(p, q, qp) and _faces(q, p, qq):
                 out.append(p)
+    return out
+
+
+def narrow_parts(boxes, width):
+    """Bounding boxes of the parts of one net's merged metal narrower than the width along x
+    or y (what an opening by a square of that width takes away): a filled gap between two
+    pads that overlap by less than the width, which the corner test does not see when the
+    neck's two inner corners are not diagonal to each other."""
+    shape = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or")
+    g = r("grid")
+    # on the grid a part of the width keeps a grid step when shrunk by d, one a step narrower
+    # vanishes; grown back by a step more than it shrank, rounding leaves no slivers at edges
+    d = width / 2 - g / 2
+    opened = gdstk.offset(gdstk.offset(shape, -d, join="miter"), d + g, join="miter")
+    out = []
+    for piece in gdstk.boolean(shape, opened, "not"):
+        if piece.area() > g * g:
+            (x0, y0), (x1, y1) = piece.bounding_box()
+            out.append(box(x0, y0, x1, y1))
     return out
 
 

@@ -21,6 +21,7 @@ SPREADS = (0.0, 0.05, 0.1, 0.2, 0.3, 0.4)  # um added between gates when the wir
 WIRING = {}
 ROUNDS = []
 COST = {"node": 0.02, "gate": 0.1, "pin": 0.2}
+SINGLE_PAD = 3.0   # a pin pad on one track costs this many times one spanning two
 # Metal2 and Via1 cost (per um, per via): in-cell Metal2 fences a block router, so a cell is
 # first wired with Metal2 dear, and only where that does not fit with Metal2 cheaper.
 METAL2 = {"dear": (3.0, 1.5), "cheap": (1.5, 0.6)}
@@ -125,8 +126,8 @@ def _log(msg):
 
 
 class CellDrawing:
-    def __init__(self, name, pins, placement, metal2="dear", escape=False):
-        self.name, self.pins, self.pl, self.escape = name, pins, placement, escape
+    def __init__(self, name, pins, placement, metal2="dear", escape=False, pads=2):
+        self.name, self.pins, self.pl, self.escape, self.pads = name, pins, placement, escape, pads
         self.m2_cost, self.via_cost = METAL2[metal2]
         self.width = placement.width
         self.activ = []        # rectangles, for the gate contacts' spacings
@@ -198,6 +199,7 @@ class CellDrawing:
         half = r("M1_a") / 2
         lo, hi = fp.side["Metal1"] + half, self.width - fp.side["Metal1"] - half
         xs = {round(x, 4) for _, b in self.strips for x in [(b[0] + b[2]) / 2]}
+        xs |= set(self.track_xs())          # pin pads sit on these (pin_candidates)
         for ln in self.pl.lines:
             for d in self.offsets(ln):
                 xs.add(round(ln.x + d, 4))
@@ -210,6 +212,11 @@ class CellDrawing:
             if not out or x - out[-1] > r("grid") / 2:
                 out.append(x)
         return out
+
+    def track_xs(self):
+        """The Metal2 tracks crossing the cell (cell origins sit on the track grid): a block
+        router drops its Via1 onto a pin where a track crosses it."""
+        return access.track_xs(self.width)
 
     def offsets(self, ln):
         pad = r("Cnt_a") / 2 + r("Cnt_d")
@@ -257,8 +264,11 @@ class CellDrawing:
             if p not in nets:
                 raise GigasliceError(f"{self.name}: pin {p} touches no transistor of the schematic")
             alts = [g.add(c) for c in self.pin_candidates(p)]
+            if not alts:
+                raise GigasliceError(f"{self.name}: pin {p} has no pad spot on a Metal2 track")
             for a in alts:
-                g.link(a, self.n1[g.elems[a].xy])
+                for xy in [g.elems[a].xy] + g.elems[a].also:
+                    g.link(a, self.n1[xy])
             nets[p].append(alts)
         return nets
 
@@ -310,30 +320,76 @@ class CellDrawing:
         return ends
 
     def pin_candidates(self, net):
-        """Pin pads on the routing nodes, each keeping the Via1 and a minimum-area Metal2 pad
-        of a router above clear of in-cell Via1 and Metal2 (with self.escape, also a Metal2
-        wire's corridor from the pad to one edge of the cell: one pad for each of the four ways)."""
+        """Pin pads on the routing nodes, each over Via1 spots on the Metal2 tracks (where a
+        block router drops its Via1), keeping at each spot the Via1 and a minimum-area Metal2
+        pad of a router above clear of in-cell Via1 and Metal2 (with self.escape, also a Metal2
+        wire's corridor along the track from a spot to the top or the bottom of the cell: one
+        pad for each way). Pads span two tracks, so a dense block's router has a choice: two
+        Metal2 tracks side by side on one routing level, or two Metal1 tracks one above the
+        other on one Metal2 track; with self.pads == 1 a pad on one spot is allowed too, dearer."""
+        out = []
+        for spots in self._spot_sets():
+            pads = self._pin_pad(spots)
+            if pads is None:
+                continue
+            joined = self._joined_nodes(pads[0].box, spots)
+            if not joined:
+                continue
+            base = COST["pin"] * (1 if len(spots) > 1 else SINGLE_PAD)
+            for lane in self._ways(spots):
+                out.append(Elem(pads + lane, net=net, base=base, xy=joined[0], also=joined[1:]))
+        return out
+
+    def _spot_sets(self):
+        """Via1 spots of every pad shape: two tracks apart across (x, x + pitch on a routing
+        level), two Metal1 tracks apart up (x on a Metal2 track), one spot (self.pads == 1)."""
+        tracks = self.track_xs()
+        pitch = access.track_pitch()
+        rows = access.metal1_tracks()
+        levels = sorted({y for _, y in self.n1})
+        out = []
+        for x in tracks:
+            out += [[(x, y), (round(x + pitch, 4), y)] for y in levels if round(x + pitch, 4) in tracks]
+            out += [[(x, a), (x, b)] for a, b in zip(rows, rows[1:])]
+            if self.pads == 1:
+                out += [[(x, y)] for y in levels]
+        return out
+
+    def _joined_nodes(self, m1, spots):
+        """The routing nodes the pad's Metal1 covers on its spots' tracks."""
+        xs = {x for x, _ in spots}
+        return sorted(xy for xy in self.n1 if xy[0] in xs and m1[1] - 1e-9 <= xy[1] <= m1[3] + 1e-9)
+
+    def _pin_pad(self, spots):
+        """The Metal1 of a pin pad over its Via1 spots and what it keeps free for a router's
+        Via1 and Metal2 pad at each; None where it would leave the cell's room (sides, rails)."""
         fp = floorplan()
         hw, hh = fp.pin_half_w, fp.pin_half_h
         k2, hv = fp.m2_pad_half, r("V1_a") / 2
-        out = []
-        for (x, y) in sorted(self.n1):
-            m1 = box(x - hw, y - hh, x + hw, y + hh)
-            if m1[0] < fp.side["Metal1"] - 1e-9 or m1[2] > self.width - fp.side["Metal1"] + 1e-9:
-                continue
-            if x - k2 < fp.side["Metal2"] - 1e-9 or x + k2 > self.width - fp.side["Metal2"] + 1e-9:
-                continue
-            if m1[1] < fp.rail_half + r("M1_b") - 1e-9 or m1[3] > fp.height - fp.rail_half - r("M1_b") + 1e-9:
-                continue
-            keep = [Shape("Metal1", m1), Shape("Metal2", box(x - k2, y - k2, x + k2, y + k2), "keep"),
-                    Shape("Via1", box(x - hv, y - hv, x + hv, y + hv), "keep")]
-            h = r("Mn_a") / 2
-            ways = [box(x - h, y, x + h, fp.height), box(x - h, 0.0, x + h, y),
-                    box(0.0, y - h, x, y + h), box(x, y - h, self.width, y + h)] if self.escape else [None]
-            for way in ways:
-                lane = [Shape("Metal2", way, "keep")] if way else []
-                out.append(Elem(keep + lane, net=net, base=COST["pin"], xy=(x, y)))
-        return out
+        xs, ys = [x for x, _ in spots], [y for _, y in spots]
+        m1 = box(min(xs) - hw, min(ys) - hh, max(xs) + hw, max(ys) + hh)
+        if m1[0] < fp.side["Metal1"] - 1e-9 or m1[2] > self.width - fp.side["Metal1"] + 1e-9:
+            return None
+        if min(xs) - k2 < fp.side["Metal2"] - 1e-9 or max(xs) + k2 > self.width - fp.side["Metal2"] + 1e-9:
+            return None
+        if m1[1] < fp.rail_half + r("M1_b") - 1e-9 or m1[3] > fp.height - fp.rail_half - r("M1_b") + 1e-9:
+            return None
+        keep = [Shape("Metal1", m1)]
+        for x, y in spots:
+            keep += [Shape("Metal2", box(x - k2, y - k2, x + k2, y + k2), "keep"),
+                     Shape("Via1", box(x - hv, y - hv, x + hv, y + hv), "keep")]
+        return keep
+
+    def _ways(self, spots):
+        """With self.escape, one Metal2 corridor per choice: along a spot's track up to the top
+        or down to the bottom of the cell (Metal2 runs vertical)."""
+        if not self.escape:
+            return [[]]
+        h, top = r("Mn_a") / 2, floorplan().height
+        hi, lo = max(spots, key=lambda s: s[1]), min(spots, key=lambda s: s[1])
+        ways = {box(hi[0] - h, hi[1], hi[0] + h, top), box(lo[0] - h, 0.0, lo[0] + h, lo[1]),
+                box(lo[0] - h, lo[1], lo[0] + h, top), box(hi[0] - h, 0.0, hi[0] + h, hi[1])}
+        return [[Shape("Metal2", way, "keep")] for way in sorted(ways)]
 
     # -- the cell
     def build(self):

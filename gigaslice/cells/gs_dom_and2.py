@@ -3,8 +3,9 @@ from ..rowcell import Attempt, generate
 
 PINS = ["A", "B", "PCB", "Y", "VDD", "VSS"]
 
-# the narrowest way found to wire it (rowcell.attempts tries the rest if it fails)
-HINT = Attempt("dense")
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("roomy")
 
 
 def build(p):

@@ -1,11 +1,12 @@
 """Traditional dual-rail domino majority AB + C(A + B): the full adders' carry in the PS0-style and
 lookahead-style multipliers."""
-from ..rowcell import Attempt, generate
+from ..rowcell import SPREADS, Attempt, generate
 
 PINS = ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PCB", "Y_T", "Y_F", "VDD", "VSS"]
 
-# the narrowest way found to wire it (rowcell.attempts tries the rest if it fails)
-HINT = Attempt("roomy", escape=True)
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("roomy", "dear", SPREADS[1])
 
 
 def build(p):

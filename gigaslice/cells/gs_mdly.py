@@ -3,8 +3,9 @@ from ..rowcell import SPREADS, Attempt, generate
 
 PINS = ["A", "PCB", "Y", "VDD", "VSS"]
 
-# the narrowest way found to wire it (rowcell.attempts tries the rest if it fails)
-HINT = Attempt("roomy", "cheap", SPREADS[1], escape=True)
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("roomy", "dear", SPREADS[2])
 
 
 def build(p):

@@ -5,8 +5,9 @@ from ..rowcell import Attempt, generate
 
 PINS = ["A", "PCB", "Y_T", "Y_F", "VDD", "VSS"]
 
-# the narrowest way found to wire it (rowcell.attempts tries the rest if it fails)
-HINT = Attempt("dense", "cheap")
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("roomy")
 
 
 def build(p):

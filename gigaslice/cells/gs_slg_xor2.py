@@ -1,8 +1,12 @@
 """Dual-rail XOR2 (one path per pattern, depth 3): the half adders' sum in the traditional multipliers."""
-from ..rowcell import generate
+from ..rowcell import SPREADS, Attempt, generate
 
 PINS = ["A_T", "A_F", "B_T", "B_F", "PCB", "S_T", "S_F", "VDD", "VSS"]
 
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("roomy", "cheap", SPREADS[1])
+
 
 def build(p):
-    return generate("gs_slg_xor2", PINS, p)
+    return generate("gs_slg_xor2", PINS, p, HINT)

@@ -1,12 +1,13 @@
 """SLG with latch enable (SLGL): the footer path passes through EN_T || EN_F, so the gate
 cannot evaluate until EN carries valid data. Every path is four devices deep; the two
 rails share the enable pair and the footer through node f."""
-from ..rowcell import Attempt, generate
+from ..rowcell import SPREADS, Attempt, generate
 
 PINS = ["A_T", "A_F", "B_T", "B_F", "EN_T", "EN_F", "PCB", "Y_T", "Y_F", "VDD", "VSS"]
 
-# the narrowest way found to wire it (rowcell.attempts tries the rest if it fails)
-HINT = Attempt("short")
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("short", "dear", SPREADS[1])
 
 
 def build(p):

@@ -3,8 +3,9 @@ from ..rowcell import SPREADS, Attempt, generate
 
 PINS = ["A_T", "A_F", "B_T", "B_F", "EN_T", "EN_F", "PCB", "S_T", "S_F", "VDD", "VSS"]
 
-# the way found to wire it with every pin reachable (rowcell.attempts tries the rest if it fails)
-HINT = Attempt("dense", "cheap", SPREADS[1], escape=True)
+# the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
+# tries the rest if it fails)
+HINT = Attempt("roomy", "cheap", SPREADS[1])
 
 
 def build(p):

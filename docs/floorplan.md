@@ -87,7 +87,8 @@ still checks the generator against it. A generator is its pin list and an option
   nets, cuts and keep-outs always, poly when of different lines. PathFinder negotiated
   congestion (fixed seed) routes the nets until no used element conflicts. Same-net gaps
   narrower than the space between facing edges are filled; same-net corners closer than
-  the space and necks narrower than the width (shapes overlapping off-centre) are sent back
+  the space, necks narrower than the width (shapes overlapping off-centre) and parts
+  narrower than the width (a filled gap between pads overlapping by less) are sent back
   to the router; pieces below the minimum area are lengthened where the space allows.
 - **Attempts.** A cell is tried with its generator's hint first, then denser weightings
   first, Metal2 dear (3 per um, 1.5 per via) before cheap (1.5, 0.6), and the gates spread
@@ -95,11 +96,20 @@ still checks the generator against it. A generator is its pin list and an option
   gives the same bytes. When none wires, the generator stops with a GigasliceError naming
   the cell.
 - **Metal2** is used only where Metal1 cannot pass, and stays out of pin access.
-- **Pins:** a Metal1 pad of 0.29 x 0.32 um (a Via1 pad in either orientation, Metal1 minimum
-  area) on the net, placed by the router, which keeps a Via1 and a minimum-area Metal2 pad
-  (0.38 um square) around its centre clear of the cell's own Via1 and Metal2: a block
-  router lands there and leaves in Metal2 or Metal3. `lef.pin_access` checks it per cell;
-  Via1 cuts are in the LEF OBS. Power pins are the rails.
+- **Pins on the routing tracks.** The tracks are the kit's tech LEF's (`gigaslice/tracks.py`,
+  `views/make_tracks.tcl`, which every flow of the project sources): Metal2 vertical at
+  0.48 um (one per site, from x = 0 of every cell, since cells sit on the site grid), Metal1
+  horizontal at 0.42 um (nine per row). A block router drops its Via1 onto a Metal1 pin where
+  a Metal2 track crosses it, so every pin pad lies over two Via1 spots on the tracks: two
+  Metal2 tracks side by side on one routing level (a 0.77 x 0.31 um pad), or two Metal1 tracks
+  one above the other on one Metal2 track (0.29 x 0.73 um); with two spots a dense block's
+  router has a choice in every orientation (N, FN, S, FS map tracks onto tracks). At each spot
+  the router keeps a Via1 and a minimum-area Metal2 pad (0.38 um square) clear of the cell's own
+  Via1 and Metal2, and, where the cell's Metal2 would close the track both ways, a corridor
+  along the track to the top or the bottom of the cell (`Attempt.escape`). `access.pin_access`
+  checks each drawn cell; `gigaslice/pincheck.py` checks the LEF against the tracks file and
+  the tech LEF's Via1 forms (`reports/pin_access.md`). Via1 cuts are in the LEF OBS. Power pins
+  are the rails. What the pads cost in width: `reports/kit_comparison.md`, last section.
 - Metal3 is left free in every cell; the slice uses it for its wiring.
 
 ## Bit slice and array
