@@ -405,8 +405,10 @@ def near_misses(g, trees, layers):
             boxes = [b for b, _ in rects]
             merged = boxes + same_net_fills(boxes, space[layer])
             spots = [(x, y, x, y) for x, y in corner_misses(merged, space[layer], width(layer))]
+            # a narrow part's outline comes back from the opening up to a grid step inside it
+            near_ = 2 * r("grid")
             for spot in spots + narrow_parts(merged, width(layer)):
-                bad |= {e for b, e in rects if not g.elems[e].fixed and max(gap(b, spot)) <= 1e-9}
+                bad |= {e for b, e in rects if not g.elems[e].fixed and max(gap(b, spot)) <= near_}
     return sorted(bad)
 
 

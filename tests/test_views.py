@@ -47,11 +47,13 @@ def test_every_pin_reachable_by_a_block_router():
     for n in cells.NAMES:
         access = lef.pin_access(gds.build_cell(n))
         assert None not in access.values(), (n, access)
-    # damage: a Metal2 strip drawn over gs_dom_and2's one-lane input A fences it off
+    # damage: a Metal2 strip drawn over the whole of gs_dom_and2's input pad A (every track
+    # spot it has) fences it off, and the other pins stay reachable
     cell = gds.build_cell("gs_dom_and2")
-    x, _ = lef.pin_access(cell)["A"]
-    cell.add(gdstk.rectangle((x - 0.1, 0.4), (x + 0.1, 3.38), layer=10, datatype=0))
-    assert lef.pin_access(cell)["A"] is None
+    (x0, _), (x1, _) = access.pin_shapes(cell)["A"][0].bounding_box()
+    cell.add(gdstk.rectangle((x0 - 0.1, 0.4), (x1 + 0.1, 3.38), layer=10, datatype=0))
+    after = lef.pin_access(cell)
+    assert after["A"] is None and None not in [v for k, v in after.items() if k != "A"], after
 
 
 def test_lef_compared_at_the_database_unit():
