@@ -5,7 +5,7 @@ read from that report by code (`python -m gigaslice targets` writes this file; t
 rewrites it after a full passing run and prints the rows not yet met at its end). `make release`
 refuses while any row is unmet.
 
-8 of 22 met.
+9 of 23 met.
 
 | row | figure | target | measured by | last measured | met |
 |---|---|---|---|---|---|
@@ -30,4 +30,5 @@ refuses while any row is unmet.
 | lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (hand CDL, kit estimates)) | **no** |
 | sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
 | pins-on-track | signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), and pins of the multipliers' cells with fewer than two | 0 | python -m gigaslice pincheck -> reports/pin_access.md | 120 of 125 (97 with no on-track point, 23 of the multipliers' cells with one track); the kit's cells: 267 of 283 on a track | **no** |
+| fixture-route | routing fixture of every cell: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make fixture -> reports/fixture.md | 0 violations after 6 iterations (per iteration: 412, 249, 178, 90, 10, 0), DRC 0 errors, LVS match: Comparison mode: PASS (netlists match). (3 per cell) | yes |
 | ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 46 min 48 s (commit 090141a, 2026-12-17), is older than the test command's last change | **no** |
