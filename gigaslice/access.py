@@ -71,12 +71,12 @@ def _spot_ys(poly):
     return [y for y in metal1_tracks() if y0 < y < y1] + [round((y0 + y1) / 2, 4)]
 
 
-def pin_access(cell):
-    """{pin: where a block router reaches it}: the first spot (x, y) on a Metal2 track inside
-    a pin pad where a router's Via1 with its Metal1 enclosure fits in the pad, keeps V1.b from
-    every in-cell Via1, a minimum-area Metal2 pad around it (holding either orientation of the
-    kit's Via1) keeps Mn.b from every in-cell Metal2 shape, and a Metal2 wire can leave it along
-    the track (_escapes); None when no pad of the pin has such a spot."""
+def pin_spots(cell):
+    """{pin: [(x, y)]}: every spot on a Metal2 track inside a pin pad where a router's Via1
+    with its Metal1 enclosure fits in the pad, keeps V1.b from every in-cell Via1, a
+    minimum-area Metal2 pad around it (holding either orientation of the kit's Via1) keeps Mn.b
+    from every in-cell Metal2 shape, and a Metal2 wire can leave it along the track
+    (_escapes)."""
     from .floorplan import floorplan
     fp = floorplan()
     m2, v1 = _rects(cell, "Metal2"), _rects(cell, "Via1")
@@ -87,7 +87,7 @@ def pin_access(cell):
     for net, polys in sorted(pin_shapes(cell).items()):
         if net in POWER:
             continue
-        out[net] = None
+        out[net] = []
         for p, x, y in ((p, x, y) for p in polys for x in track_xs(width) for y in _spot_ys(p)):
             (x0, y0), (x1, y1) = p.bounding_box()
             if not _via_fits(x, y, (x0, y0, x1, y1)):
@@ -96,9 +96,24 @@ def pin_access(cell):
             cut = gdstk.rectangle((x - hv, y - hv), (x + hv, y + hv))
             if not gdstk.boolean(keep2, m2, "and") and not gdstk.boolean(cut, v1, "and") and \
                     _escapes(x, y, m2, fp.height):
-                out[net] = (x, y)
-                break
+                out[net].append((x, y))
     return out
+
+
+def short_of_tracks(cell, name, want=None):
+    """The signal pins of a drawn cell with fewer routing tracks than the pin check asks of
+    that cell (or than `want`) in some orientation (pincheck: from the cell's LEF, the tracks
+    file and the kit's Via1 forms), so the generator draws by the measure the library is
+    judged by."""
+    from . import lef, pincheck
+    result = pincheck.check(lef.text_of(cell, name))[name]
+    want = want or pincheck.need(name, pincheck.multiplier_cells())
+    return sorted(p for p, by_orient in result.items() if pincheck.least({p: by_orient}) < want)
+
+
+def pin_access(cell):
+    """{pin: where a block router reaches it}: the first of its pin_spots, None if none."""
+    return {net: (spots[0] if spots else None) for net, spots in pin_spots(cell).items()}
 
 
 DRT_TCL = """read_lef {tech}/sg13g2_tech.lef

@@ -44,7 +44,8 @@ def build_cell(name, param_dir=None):
 
 # The code that draws a cell: a generated cell kept in the cache is stale when any of it changes.
 LAYOUT_CODE = [f"gigaslice/{f}" for f in ("rules.py", "floorplan.py", "draw.py", "place.py", "rowcell.py", "router.py",
-                                          "schematic.py", "cells/*.py")] + ["schematics/*.cdl"]
+                                          "schematic.py", "cells/*.py", "access.py", "tracks.py", "pincheck.py",
+                                          "lef.py")] + ["schematics/*.cdl", "views/make_tracks.tcl"]
 CELL_CACHE = BUILD / "cellcache"
 
 

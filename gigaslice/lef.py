@@ -79,10 +79,18 @@ def macro(cell, name):
     return L
 
 
+HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "UNITS", "  DATABASE MICRONS 1000 ;",
+          "END UNITS", ""]
+
+
+def text_of(cell, name):
+    """A LEF text of one drawn cell alone (the generator checks its pins' access on it)."""
+    return "\n".join(HEADER + macro(cell, name) + ["END LIBRARY", ""])
+
+
 def write(path, names=None):
     names = names or cells.NAMES
-    L = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "UNITS", "  DATABASE MICRONS 1000 ;",
-         "END UNITS", ""]
+    L = list(HEADER)
     for n in names:
         L += macro(gds.build_cell(n), n)
     L.append("END LIBRARY")

@@ -22,6 +22,7 @@ router has a choice."""
 import math
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from . import tracks
@@ -406,6 +407,7 @@ def check(lef_text, tracks_path=TRACKS, tech_text=None):
 
 # ---- verdicts -----------------------------------------------------------------------------
 
+@lru_cache(maxsize=None)
 def multiplier_cells():
     """The cells the multipliers are built of (both styles' design descriptions): their pins
     sit in dense stages, where a router needs a choice of two tracks."""

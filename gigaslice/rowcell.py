@@ -90,7 +90,7 @@ def checked_devices(name, params):
     return devs
 
 
-def generate(name, pins, params, hint=None):
+def generate(name, pins, params, hint=None, tracks=None):
     """The cell drawn from its schematic by the first attempt that wires with every pin
     reachable (see attempts); a placement that wired but walled a pin in is tried next with
     a corridor kept free for each pin's way out, at both prices of Metal2."""
@@ -106,11 +106,12 @@ def generate(name, pins, params, hint=None):
         tried.append(key)
         try:
             cell = CellDrawing(name, pins, pl, a.metal2, a.escape).build()
-            walled = sorted(p for p, spot in access.pin_access(cell).items() if spot is None)
+            walled = access.short_of_tracks(cell, name, tracks)
             if walled:
-                if not a.escape:
-                    todo[:0] = [Attempt(a.order, m2, a.spread, True) for m2 in METAL2]
-                raise GigasliceError(f"{name}: no block router reaches pin {', '.join(walled)}")
+                if a.escape != 2:   # next: a way out kept free from one spot of each pad, then from both
+                    todo[:0] = [Attempt(a.order, m2, a.spread, 2 if a.escape else True) for m2 in METAL2]
+                raise GigasliceError(f"{name}: a block router reaches pin {', '.join(walled)} on fewer routing "
+                                     "tracks than the pin check asks")
             _log(f"{name}: {a} width {pl.width}: routed in {ROUNDS[-1]} rounds")
             return cell
         except GigasliceError as e:
@@ -381,15 +382,22 @@ class CellDrawing:
         return keep
 
     def _ways(self, spots):
-        """With self.escape, one Metal2 corridor per choice: along a spot's track up to the top
-        or down to the bottom of the cell (Metal2 runs vertical)."""
+        """With self.escape, a Metal2 corridor along a spot's track up to the top or down to
+        the bottom of the cell (Metal2 runs vertical), one pad per choice; with escape 2 one
+        from each spot of the pad at once."""
         if not self.escape:
             return [[]]
         h, top = r("Mn_a") / 2, floorplan().height
-        hi, lo = max(spots, key=lambda s: s[1]), min(spots, key=lambda s: s[1])
-        ways = {box(hi[0] - h, hi[1], hi[0] + h, top), box(lo[0] - h, 0.0, lo[0] + h, lo[1]),
-                box(lo[0] - h, lo[1], lo[0] + h, top), box(hi[0] - h, 0.0, hi[0] + h, hi[1])}
-        return [[Shape("Metal2", way, "keep")] for way in sorted(ways)]
+        if self.escape != 2 or len(spots) == 1:   # from the first of the highest and of the lowest spots
+            hi, lo = max(spots, key=lambda s: s[1]), min(spots, key=lambda s: s[1])
+            one = {box(hi[0] - h, hi[1], hi[0] + h, top), box(lo[0] - h, 0.0, lo[0] + h, lo[1]),
+                   box(lo[0] - h, lo[1], lo[0] + h, top), box(hi[0] - h, 0.0, hi[0] + h, hi[1])}
+            return [[Shape("Metal2", w, "keep")] for w in sorted(one)]
+        ways = [[box(x - h, y, x + h, top), box(x - h, 0.0, x + h, y)] for x, y in spots]
+        if spots[0][0] == spots[1][0]:   # one above the other: the upper one leaves up, the lower down
+            (_, lo), (hi, _) = sorted(ways, key=lambda pair: pair[0][1])
+            return [[Shape("Metal2", hi, "keep"), Shape("Metal2", lo, "keep")]]
+        return [[Shape("Metal2", a, "keep"), Shape("Metal2", b, "keep")] for a in ways[0] for b in ways[1]]
 
     # -- the cell
     def build(self):

@@ -22,7 +22,7 @@ def test_tracks_file_is_the_tech_lefs():
 
 
 def test_every_flow_sources_the_tracks_file():
-    for config in ("block/config.mk", "mult/config.mk", "sync/config.mk"):
+    for config in ("block/config.mk", "mult/config.mk", "sync/config.mk", "fixture/config.mk"):
         text = (ROOT / config).read_text()
         assert re.search(r"^export MAKE_TRACKS\s*=\s*\$\(GS_ROOT\)/views/make_tracks\.tcl$", text, re.M), config
 

@@ -8,7 +8,7 @@ PINS = ["D_T", "D_F", "Y", "VDD", "VSS"]
 
 # the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
 # tries the rest if it fails)
-HINT = Attempt("dense", "dear", SPREADS[1])
+HINT = Attempt("dense", "dear", SPREADS[2])
 
 
 def build(p):

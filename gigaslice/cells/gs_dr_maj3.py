@@ -6,7 +6,7 @@ PINS = ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PCB", "Y_T", "Y_F", "VDD", "V
 
 # the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
 # tries the rest if it fails)
-HINT = Attempt("roomy", "dear", SPREADS[1])
+HINT = Attempt("roomy", "cheap", SPREADS[1])
 
 
 def build(p):

@@ -7,7 +7,7 @@ PINS = ["A_T", "A_F", "B_T", "B_F", "EN_T", "EN_F", "PCB", "Y_T", "Y_F", "VDD", 
 
 # the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
 # tries the rest if it fails)
-HINT = Attempt("short", "dear", SPREADS[1])
+HINT = Attempt("dense", "cheap", SPREADS[3])
 
 
 def build(p):

@@ -5,7 +5,7 @@ PINS = ["A_T", "A_F", "B_T", "B_F", "EN_T", "EN_F", "PCB", "S_T", "S_F", "VDD", 
 
 # the narrowest way found to wire it with every pin pad over two routing tracks (rowcell.attempts
 # tries the rest if it fails)
-HINT = Attempt("roomy", "cheap", SPREADS[1])
+HINT = Attempt("roomy", "cheap", SPREADS[4])
 
 
 def build(p):
