@@ -15,24 +15,30 @@ import re
 
 from ..params import ROOT
 
+
+def _m2_pitch():
+    """The vertical Metal2 tracks' pitch, from the tracks file every flow sources (its x = 0 is
+    the die's, and the core starts on the site grid)."""
+    from ..tracks import layer, parse
+    return layer("Metal2", parse((ROOT / "views" / "make_tracks.tcl").read_text())).pitch
+
+
 ROW = 3.78          # the kit's row height
 SITE = 0.48         # the kit's site width
 GAP_SITES = 1       # empty sites after every cell: room for pin access
 # Every instance of a master starts at the same offset from a multiple of the least common
-# multiple of the site (0.48) and the vertical Metal2 track pitch (0.42): then they all see the
-# tracks alike, and the router analyses the pin access of each such pattern once (on free x
-# the 414 APCDP gates made 185 patterns, seven minutes of pin access on 3 cores). The offset
-# is the one that brings the master's pin pads nearest to the tracks (best_offsets): on offset 0
-# no pad of gs_s2d or gs_s2d_and2 took an on-track via, and the router was left with 70 to 130
-# Metal2 spacing violations at those pins after ten iterations.
-X_GRID = 7 * SITE   # 3.36 um = 8 Metal2 tracks
+# multiple of the site and the vertical Metal2 track pitch: then they all see the tracks alike,
+# and the router analyses the pin access of each such pattern once. With the tracks of the
+# kit's tech LEF (views/make_tracks.tcl) the Metal2 pitch is the site, so every site is on the
+# grid and every offset is 0; with the platform's installed tracks (0.42 um) the grid was
+# 3.36 um and the offset the one that brought the master's pin pads nearest to the tracks
+# (best_offsets): on offset 0 no pad of gs_s2d or gs_s2d_and2 took an on-track via then.
+M2_PITCH = _m2_pitch()
+X_GRID = math.lcm(round(SITE * 1000), round(M2_PITCH * 1000)) / 1000
 # core to die: room for the platform's power ring (20 um or more), on the grid the flow
 # snaps the core to (sites across, rows up)
-MARGIN_X, MARGIN_Y = 6 * X_GRID, 6 * ROW
+MARGIN_X, MARGIN_Y = 42 * SITE, 6 * ROW   # 20.16 um: a multiple of X_GRID on either tracks
 HANDSHAKE = -1      # the column slot of a stage's handshake cells
-
-
-M2_PITCH = 0.42     # the vertical Metal2 tracks, from x = 0 (the core starts on one)
 
 
 def pin_pads(lef=ROOT / "views" / "gigaslice.lef"):
