@@ -238,6 +238,9 @@ def main(argv=None):
                     help="robust: only the energy cost of robustness: params/before_robust/ against params/, "
                          "energy at typ and every condition of the run on both (--samples per mismatch corner); its section of "
                          "reports/robustness.md")
+    ap.add_argument("--cost-energy", metavar="NOTE",
+                    help="robust: the cost section's energy rows measured again on today's drawings, its conditions "
+                         "kept as the last --cost run measured them; NOTE says on which drawings that was")
     ap.add_argument("--period", type=float, default=float(os.environ.get("SYNC_PERIOD", 2.0)),
                     help="sync: clock period, ns (default SYNC_PERIOD or 2.0)")
     ap.add_argument("--cycles", type=int, default=20, help="sync: cycles averaged per fixed pattern (even)")
@@ -306,6 +309,11 @@ def main(argv=None):
             return cmd_fixture(a)
         if a.command == "robust":
             from . import robust
+            if a.cost_energy:
+                c = robust.cost_energy(jobs(), a.cost_energy)
+                print("robust --cost-energy: " + ", ".join(f"{p} {c['energy']['before'][p]['energy_fJ']:.1f} -> "
+                      f"{c['energy']['after'][p]['energy_fJ']:.1f} fJ" for p in c["energy"]["before"]))
+                return 0
             if a.cost:
                 c = robust.cost(jobs(), a.samples)
                 print("robust --cost: energy per data set at typ before -> after robustness: " + ", ".join(

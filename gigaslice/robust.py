@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import gds, pipeline, sim, tune
+from .errors import GigasliceError
 from .params import ROOT
 
 CORNERS = ("typ", "slow", "fast", "sf", "fs", "slow_cold", "typ_1v08", "typ_1v32")
@@ -229,6 +230,22 @@ def cost(jobs, samples=tune.MC_CHECK, log=print, before=BEFORE_DIR):
     return entry
 
 
+def cost_energy(jobs, note, log=print, before=BEFORE_DIR):
+    """The energy part of the cost measured again on today's drawings, both sets (long benches
+    that must pass); the conditions stay as the last full cost run measured them, and `note`
+    (said in the report) tells on which drawings that was. Returns the entry."""
+    last = json.loads(SUMMARY.read_text()).get("cost") if SUMMARY.is_file() else None
+    if not last:
+        raise GigasliceError(f"{SUMMARY.relative_to(ROOT)} has no cost entry: run robust --cost first")
+    t0 = time.time()
+    st = pipeline.style("apcdp")
+    energy = {k: energy_at_typ(st, f, jobs, log) for k, f in (("before", before), ("after", None))}
+    entry = {**last, "energy": {k: {p: _brief(r) for p, r in v.items()} for k, v in energy.items()},
+             "energy_run": {"seconds": round(time.time() - t0, 1), "jobs": jobs}, "conditions_note": note}
+    write_cost(entry)
+    return entry
+
+
 def cost_pct(entry, pattern):
     e = entry["energy"]
     return 100 * (e["after"][pattern]["energy_fJ"] / e["before"][pattern]["energy_fJ"] - 1)
@@ -268,7 +285,10 @@ def cost_lines(entry):
          f"({entry['bench_ns']} ns benches, the tuning report's length; each bench passed every condition), then "
          f"every condition above on both ({BENCH_TIME * 1e9:.0f} ns benches): the corners, {n} mismatch samples at "
          "typ and at slow, the supply sweep. These are this run's samples (seeds 1 upwards); the mismatch sections "
-         "above keep the last make robust run's.", "",
+         "above keep the last make robust run's."
+         + (f" The energy rows were measured again by `python -m gigaslice robust --cost-energy` "
+            f"({entry['energy_run']['seconds']:.0f} s on {entry['energy_run']['jobs']} workers) on today's drawings; "
+            f"the conditions below were not: {entry['conditions_note']}" if entry.get("conditions_note") else ""), "",
          "| pattern | before: fJ per data set, cycle ps | after: fJ per data set, cycle ps "
          "| energy after / before - 1 |",
          "|---|---|---|---|"]
