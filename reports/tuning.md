@@ -64,22 +64,22 @@ The figures below were measured again (`tune --figures-only`) on the sizes this 
 
 | corner | pattern | tuned | hand | ps0-tuned | APCDP tuned saves vs hand | vs PS0 tuned |
 |---|---|---|---|---|---|---|
-| typ | all-zero | 161.1 fJ, 1117 ps | 204.4 fJ, 1289 ps | 578.1 fJ, 1424 ps | 21.2% | 72.1% |
-| typ | all-one | 428.4 fJ, 1054 ps | 519.2 fJ, 1190 ps | 561.8 fJ, 1542 ps | 17.5% | 23.7% |
-| typ | random | 223.1 fJ, 1101 ps | 260.8 fJ, 1262 ps | 575.9 fJ, 1461 ps | 14.5% | 61.3% |
-| slow | all-zero | 128.9 fJ, 1830 ps | 170.8 fJ, 2353 ps | 462.3 fJ, 2302 ps | 24.5% | 72.1% |
-| slow | all-one | 346.5 fJ, 1729 ps | 430.0 fJ, 2166 ps | 452.7 fJ, 2526 ps | 19.4% | 23.5% |
-| slow | random | 177.1 fJ, 1806 ps | 230.1 fJ, 2285 ps | 461.5 fJ, 2371 ps | 23.0% | 61.6% |
+| typ | all-zero | 168.5 fJ, 1186 ps | 225.3 fJ, 1451 ps | 592.9 fJ, 1465 ps | 25.2% | 71.6% |
+| typ | all-one | 447.6 fJ, 1116 ps | 527.0 fJ, 1191 ps | 604.1 fJ, 1641 ps | 15.1% | 25.9% |
+| typ | random | 229.9 fJ, 1167 ps | 283.3 fJ, 1375 ps | 595.6 fJ, 1516 ps | 18.8% | 61.4% |
+| slow | all-zero | 135.1 fJ, 1951 ps | 189.6 fJ, 2678 ps | 473.8 fJ, 2369 ps | 28.8% | 71.5% |
+| slow | all-one | 362.7 fJ, 1835 ps | 435.0 fJ, 2138 ps | 487.5 fJ, 2693 ps | 16.6% | 25.6% |
+| slow | random | 188.2 fJ, 1919 ps | 247.1 fJ, 2488 ps | 477.3 fJ, 2467 ps | 23.9% | 60.6% |
 
 ## Constraint slack of the tuned APCDP
 
 | corner | pattern | worst margin ps | PS0 predicted ps | simulated cycle ps | ratio | data sets checked |
 |---|---|---|---|---|---|---|
-| typ | all-zero | 143.5 | 1075 | 1117 | 0.962 | 71 |
-| typ | all-one | 150.3 | 1049 | 1054 | 0.995 | 75 |
-| typ | random | 139.0 | 1067 | 1101 | 0.969 | 72 |
-| slow | all-zero | 233.0 | 1767 | 1830 | 0.965 | 43 |
-| slow | all-one | 243.3 | 1718 | 1729 | 0.994 | 46 |
-| slow | random | 219.0 | 1754 | 1806 | 0.971 | 44 |
+| typ | all-zero | 146.0 | 1141 | 1186 | 0.962 | 67 |
+| typ | all-one | 150.9 | 1110 | 1116 | 0.994 | 71 |
+| typ | random | 143.5 | 1130 | 1167 | 0.968 | 68 |
+| slow | all-zero | 237.9 | 1882 | 1951 | 0.965 | 41 |
+| slow | all-one | 245.9 | 1824 | 1835 | 0.994 | 43 |
+| slow | random | 228.6 | 1863 | 1919 | 0.971 | 41 |
 
 Every figure above comes from a bench whose verdict passed; the results, verdicts included, are in tests/cases/pipeline_benches.json. Convergence plot: build/png/tuning_convergence.png.
