@@ -12,12 +12,12 @@ Dual-rail synchronizing AND (SLG): one pull-down path per valid input pattern, e
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.B_T.PCB); Y_F = (((A_T.B_F) + (A_F.(B_T + B_F))).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, PCB / Y_T, Y_F |
-| size | 6.72 x 3.78 um = 25.40 um2 (14 sites) |
+| size | 8.16 x 3.78 um = 30.84 um2 (17 sites) |
 | transistors, total width | 17, 8.05 um |
-| area per transistor | 1.49 um2 |
-| slowest output change at typ, 5 fF | 171.4 ps |
-| energy per input event at typ | 5.28 fJ |
-| leakage at typ (mean over held states) | 1.199 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 181.9 ps |
+| energy per input event at typ | 5.45 fJ |
+| leakage at typ (mean over held states) | 1.267 nW |
 | nearest kit cells | sg13g2_and2_1 + sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 |
 
 ## gs_slgl_and2
@@ -30,12 +30,12 @@ SLG with latch enable (SLGL): the footer path passes through EN_T || EN_F, so th
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.B_T.(EN_T + EN_F).PCB); Y_F = (((A_T.B_F) + (A_F.(B_T + B_F))).(EN_T + EN_F).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, EN_T, EN_F, PCB / Y_T, Y_F |
-| size | 8.64 x 3.78 um = 32.66 um2 (18 sites) |
+| size | 10.56 x 3.78 um = 39.92 um2 (22 sites) |
 | transistors, total width | 18, 9.47 um |
-| area per transistor | 1.81 um2 |
-| slowest output change at typ, 5 fF | 238.0 ps |
-| energy per input event at typ | 5.35 fJ |
-| leakage at typ (mean over held states) | 4.538 nW |
+| area per transistor | 2.22 um2 |
+| slowest output change at typ, 5 fF | 248.9 ps |
+| energy per input event at typ | 5.67 fJ |
+| leakage at typ (mean over held states) | 5.001 nW |
 | nearest kit cells | sg13g2_or2_1 + sg13g2_and3_1 + sg13g2_or2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_and2_1 |
 
 ## gs_dom_and2
@@ -48,12 +48,12 @@ Single-rail footed domino AND2 with keeper. X is the dynamic node, Y = A.B in ev
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y = (A.B.PCB)` |
 | inputs / outputs | A, B, PCB / Y |
-| size | 2.40 x 3.78 um = 9.07 um2 (5 sites) |
+| size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
 | transistors, total width | 7, 2.82 um |
-| area per transistor | 1.30 um2 |
-| slowest output change at typ, 5 fF | 159.7 ps |
-| energy per input event at typ | 1.41 fJ |
-| leakage at typ (mean over held states) | 0.275 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 165.9 ps |
+| energy per input event at typ | 1.44 fJ |
+| leakage at typ (mean over held states) | 0.283 nW |
 | nearest kit cells | sg13g2_and2_1 |
 
 ## gs_s2d
@@ -69,8 +69,8 @@ Single-rail to dual-rail encoding converter (APCDP Fig. 11b): precharge gives (Y
 | size | 2.88 x 3.78 um = 10.89 um2 (6 sites) |
 | transistors, total width | 6, 2.94 um |
 | area per transistor | 1.81 um2 |
-| slowest output change at typ, 5 fF | 213.6 ps |
-| energy per input event at typ | 4.76 fJ |
+| slowest output change at typ, 5 fF | 221.2 ps |
+| energy per input event at typ | 4.87 fJ |
 | leakage at typ (mean over held states) | 0.251 nW |
 | nearest kit cells | sg13g2_nand2_1 + sg13g2_inv_1 |
 
@@ -84,12 +84,12 @@ Completion detector: static NOR of the critical dual-rail pair, then an even cha
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y = !(D_T + D_F)` |
 | inputs / outputs | D_T, D_F / Y |
-| size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
+| size | 3.84 x 3.78 um = 14.52 um2 (8 sites) |
 | transistors, total width | 8, 4.80 um |
-| area per transistor | 1.59 um2 |
-| slowest output change at typ, 5 fF | 128.0 ps |
-| energy per input event at typ | 10.73 fJ |
-| leakage at typ (mean over held states) | 0.225 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 126.2 ps |
+| energy per input event at typ | 10.54 fJ |
+| leakage at typ (mean over held states) | 0.251 nW |
 | nearest kit cells | sg13g2_nor2_1 + sg13g2_buf_1 |
 
 ## gs_c2
@@ -105,9 +105,9 @@ Two-input C-element, symmetric static form: Qn is set by A.B, reset by A'.B', an
 | size | 3.84 x 3.78 um = 14.52 um2 (8 sites) |
 | transistors, total width | 12, 5.90 um |
 | area per transistor | 1.21 um2 |
-| slowest output change at typ, 5 fF | 125.4 ps |
-| energy per input event at typ | 5.39 fJ |
-| leakage at typ (mean over held states) | 0.429 nW |
+| slowest output change at typ, 5 fF | 129.3 ps |
+| energy per input event at typ | 5.69 fJ |
+| leakage at typ (mean over held states) | 0.462 nW |
 | nearest kit cells | sg13g2_or2_1 + sg13g2_and2_1 + sg13g2_a21o_1 |
 
 ## gs_ctree
@@ -120,12 +120,12 @@ C-element tree stage: a three-input C-element (Q rises when A, B, C are all 1, f
 |---|---|
 | function (evaluate phase; PCB low precharges) | `C-element: Q rises when A, B, C are all 1, falls when all are 0, holds otherwise` |
 | inputs / outputs | A, B, C / Q |
-| size | 4.80 x 3.78 um = 18.14 um2 (10 sites) |
+| size | 6.24 x 3.78 um = 23.59 um2 (13 sites) |
 | transistors, total width | 16, 7.90 um |
-| area per transistor | 1.13 um2 |
-| slowest output change at typ, 5 fF | 184.7 ps |
-| energy per input event at typ | 4.66 fJ |
-| leakage at typ (mean over held states) | 0.208 nW |
+| area per transistor | 1.47 um2 |
+| slowest output change at typ, 5 fF | 187.8 ps |
+| energy per input event at typ | 4.76 fJ |
+| leakage at typ (mean over held states) | 0.303 nW |
 | nearest kit cells | sg13g2_or3_1 + sg13g2_and3_1 + sg13g2_a21o_1 |
 
 ## gs_dom_and2_x2
@@ -138,12 +138,12 @@ Single-rail footed domino AND2 with keeper, drive 2: gs_dom_and2's circuit with 
 |---|---|
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | A, B, PCB / Y |
-| size | 2.88 x 3.78 um = 10.89 um2 (6 sites) |
+| size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
 | transistors, total width | 7, 4.95 um |
-| area per transistor | 1.56 um2 |
-| slowest output change at typ, 5 fF | 120.3 ps |
-| energy per input event at typ | 1.83 fJ |
-| leakage at typ (mean over held states) | 0.449 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 118.9 ps |
+| energy per input event at typ | 1.8 fJ |
+| leakage at typ (mean over held states) | 0.465 nW |
 | nearest kit cells | sg13g2_and2_2 |
 
 ## gs_s2d_x2
@@ -156,12 +156,12 @@ Single-rail to dual-rail converter, drive 2: gs_s2d's circuit with an output inv
 |---|---|
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | A, PCB / Y_T, Y_F |
-| size | 2.88 x 3.78 um = 10.89 um2 (6 sites) |
+| size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
 | transistors, total width | 6, 4.02 um |
-| area per transistor | 1.81 um2 |
-| slowest output change at typ, 5 fF | 210.5 ps |
-| energy per input event at typ | 5.48 fJ |
-| leakage at typ (mean over held states) | 0.281 nW |
+| area per transistor | 2.12 um2 |
+| slowest output change at typ, 5 fF | 198.8 ps |
+| energy per input event at typ | 5.19 fJ |
+| leakage at typ (mean over held states) | 0.274 nW |
 | nearest kit cells | sg13g2_nand2_1 + sg13g2_inv_2 |
 
 ## gs_cd_x2
@@ -174,12 +174,12 @@ Completion detector, drive 2: the circuit of gs_cd (schematics/gs_cd_x2.cdl shar
 |---|---|
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | D_T, D_F / Y |
-| size | 5.28 x 3.78 um = 19.96 um2 (11 sites) |
+| size | 5.76 x 3.78 um = 21.77 um2 (12 sites) |
 | transistors, total width | 8, 11.89 um |
-| area per transistor | 2.49 um2 |
-| slowest output change at typ, 5 fF | 127.3 ps |
-| energy per input event at typ | 23.48 fJ |
-| leakage at typ (mean over held states) | 0.452 nW |
+| area per transistor | 2.72 um2 |
+| slowest output change at typ, 5 fF | 128.1 ps |
+| energy per input event at typ | 23.36 fJ |
+| leakage at typ (mean over held states) | 0.466 nW |
 | nearest kit cells | sg13g2_nor2_1 + sg13g2_buf_2 |
 
 ## gs_cd_x4
@@ -192,12 +192,12 @@ Completion detector, drive 4: the circuit of gs_cd (schematics/gs_cd_x4.cdl shar
 |---|---|
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | D_T, D_F / Y |
-| size | 5.76 x 3.78 um = 21.77 um2 (12 sites) |
+| size | 8.16 x 3.78 um = 30.84 um2 (17 sites) |
 | transistors, total width | 8, 18.39 um |
-| area per transistor | 2.72 um2 |
-| slowest output change at typ, 5 fF | 149.2 ps |
-| energy per input event at typ | 34.65 fJ |
-| leakage at typ (mean over held states) | 0.637 nW |
+| area per transistor | 3.86 um2 |
+| slowest output change at typ, 5 fF | 159.0 ps |
+| energy per input event at typ | 36.9 fJ |
+| leakage at typ (mean over held states) | 0.692 nW |
 | nearest kit cells | sg13g2_nor2_1 + sg13g2_buf_4 |
 
 ## gs_dr_and2
@@ -210,12 +210,12 @@ Traditional dual-rail domino AND (APCDP Fig. 2a): Y_T = A_T.B_T through a stack,
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.B_T.PCB); Y_F = ((A_F + B_F).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, PCB / Y_T, Y_F |
-| size | 6.72 x 3.78 um = 25.40 um2 (14 sites) |
+| size | 7.68 x 3.78 um = 29.03 um2 (16 sites) |
 | transistors, total width | 14, 7.09 um |
-| area per transistor | 1.81 um2 |
-| slowest output change at typ, 5 fF | 121.1 ps |
-| energy per input event at typ | 3.99 fJ |
-| leakage at typ (mean over held states) | 0.685 nW |
+| area per transistor | 2.07 um2 |
+| slowest output change at typ, 5 fF | 126.3 ps |
+| energy per input event at typ | 4.15 fJ |
+| leakage at typ (mean over held states) | 0.676 nW |
 | nearest kit cells | sg13g2_and2_1 + sg13g2_or2_1 |
 
 ## gs_nor2
@@ -231,8 +231,8 @@ Per-bit completion detector: static NOR of a dual-rail pair, Y = NOR(D_T, D_F), 
 | size | 1.92 x 3.78 um = 7.26 um2 (4 sites) |
 | transistors, total width | 4, 1.80 um |
 | area per transistor | 1.81 um2 |
-| slowest output change at typ, 5 fF | 92.5 ps |
-| energy per input event at typ | 5.22 fJ |
+| slowest output change at typ, 5 fF | 95.6 ps |
+| energy per input event at typ | 5.38 fJ |
 | leakage at typ (mean over held states) | 0.098 nW |
 | nearest kit cells | sg13g2_nor2_1 |
 
@@ -249,8 +249,8 @@ Even inverter chain A -> Y for a precharge line (the PS0-style completion tree d
 | size | 1.92 x 3.78 um = 7.26 um2 (4 sites) |
 | transistors, total width | 4, 2.50 um |
 | area per transistor | 1.81 um2 |
-| slowest output change at typ, 5 fF | 67.3 ps |
-| energy per input event at typ | 7.84 fJ |
+| slowest output change at typ, 5 fF | 68.0 ps |
+| energy per input event at typ | 7.9 fJ |
 | leakage at typ (mean over held states) | 0.074 nW |
 | nearest kit cells | sg13g2_buf_2 |
 
@@ -264,12 +264,12 @@ Synchronizing dual-rail majority (SLG, depth 4): the carry of the APCDP critical
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (((A_T.B_T.(C_T + C_F)) + (((A_T.B_F) + (A_F.B_T)).C_T)).PCB); Y_F = (((A_F.B_F.(C_T + C_F)) + (((A_T.B_F) + (A_F.B_T)).C_F)).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, C_T, C_F, PCB / Y_T, Y_F |
-| size | 11.04 x 3.78 um = 41.73 um2 (23 sites) |
+| size | 12.48 x 3.78 um = 47.17 um2 (26 sites) |
 | transistors, total width | 21, 11.49 um |
-| area per transistor | 1.99 um2 |
-| slowest output change at typ, 5 fF | 235.0 ps |
-| energy per input event at typ | 5.09 fJ |
-| leakage at typ (mean over held states) | 4.145 nW |
+| area per transistor | 2.25 um2 |
+| slowest output change at typ, 5 fF | 209.7 ps |
+| energy per input event at typ | 4.88 fJ |
+| leakage at typ (mean over held states) | 4.129 nW |
 | nearest kit cells | sg13g2_or2_1 + sg13g2_and2_1 + sg13g2_a21o_1 + sg13g2_inv_1 |
 
 ## gs_slg_xor3
@@ -282,12 +282,12 @@ Synchronizing XOR3 (SLG), a full adder's sum.
 |---|---|
 | function (evaluate phase; PCB low precharges) | `S_T = (((A_T.B_T.C_T) + (A_T.B_F.C_F) + (A_F.B_T.C_F) + (A_F.B_F.C_T)).PCB); S_F = (((A_T.B_T.C_F) + (A_T.B_F.C_T) + (A_F.B_T.C_T) + (A_F.B_F.C_F)).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, C_T, C_F, PCB / S_T, S_F |
-| size | 10.08 x 3.78 um = 38.10 um2 (21 sites) |
+| size | 14.40 x 3.78 um = 54.43 um2 (30 sites) |
 | transistors, total width | 19, 10.39 um |
-| area per transistor | 2.01 um2 |
-| slowest output change at typ, 5 fF | 176.3 ps |
-| energy per input event at typ | 4.5 fJ |
-| leakage at typ (mean over held states) | 3.215 nW |
+| area per transistor | 2.86 um2 |
+| slowest output change at typ, 5 fF | 202.2 ps |
+| energy per input event at typ | 4.9 fJ |
+| leakage at typ (mean over held states) | 3.208 nW |
 | nearest kit cells | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_xnor2_1 |
 
 ## gs_slg_xor2
@@ -300,12 +300,12 @@ Dual-rail XOR2 (one path per pattern, depth 3): the half adders' sum in the trad
 |---|---|
 | function (evaluate phase; PCB low precharges) | `S_T = (((A_T.B_F) + (A_F.B_T)).PCB); S_F = (((A_T.B_T) + (A_F.B_F)).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, PCB / S_T, S_F |
-| size | 6.72 x 3.78 um = 25.40 um2 (14 sites) |
+| size | 8.16 x 3.78 um = 30.84 um2 (17 sites) |
 | transistors, total width | 15, 7.19 um |
-| area per transistor | 1.69 um2 |
-| slowest output change at typ, 5 fF | 148.4 ps |
-| energy per input event at typ | 4.55 fJ |
-| leakage at typ (mean over held states) | 1.58 nW |
+| area per transistor | 2.06 um2 |
+| slowest output change at typ, 5 fF | 157.3 ps |
+| energy per input event at typ | 4.6 fJ |
+| leakage at typ (mean over held states) | 1.581 nW |
 | nearest kit cells | sg13g2_xor2_1 + sg13g2_xnor2_1 |
 
 ## gs_slgl_xor2
@@ -318,12 +318,12 @@ Synchronizing XOR2 with latch enable (SLGL), a half adder's sum.
 |---|---|
 | function (evaluate phase; PCB low precharges) | `S_T = (((A_T.B_F) + (A_F.B_T)).(EN_T + EN_F).PCB); S_F = (((A_T.B_T) + (A_F.B_F)).(EN_T + EN_F).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, EN_T, EN_F, PCB / S_T, S_F |
-| size | 8.64 x 3.78 um = 32.66 um2 (18 sites) |
+| size | 12.48 x 3.78 um = 47.17 um2 (26 sites) |
 | transistors, total width | 17, 8.49 um |
-| area per transistor | 1.92 um2 |
-| slowest output change at typ, 5 fF | 227.0 ps |
-| energy per input event at typ | 4.69 fJ |
-| leakage at typ (mean over held states) | 3.695 nW |
+| area per transistor | 2.77 um2 |
+| slowest output change at typ, 5 fF | 254.7 ps |
+| energy per input event at typ | 4.82 fJ |
+| leakage at typ (mean over held states) | 4.578 nW |
 | nearest kit cells | sg13g2_xor2_1 + sg13g2_xnor2_1 |
 
 ## gs_s2d_and2
@@ -336,12 +336,12 @@ Single-rail domino AND2 whose dynamic node is the false rail (converter form).
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (A.B.PCB); Y_F = !(A.B.PCB)` |
 | inputs / outputs | A, B, PCB / Y_T, Y_F |
-| size | 2.40 x 3.78 um = 9.07 um2 (5 sites) |
+| size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
 | transistors, total width | 7, 3.45 um |
-| area per transistor | 1.30 um2 |
-| slowest output change at typ, 5 fF | 235.3 ps |
-| energy per input event at typ | 2.31 fJ |
-| leakage at typ (mean over held states) | 0.341 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 250.8 ps |
+| energy per input event at typ | 2.44 fJ |
+| leakage at typ (mean over held states) | 0.356 nW |
 | nearest kit cells | sg13g2_nand2_1 + sg13g2_inv_1 |
 
 ## gs_s2d_maj3
@@ -354,12 +354,12 @@ Single-rail domino majority whose dynamic node is the false rail (converter form
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (((A.B) + (C.(A + B))).PCB); Y_F = !(((A.B) + (C.(A + B))).PCB)` |
 | inputs / outputs | A, B, C, PCB / Y_T, Y_F |
-| size | 4.32 x 3.78 um = 16.33 um2 (9 sites) |
+| size | 4.80 x 3.78 um = 18.14 um2 (10 sites) |
 | transistors, total width | 10, 5.04 um |
-| area per transistor | 1.63 um2 |
-| slowest output change at typ, 5 fF | 252.9 ps |
-| energy per input event at typ | 4.65 fJ |
-| leakage at typ (mean over held states) | 0.761 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 260.9 ps |
+| energy per input event at typ | 4.74 fJ |
+| leakage at typ (mean over held states) | 0.741 nW |
 | nearest kit cells | sg13g2_or2_1 + sg13g2_and2_1 + sg13g2_a21oi_1 + sg13g2_inv_1 |
 
 ## gs_dr_maj3
@@ -372,12 +372,12 @@ Traditional dual-rail domino majority AB + C(A + B): the full adders' carry in t
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (((A_T.B_T) + (C_T.(A_T + B_T))).PCB); Y_F = (((A_F.B_F) + (C_F.(A_F + B_F))).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, C_T, C_F, PCB / Y_T, Y_F |
-| size | 9.60 x 3.78 um = 36.29 um2 (20 sites) |
+| size | 10.56 x 3.78 um = 39.92 um2 (22 sites) |
 | transistors, total width | 19, 9.29 um |
-| area per transistor | 1.91 um2 |
-| slowest output change at typ, 5 fF | 164.2 ps |
-| energy per input event at typ | 4.74 fJ |
-| leakage at typ (mean over held states) | 1.36 nW |
+| area per transistor | 2.10 um2 |
+| slowest output change at typ, 5 fF | 155.9 ps |
+| energy per input event at typ | 4.62 fJ |
+| leakage at typ (mean over held states) | 1.344 nW |
 | nearest kit cells | sg13g2_or2_1 + sg13g2_and2_1 + sg13g2_a21o_1 + sg13g2_inv_1 |
 
 ## gs_dr_buf
@@ -390,12 +390,12 @@ Dual-rail domino buffer.
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.PCB); Y_F = (A_F.PCB)` |
 | inputs / outputs | A_T, A_F, PCB / Y_T, Y_F |
-| size | 4.80 x 3.78 um = 18.14 um2 (10 sites) |
+| size | 5.28 x 3.78 um = 19.96 um2 (11 sites) |
 | transistors, total width | 11, 5.29 um |
-| area per transistor | 1.65 um2 |
-| slowest output change at typ, 5 fF | 104.2 ps |
-| energy per input event at typ | 4.78 fJ |
-| leakage at typ (mean over held states) | 0.382 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 103.8 ps |
+| energy per input event at typ | 4.77 fJ |
+| leakage at typ (mean over held states) | 0.374 nW |
 | nearest kit cells | sg13g2_buf_1 + sg13g2_buf_1 |
 
 ## gs_mdly
@@ -408,12 +408,12 @@ Matched delay, a domino chain precharged together (lookahead style).
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y = (A.PCB)` |
 | inputs / outputs | A, PCB / Y |
-| size | 12.00 x 3.78 um = 45.36 um2 (25 sites) |
+| size | 12.96 x 3.78 um = 48.99 um2 (27 sites) |
 | transistors, total width | 26, 12.48 um |
-| area per transistor | 1.74 um2 |
-| slowest output change at typ, 5 fF | 482.5 ps |
-| energy per input event at typ | 11.34 fJ |
-| leakage at typ (mean over held states) | 0.735 nW |
+| area per transistor | 1.88 um2 |
+| slowest output change at typ, 5 fF | 475.5 ps |
+| energy per input event at typ | 11.27 fJ |
+| leakage at typ (mean over held states) | 0.74 nW |
 | nearest kit cells | sg13g2_dlygate4sd3_1 |
 
 ## gs_lpctl
@@ -426,10 +426,10 @@ Lookahead stage control, NAND(R, PCB) and drive chain.
 |---|---|
 | function (evaluate phase; PCB low precharges) | `Y = !(R.PCB)` |
 | inputs / outputs | R, PCB / Y |
-| size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
+| size | 3.84 x 3.78 um = 14.52 um2 (8 sites) |
 | transistors, total width | 8, 5.40 um |
-| area per transistor | 1.59 um2 |
-| slowest output change at typ, 5 fF | 110.8 ps |
-| energy per input event at typ | 6.27 fJ |
-| leakage at typ (mean over held states) | 0.386 nW |
+| area per transistor | 1.81 um2 |
+| slowest output change at typ, 5 fF | 116.4 ps |
+| energy per input event at typ | 6.47 fJ |
+| leakage at typ (mean over held states) | 0.398 nW |
 | nearest kit cells | sg13g2_nand2_1 + sg13g2_buf_2 |
