@@ -20,12 +20,15 @@ export ADDITIONAL_FAST_LIBS = $(GS_ROOT)/views/gigaslice_fast_1p32V_m40C.lib
 export MAKE_TRACKS = $(GS_ROOT)/views/make_tracks.tcl
 
 # the floorplan and placement tiled from the design description (gigaslice/mult/place.py):
-# one band of rows per stage, a column slot per bit weight; the flow's detailed placement
-# only legalises what the script placed after its global placement
+# one band of rows per stage, a column slot per bit weight; the script runs after the flow's
+# global placement and marks every instance FIRM, which the flow's detailed placement, its
+# optimisation and optimize_mirroring leave where it is (as the routing fixture's placement
+# is kept, reports/fixture.md); the optimisation is off as well
 export DIE_AREA              = $(GS_DIE_AREA)
 export CORE_AREA             = $(GS_CORE_AREA)
 export POST_GLOBAL_PLACE_TCL = $(GS_PLACE_TCL)
 export PLACE_DENSITY         = 0.35
+export ENABLE_DPO            = 0
 
 # as in block/config.mk: our cells dont-touch after their supplies are joined, Via1 inside
 # our pin pads, fill cells alone

@@ -132,7 +132,9 @@ class Tiling:
                 f"{MARGIN_X:.2f} {MARGIN_Y:.2f} {MARGIN_X + w:.2f} {MARGIN_Y + h:.2f}")
 
     def tcl(self):
-        """OpenROAD Tcl placing every gate at its tile, in the orientation of its row."""
+        """OpenROAD Tcl placing every gate at its tile, in the orientation of its row, FIRM: the
+        flow's detailed placement, its optimisation and its mirroring leave a FIRM instance where
+        it is (PLACED ones were moved: 3 of 69 gs_s2d_and2 kept the tiling's offset)."""
         L = ["# written by gigaslice/mult/place.py from the design description: one band per stage,",
              "# one column slot per bit weight; run after the flow's global placement",
              "# (sourced inside the flow's procs: the script's state lives in ::gs)",
@@ -146,7 +148,7 @@ class Tiling:
              "  set yy [expr {$::gs(y0) + round($y * $::gs(dbu))}]",
              "  $inst setOrient [dict get $::gs(orient) $yy]",
              "  $inst setLocation [expr {$::gs(x0) + round($x * $::gs(dbu))}] $yy",
-             "  $inst setPlacementStatus PLACED",
+             "  $inst setPlacementStatus FIRM",
              "}"]
         L += [f"gs_place {n} {x} {y}" for n, (x, y, _) in sorted(self.pos.items())]
         return "\n".join(L) + "\n"
