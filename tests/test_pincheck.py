@@ -340,3 +340,28 @@ def test_least_count_of_tracks_is_the_least(order):
     assert pc.cell_row("gs_x", pins, frozenset())[2] == 1
     assert "| gs_x | no | 2 | 2 | 1 | - |" in pc.render(result, frozenset(), result).splitlines()
     assert "| gs_x | yes | 2 | 2 | 1 | P" in pc.render(result, frozenset({"gs_x"}), result)
+
+
+def test_the_generator_keeps_a_cell_by_the_pin_check():
+    """The generator's acceptance (access.short_of_tracks) is this check on the drawn cell's
+    own LEF: none of the library's cells is short except where its generator declares fewer
+    tracks, and Metal2 drawn over the whole of one pad makes that pin alone short."""
+    import gdstk
+    from gigaslice import access, cells, gds
+    declared = {n for n in cells.NAMES if getattr(cells.module(n), "TRACKS", None)}
+    short = {n: access.short_of_tracks(gds.build_cell(n), n) for n in cells.NAMES}
+    assert {n for n, pins in short.items() if pins} == declared, short
+    cell = gds.build_cell("gs_dom_and2")
+    (x0, y0), (x1, y1) = access.pin_shapes(cell)["A"][0].bounding_box()
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=10, datatype=0))
+    assert access.short_of_tracks(cell, "gs_dom_and2") == ["A"]
+
+
+def test_a_cell_drawn_with_fewer_tracks_is_a_listed_miss():
+    """A generator that settles for fewer tracks than the check asks (TRACKS) leaves its pins
+    in the report's failing list, never out of it."""
+    from gigaslice import cells
+    text = pc.REPORT.read_text()
+    for n in cells.NAMES:
+        if getattr(cells.module(n), "TRACKS", None):
+            assert f"- {n} pin " in text, n

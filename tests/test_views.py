@@ -47,11 +47,11 @@ def test_every_pin_reachable_by_a_block_router():
     for n in cells.NAMES:
         access = lef.pin_access(gds.build_cell(n))
         assert None not in access.values(), (n, access)
-    # damage: a Metal2 strip drawn over the whole of gs_dom_and2's input pad A (every track
-    # spot it has) fences it off, and the other pins stay reachable
+    # damage: Metal2 drawn over the whole of gs_dom_and2's input pad A (every track spot it
+    # has) fences it off, and the other pins stay reachable
     cell = gds.build_cell("gs_dom_and2")
-    (x0, _), (x1, _) = access.pin_shapes(cell)["A"][0].bounding_box()
-    cell.add(gdstk.rectangle((x0 - 0.1, 0.4), (x1 + 0.1, 3.38), layer=10, datatype=0))
+    (x0, y0), (x1, y1) = lef.pin_shapes(cell)["A"][0].bounding_box()
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=10, datatype=0))
     after = lef.pin_access(cell)
     assert after["A"] is None and None not in [v for k, v in after.items() if k != "A"], after
 
