@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check resim block fixture sync targets release mult mult-block robust test clean
+.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check pincheck resim block fixture sync targets release mult mult-block robust test clean
 
 all: setup tune robust cells drc lvs pex sim views resim block fixture originality pictures mult targets
 
@@ -41,6 +41,10 @@ views: setup
 	$(PY) -m gigaslice views
 views-check: setup
 	$(PY) -m gigaslice views-check
+# every signal pin's Via1 access on the routing tracks, from the LEF: fails while a pin is short
+# (make views writes its report, reports/pin_access.md)
+pincheck: setup
+	$(PY) -m gigaslice pincheck
 # the Liberty against a gate-driven re-simulation: tests/cases/liberty_resim.csv
 resim: setup
 	$(PY) -m gigaslice resim

@@ -158,4 +158,8 @@ def check(jobs=2, sample=False, log=print):
 
 
 def write(jobs=2):
-    return build(VIEWS, jobs)
+    """The views into views/, and the pin-access report of the LEF written (reports/pin_access.md)."""
+    from . import pincheck
+    paths = build(VIEWS, jobs)
+    pincheck.write()
+    return paths + [pincheck.REPORT]

@@ -86,7 +86,7 @@ with `openroad` and `sta` on the PATH for the block.
 | `gs_buf` | A -> Y | even inverter chain (drives a precharge line) |
 
 `PCB` low precharges, high evaluates. Step by step: `make tune`, `make cells`, `make drc`,
-`make lvs`, `make pex`, `make sim`, `make views`, `make resim`, `make block`, `make fixture`, `make pictures`, `make targets`,
+`make lvs`, `make pex`, `make sim`, `make views`, `make pincheck`, `make resim`, `make block`, `make fixture`, `make pictures`, `make targets`,
 `make release`; `make sync` (the synchronous reference, about 1.5 h on 2 cores; `SYNC_PERIOD=<ns>`); `make mult` (the multipliers, stage by stage: `python -m gigaslice.mult --help`); `python -m gigaslice drc gs_c2` checks one cell; `python -m gigaslice tune --help`
 lists the tuner's options (style, variables, population, generations, cycle bound, `--no-apply`,
 `--figures-only` to measure the reported figures again after the drawing code changed).
