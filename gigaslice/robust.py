@@ -288,7 +288,8 @@ def cost_lines(entry):
          "above keep the last make robust run's."
          + (f" The energy rows were measured again by `python -m gigaslice robust --cost-energy` "
             f"({entry['energy_run']['seconds']:.0f} s on {entry['energy_run']['jobs']} workers) on today's drawings; "
-            f"the conditions below were not: {entry['conditions_note']}" if entry.get("conditions_note") else ""), "",
+            f"the conditions below were not: {entry['conditions_note'].rstrip('.')}." if entry.get("conditions_note")
+            else ""), "",
          "| pattern | before: fJ per data set, cycle ps | after: fJ per data set, cycle ps "
          "| energy after / before - 1 |",
          "|---|---|---|---|"]
