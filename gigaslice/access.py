@@ -57,6 +57,39 @@ def _escapes(x, y, m2, height):
     return False
 
 
+def _leaves(x, y, m2, width, height):
+    """A Metal2 wire of minimum width from (x, y) out of the cell straight up, down, left or
+    right, keeping Mn.b from every in-cell Metal2 shape (a pad walled in on all four sides got
+    no access point, DRT-0073)."""
+    h = r("Mn_a") / 2 + r("Mn_b")
+    for x0, y0, x1, y1 in ((x - h, y, x + h, height), (x - h, 0, x + h, y), (0, y - h, x, y + h),
+                           (x, y - h, width, y + h)):
+        if not gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), m2, "and"):
+            return True
+    return False
+
+
+def walled_off_track(cell):
+    """The signal pins without a pad centre where a router's Via1 and its minimum-area Metal2
+    pad keep V1.b and Mn.b from the cell's own and a Metal2 wire leaves the cell some way
+    (_leaves): the test of a pin placed off the tracks, which a block router reaches only
+    through an off-track access point."""
+    from .floorplan import floorplan
+    fp = floorplan()
+    m2, v1 = _rects(cell, "Metal2"), _rects(cell, "Via1")
+    pad = fp.m2_pad_half + r("Mn_b")
+    hv = r("V1_a") / 2 + r("V1_b")
+    (_, _), (width, _) = next(p for p in cell.polygons if (p.layer, p.datatype) == (189, 4)).bounding_box()
+
+    def reached(p):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        x, y = round((x0 + x1) / 2, 4), round((y0 + y1) / 2, 4)
+        return not gdstk.boolean(gdstk.rectangle((x - pad, y - pad), (x + pad, y + pad)), m2, "and") and \
+            not gdstk.boolean(gdstk.rectangle((x - hv, y - hv), (x + hv, y + hv)), v1, "and") and \
+            _leaves(x, y, m2, width, fp.height)
+    return sorted(net for net, polys in pin_shapes(cell).items() if net not in POWER and not any(map(reached, polys)))
+
+
 def _via_fits(x, y, box):
     """A Via1 centred at (x, y) has its Metal1 enclosure (either orientation) inside box."""
     a, c, c1 = r("V1_a") / 2, r("V1_c"), r("V1_c1")

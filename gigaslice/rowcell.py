@@ -4,7 +4,7 @@ Metal1 (Metal2 only where Metal1 cannot pass) by router.py. Rails, taps and the 
 follow the kit's row; every coordinate comes from the floorplan and the rule table."""
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import gdstk
 
@@ -33,26 +33,43 @@ ORDERS = ("dense", "short", "roomy")   # place.WEIGHTS tried in turn
 @dataclass(frozen=True)
 class Attempt:
     """One way to draw a cell: the order search's weighting (place.WEIGHTS), the price of
-    Metal2 (METAL2), the spread between gates, and whether each pin pad keeps a Metal2
-    corridor free to one edge of the cell (a block router's way out of it)."""
+    Metal2 (METAL2), the spread between gates, whether each pin pad keeps a Metal2 corridor
+    free to one edge of the cell (a block router's way out of it), and where the pins go:
+    `pads` 2, over two routing-track spots each (as many tracks as the pin check asks); 1,
+    one track a pin; 0, anywhere on the routing grid (a pad a router reaches off the tracks)."""
     order: str = "short"
     metal2: str = "dear"
     spread: float = 0.0
     escape: bool = False
+    pads: int = 2
 
 
 def attempts(hint=None):
-    """A cell's hint first (its generator's known good way), then the general order: denser
-    first, Metal2 dear before cheap, spreading the gates last. (generate adds the escape
-    variants of a placement whose wiring walled a pin in.)"""
-    out = [hint] if hint else []
-    for spread in SPREADS:
-        for order in ORDERS:
-            for m2 in METAL2:
-                a = Attempt(order, m2, spread)
-                if a not in out:
-                    out.append(a)
+    """A cell's hint first (its generator's known good way), then the hint with the pins
+    anywhere on the routing grid, then the general order (denser first, Metal2 dear before
+    cheap, spreading the gates last) with the pins on the tracks, then with them anywhere.
+    (generate adds the escape variants of a placement whose wiring walled a pin in.) A size
+    far from the library's (the tuner's range ends: every device of gs_dr_and2 at the band's
+    maximum) wires only with its pins off the tracks, and the tuner must be able to draw it;
+    the library's cells are drawn with their hints, and the pin check reports any of their
+    pins short of the tracks it asks."""
+    out = [hint, replace(hint, pads=0)] if hint else []
+    for pads in (2, 0):
+        for spread in SPREADS:
+            for order in ORDERS:
+                for m2 in METAL2:
+                    a = Attempt(order, m2, spread, pads=pads)
+                    if a not in out:
+                        out.append(a)
     return out
+
+
+def _short(cell, name, a, tracks):
+    """The pins an attempt's drawing leaves short: of the tracks asked, or off the tracks of a
+    way for a router's Via1 at all."""
+    if a.pads == 0:
+        return access.walled_off_track(cell)
+    return access.short_of_tracks(cell, name, 1 if a.pads == 1 else tracks)
 
 
 def check_devices(cell, devs):
@@ -100,16 +117,18 @@ def generate(name, pins, params, hint=None, tracks=None):
     while todo:
         a = todo.pop(0)
         pl = place.place(devs, pins, a.spread, place.WEIGHTS[a.order])
-        key = ([(ln.net, ln.x) for ln in pl.lines], a.metal2, a.escape)
+        key = ([(ln.net, ln.x) for ln in pl.lines], a.metal2, a.escape, a.pads)
         if key in tried:
             continue
         tried.append(key)
         try:
-            cell = CellDrawing(name, pins, pl, a.metal2, a.escape).build()
-            walled = access.short_of_tracks(cell, name, tracks)
+            cell = CellDrawing(name, pins, pl, a.metal2, a.escape, a.pads).build()
+            walled = _short(cell, name, a, tracks)
             if walled:
                 if a.escape != 2:   # next: a way out kept free from one spot of each pad, then from both
-                    todo[:0] = [Attempt(a.order, m2, a.spread, 2 if a.escape else True) for m2 in METAL2]
+                    nxt = 2 if a.escape and a.pads else True
+                    todo[:0] = [Attempt(a.order, m2, a.spread, nxt, a.pads) for m2 in METAL2
+                                if not (a.escape and not a.pads)]
                 raise GigasliceError(f"{name}: a block router reaches pin {', '.join(walled)} on fewer routing "
                                      "tracks than the pin check asks")
             _log(f"{name}: {a} width {pl.width}: routed in {ROUNDS[-1]} rounds")
@@ -343,7 +362,10 @@ class CellDrawing:
 
     def _spot_sets(self):
         """Via1 spots of every pad shape: two tracks apart across (x, x + pitch on a routing
-        level), two Metal1 tracks apart up (x on a Metal2 track), one spot (self.pads == 1)."""
+        level), two Metal1 tracks apart up (x on a Metal2 track), one spot (self.pads == 1);
+        with self.pads == 0 one spot on every routing node, on a track or not."""
+        if self.pads == 0:
+            return [[xy] for xy in sorted(self.n1)]
         tracks = self.track_xs()
         pitch = access.track_pitch()
         rows = access.metal1_tracks()
@@ -388,6 +410,10 @@ class CellDrawing:
         if not self.escape:
             return [[]]
         h, top = r("Mn_a") / 2, floorplan().height
+        if self.pads == 0:   # off the tracks: straight out up, down, left or right
+            (x, y), = spots
+            return [[Shape("Metal2", w, "keep")] for w in (box(x - h, y, x + h, top), box(x - h, 0.0, x + h, y),
+                                                          box(0.0, y - h, x, y + h), box(x, y - h, self.width, y + h))]
         if self.escape != 2 or len(spots) == 1:   # from the first of the highest and of the lowest spots
             hi, lo = max(spots, key=lambda s: s[1]), min(spots, key=lambda s: s[1])
             one = {box(hi[0] - h, hi[1], hi[0] + h, top), box(lo[0] - h, 0.0, lo[0] + h, lo[1]),
