@@ -39,7 +39,7 @@ with `openroad` and `sta` on the PATH for the block.
 | in-cell (and slice) router, rules kept by construction | `gigaslice/router.py` |
 | one generator per cell (its pins and a hint) | `gigaslice/cells/<cell>.py` |
 | sizes (one parameter set per cell) | `params/<cell>.json` |
-| hand-written schematics (CDL templates, sizes filled in) | `schematics/<cell>.cdl` |
+| schematics written from the circuit (CDL templates, sizes filled in) | `schematics/<cell>.cdl` |
 | behavioural Verilog models | `models/<cell>.v` |
 | GDS view, bit slice and array | `gigaslice/gds.py`, `gigaslice/slice_route.py` |
 | the kit's DRC and LVS runners | `gigaslice/kit.py` |

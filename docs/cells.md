@@ -1,6 +1,6 @@
 # gigaslice cells
 
-Written by `make sim` (gigaslice/datasheet.py): sizes from the generated layout, transistors from the hand schematic with the cell's parameters, delay, energy and leakage measured on the extracted cell at typ (1.20 V, 25 C) on the bench of reports/kit_comparison.md. Timing tables per corner: views/*.lib.
+Written by `make sim` (gigaslice/datasheet.py): sizes from the generated layout, transistors from the schematic (written from the circuit) with the cell's parameters, delay, energy and leakage measured on the extracted cell at typ (1.20 V, 25 C) on the bench of reports/kit_comparison.md. Timing tables per corner: views/*.lib.
 
 ## gs_slg_and2
 

@@ -45,7 +45,7 @@ PMOS, wherever Cnt.e from every Activ allows. Gates are 0.13 um (Gat.a) up to 0.
 (`l_max`, keepers), widths 0.30 um (a contacted diffusion) up to the band.
 
 ## Placement (x): `gigaslice/place.py`
-The transistors are read from the hand schematic (`schematics/<cell>.cdl` rendered with
+The transistors are read from the schematic written from the circuit (`schematics/<cell>.cdl` rendered with
 the cell's sizes, `schematic.devices`): the layout is generated from the schematic and LVS
 still checks the generator against it. A generator is its pin list and an optional hint.
 - **Strips.** Each row's diffusion graph (nets as vertices, transistors as edges) is
@@ -116,7 +116,7 @@ still checks the generator against it. A generator is its pin list and an option
 - **Slice:** the seven cells abutted in one row, left to right in signal order:
   `gs_dom_and2, gs_s2d, gs_slg_and2, gs_slgl_and2, gs_cd, gs_c2, gs_ctree` (32.64 um; 56.64
   um in the column style before). Its wiring (`SLICE_WIRES` in `gigaslice/gds.py`,
-  hand-written again in `schematics/gs_slice.cdl`) is routed by the same router
+  written from the circuit in `schematics/gs_slice.cdl`) is routed by the same router
   (`gigaslice/slice_route.py`) on Metal2 and Metal3 over the cells, from a Via1 on each
   pin pad, with the cells' Metal2 as obstacles: the stage precharge `PCB` to the four domino cells, the
   partial product through the converter into the SLGL, and the SLG's critical output

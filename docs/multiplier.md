@@ -17,7 +17,7 @@ adding its handshake), `design.py` (gates with cell, pin -> net, stage, column a
 the generated views). From it, by code: the top-level CDL and the structural Verilog of each
 style (`python -m gigaslice.mult views`, into `build/mult/`), the counts below (`... counts
 --doc`), and the Icarus check of the Verilog against A times B (`... golden`). The cells' own
-schematics stay the hand-written `schematics/<cell>.cdl`; the new cells' schematic-level checks
+schematics stay the ones written from the circuit, `schematics/<cell>.cdl`; the new cells' schematic-level checks
 are in `reports/multiplier_cells.md` (`... cells`).
 
 ## 1. The array: Braun carry-save rows and a ripple merge
