@@ -42,7 +42,7 @@ def write(kit_rows):
     measured = {r["cell"]: {**r["ours"], "kit": r["kit"].get("cells", "-")} for r in kit_rows}
     L = ["# gigaslice cells", "",
          "Written by `make sim` (gigaslice/datasheet.py): sizes from the generated layout, transistors from the "
-         "hand schematic with the cell's parameters, delay, energy and leakage measured on the extracted cell at "
+         "schematic (written from the circuit) with the cell's parameters, delay, energy and leakage measured on the extracted cell at "
          "typ (1.20 V, 25 C) on the bench of reports/kit_comparison.md. Timing tables per corner: views/*.lib.", ""]
     for name in cells.NAMES:
         L += section(name, measured)

@@ -405,7 +405,7 @@ the design's Verilog (`reports/mult_block.md`).
 ## 10. The SPICE bench (`gigaslice/mult/bench.py`, `measure.py`)
 
 Each style's netlist -- the Magic R+C extraction of its routed layout (`extract.py`), or the
-schematic (top-level CDL from the design description with the cells' hand schematics) -- sits
+schematic (top-level CDL from the design description with the cells' schematics) -- sits
 between a source and a sink that play the golden model's protocol, on their own supply:
 - *source*: one domino gate per operand port, precharged by `PCB0` (a synchronizing AND for a
   dual-rail port, a domino AND for a single-rail one; the lookahead's request `R0` through two
