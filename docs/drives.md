@@ -45,5 +45,5 @@ gs_cd_x4: 30 loads = 87.0 fF, H = 33.9, stage effort 3.84: {"buf_wn": [1.29, 4.9
 `params/gs_cd_x2.json` and `params/gs_cd_x4.json` hold these sizes. The x1 chain is the
 tuner's (it minimises energy per data set on the pipeline bench, whose detector load is
 smaller than four gates), so it is left as tuned; the rule's x1 line is for comparison.
-The drive variants are not tuned; their `max_capacitance` and Liberty tables are the lead's
-(issue 12 item 3).
+The drive variants are not tuned; their `max_capacitance` and Liberty tables come from the
+characterisation of the drawn cells (views/*.lib, docs/liberty.md).

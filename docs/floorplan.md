@@ -6,7 +6,7 @@ table (`sg13g2_tech_default.json`) and the few values in `PROJECT_RULES`
 
 ## Row-cell footprint
 - **Height: one kit row, 3.78 um; width: a whole number of 0.48 um `CoreSite`s.** The
-  cells must later sit in OpenROAD rows beside `sg13g2_stdcell` cells (issue 6), so they
+  cells must later sit in OpenROAD rows beside `sg13g2_stdcell` cells (the routed block, reports/block.md), so they
   take the kit's row and site rather than a height of their own. A taller custom row would
   have eased routing inside the SLG but would need its own site and row plan.
 - **Rails:** Metal1 VSS at y = 0 and VDD at y = 3.78, 0.44 um wide and centred on the
@@ -15,7 +15,7 @@ table (`sg13g2_tech_default.json`) and the few values in `PROJECT_RULES`
   N-well tie (Activ in NWell, no pSD) under VDD, contacted at every site. Each cell is
   then DRC- and LVS-clean alone (no LU.a/LU.b, no floating bodies) and no tap or end
   cell is needed; the cost is the rail-width strip the kit's cells pay too.
-- **Abutment with the kit's cells** (found by the routed block, issue 6): the tap Activ
+- **Abutment with the kit's cells** (found by the routed block, reports/block.md): the tap Activ
   runs edge to edge and its contacts sit at x = 0.24 + 0.48 k, where the kit's row cells
   put theirs, so a neighbour's tap merges with ours instead of leaving Cnt.b / Act.b
   gaps. NWell starts at y = 1.75 like the kit's (`nwell_y`): with our earlier 1.625 a

@@ -148,7 +148,7 @@ of gate width (table below). The paper's robustness margin is the detector's NOR
 the chain must be sized for that load. `detector_for` picks the strength by the fan-out of the
 chain's last inverter (at most 16): x4 for stages 2..8, x2 for 9..15, x1 for stage 1 (the source
 line). gs_cd_x2/gs_cd_x4 come with the dense cells; until then the generated netlists use gs_cd
-and the counts say so. Against the 1 ns cycle of issue 14: the schematic critical adder evaluates
+and the counts say so. Against the 1 ns cycle of the targets list (row mult-cycle, docs/targets.md): the schematic critical adder evaluates
 in 150..200 ps at typ (5 fF load, `reports/multiplier_cells.md`), so 3 evaluations leave about
 0.35 ns for two detections and a precharge: the detectors must drive 36 um in well under 150 ps.
 
