@@ -299,6 +299,23 @@ def fixture_route():
                               f"{', '.join(map(str, per_iter))}), DRC {drc} errors, LVS {lvs} ({per_cell} per cell)")
 
 
+def mult_route(style):
+    """A routed multiplier style's router violations, DRC and LVS from reports/mult_block.md: 0
+    when all are met."""
+    def measure():
+        from .errors import GigasliceError
+        from .mult import block
+        try:
+            per_iter, drc, lvs, on_tiling = block.reported(style)
+        except GigasliceError as e:
+            raise NotMeasured(str(e)) from None
+        ok = per_iter[-1] == 0 and drc == 0 and "netlists match" in lvs
+        return (0 if ok else 1), (f"{per_iter[-1]} violations after {len(per_iter)} iterations (per iteration: "
+                                  f"{', '.join(map(str, per_iter))}), DRC {drc} errors, LVS {lvs}; "
+                                  f"{on_tiling} gates on the tiling")
+    return measure
+
+
 TARGETS = [
     Target("ps0-zero", "energy per data set, tuned APCDP vs tuned PS0-style reference, all-zero (typ)",
            ">= 65 % saved", "make tune -> tests/cases/energy_per_cycle.csv", saving("tuned", "ps0-tuned", "all-zero"),
@@ -345,6 +362,9 @@ TARGETS = [
            "python -m gigaslice pincheck -> reports/pin_access.md", pins_off_track, lambda v: v == 0),
     Target("fixture-route", "routing fixture of every cell: router violations, kit DRC, LVS",
            "0 violations, DRC 0, LVS match", "make fixture -> reports/fixture.md", fixture_route, lambda v: v == 0),
+    *[Target(f"mult-route-{st.lower()}", f"the 8x8 {st} multiplier routed: router violations, kit DRC, LVS",
+             "0 violations, DRC 0, LVS match", "make mult-block -> reports/mult_block.md", mult_route(st),
+             lambda v: v == 0) for st in ("APCDP", "lookahead")],
     Target("ci-2-cores", "CI (.ci/run on a clean clone) on 2 cores", "<= 60 min",
            "make test -> reports/ci_time.json", ci_two_cores, lambda v: v <= 3600),
 ]

@@ -128,3 +128,116 @@ def test_comparison_is_the_committed_figures():
     rows = compare.table()
     assert compare.CSV.read_text() == compare.csv_text(rows)
     assert compare.REPORT.read_text() == compare.markdown(rows)
+
+
+def _def_text(tiling, shift=None, flip=None, drop=None, extra=""):
+    """A DEF as the flow writes it with every gate where the tiling put it; shift moves one gate
+    by (dx, dy) database units, flip gives one the other orientation, drop leaves one out."""
+    dbu = 1000
+    n_rows = round(tiling.height / place.ROW)
+    rows = [f"ROW ROW_{k} CoreSite {round(place.MARGIN_X * dbu)} {round((place.MARGIN_Y + k * place.ROW) * dbu)} "
+            f"{'N' if k % 2 == 0 else 'FS'} DO 10 BY 1 STEP 480 0 ;" for k in range(n_rows)]
+    comps = []
+    for name, (x, y, row) in sorted(tiling.pos.items()):
+        if name == drop:
+            continue
+        dx, dy = shift[1] if shift and shift[0] == name else (0, 0)
+        o = "N" if row % 2 == 0 else "FS"
+        if name == flip:
+            o = "FN" if o == "N" else "S"
+        comps.append(f"    - {name} gs_cell + FIXED ( {round((place.MARGIN_X + x) * dbu) + dx} "
+                     f"{round((place.MARGIN_Y + y) * dbu) + dy} ) {o} ;")
+    comps.append("    - FILLER_0_0 sg13g2_fill_2 + SOURCE DIST + PLACED ( 20160 22680 ) N ;")
+    comps += [extra] if extra else []
+    return ("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\n" + "\n".join(rows) + f"\nCOMPONENTS {len(comps)} ;\n"
+            + "\n".join(comps) + "\nEND COMPONENTS\n")
+
+
+@pytest.mark.parametrize("style", STYLES_RUN)
+def test_flow_kept_the_tiling(style):
+    """The routed style's gates, as its last flow's final DEF placed them (kept by `make
+    mult-block`), each at the tiling's x and y and in its row's orientation."""
+    from gigaslice.mult import block
+    t = place.Tiling(STYLES[style]().build())
+    rows = list(csv.DictReader(block.placement_file(style).open()))
+    assert [r["instance"] for r in rows] == sorted(t.pos)
+    comps = {r["instance"]: (float(r["x_um"]), float(r["y_um"]), r["orient"]) for r in rows}
+    row_orient = {float(r["y_um"]): r["row_orient"] for r in rows}
+    assert place.moved(t, comps, row_orient) == []
+
+
+def test_moved_gate_named_alone():
+    """One gate one database unit off its tile either way in x or y, or in the other
+    orientation, or missing, is named and no other; the tiling itself passes."""
+    t = place.Tiling(STYLES["APCDP"]().build())
+    names = sorted(t.pos)
+    one, other = names[7], names[200]
+    assert place.moved(t, *place.placed(_def_text(t))) == []
+    for d in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        assert place.moved(t, *place.placed(_def_text(t, shift=(one, d)))) == [one], d
+    assert place.moved(t, *place.placed(_def_text(t, flip=other))) == [other]
+    assert place.moved(t, *place.placed(_def_text(t, drop=one))) == [one]
+
+
+@pytest.mark.parametrize("garble", ["line", "count", "section", "units"])
+def test_placed_def_that_does_not_read_is_an_error(garble):
+    t = place.Tiling(STYLES["APCDP"]().build())
+    text = _def_text(t)
+    if garble == "line":
+        text = _def_text(t, extra="    - X1 gs_cell + FIXED ( 20160 ) N ;")
+    elif garble == "count":
+        text = text.replace("COMPONENTS ", "COMPONENTS 1", 1)
+    elif garble == "section":
+        text = text.replace("END COMPONENTS", "")
+    else:
+        text = text.replace("UNITS DISTANCE MICRONS 1000 ;", "")
+    with pytest.raises(Exception, match="unread component line|COMPONENTS|no UNITS"):
+        place.placed(text, "test DEF")
+
+
+def _summary(style, violations=(12, 3, 0), drc=0, lvs="Comparison mode: PASS (netlists match).", failed=None):
+    if failed:
+        return {"style": style, "design": f"top_{style}", "failed": failed, "route_violations": list(violations)}
+    return {"style": style, "design": f"top_{style}", "instances": 400, "kit_instances": 1, "die": [300.0, 150.0],
+            "cell_area_um2": 9000, "utilisation": 30, "gates_on_tiling": 414, "route_violations": list(violations),
+            "drc": drc, "lvs": lvs, "t_flow": 200, "jobs": 2, "t_drc": 100, "t_lvs": 15}
+
+
+@pytest.mark.parametrize("bad", ["violations", "drc", "lvs", "failed"])
+@pytest.mark.parametrize("which", STYLES_RUN)
+def test_mult_route_row_names_the_style_alone(tmp_path, monkeypatch, bad, which):
+    """Of the two routed styles, the one that ends with one router violation, one DRC error,
+    an LVS mismatch or a failed flow is the one unmet row; the other stays met, and both
+    clean pass."""
+    from gigaslice import targets
+    from gigaslice.mult import block
+    monkeypatch.setattr(block, "REPORT", tmp_path / "mult_block.md")
+    ok = {s: _summary(s) for s in STYLES_RUN}
+    block.write_report(list(ok.values()))
+    assert all(block.reported(s) == ([12, 3, 0], 0, ok[s]["lvs"], 414) for s in STYLES_RUN)
+    assert all(targets.mult_route(s)()[0] == 0 for s in STYLES_RUN)
+    broken = {"violations": dict(violations=(12, 3, 1)), "drc": dict(drc=1),
+              "lvs": dict(lvs="Comparison mode: FAIL (netlists do not match)."),
+              "failed": dict(failed="flow failed: DRT-0001")}[bad]
+    block.write_report([_summary(s, **broken) if s == which else ok[s] for s in STYLES_RUN])
+    for s in STYLES_RUN:
+        if s == which and bad == "failed":
+            with pytest.raises(targets.NotMeasured, match="failed"):
+                targets.mult_route(s)()
+        else:
+            assert targets.mult_route(s)()[0] == (1 if s == which else 0), (s, bad)
+
+
+@pytest.mark.parametrize("garble", ["missing", "no row", "columns", "count"])
+def test_mult_route_report_that_does_not_read_is_not_a_count(tmp_path, monkeypatch, garble):
+    from gigaslice import targets
+    from gigaslice.mult import block
+    monkeypatch.setattr(block, "REPORT", tmp_path / "mult_block.md")
+    if garble != "missing":
+        text = block.report_text([_summary(s) for s in STYLES_RUN])
+        text = {"no row": text.replace("| APCDP |", "| apcdp |"),
+                "columns": text.replace("| 414 of 414 |", "|"),
+                "count": text.replace("| 12 3 0 |", "| 12 3 x |")}[garble]
+        block.REPORT.write_text(text)
+    with pytest.raises(targets.NotMeasured):
+        targets.mult_route("APCDP")()

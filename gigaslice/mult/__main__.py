@@ -103,18 +103,23 @@ def cmd_cells():
 
 def cmd_block(styles, flow=True):
     from . import block
-    rows = []
+    failed = []
     for k, style in enumerate(styles, 1):
         print(f"[{k}/{len(styles)}] {style}: {'flow and ' if flow else ''}sign-off", flush=True)
-        s = block.route(style, jobs(), log=lambda m: print(f"    {m}", flush=True), flow=flow)
-        print(f"[{k}/{len(styles)}] {style}: {s['instances']} of our cells, DRC {s['drc']}, LVS {s['lvs']}")
-        rows.append(s)
-    done = {r["style"] for r in rows}
-    for style in STYLES:  # the other styles' last signed-off runs stay in the report
-        if style not in done and (block.design(style, write=False).work / "summary.json").is_file():
-            rows.append(block.summary(style))
-    block.write_report(sorted(rows, key=lambda r: list(STYLES).index(r["style"])))
+        try:
+            s = block.route(style, jobs(), log=lambda m: print(f"    {m}", flush=True), flow=flow)
+        except GigasliceError as e:   # the report still shows it, as far as it got
+            print(f"[{k}/{len(styles)}] {style}: {e}", flush=True)
+            failed.append(style)
+            continue
+        print(f"[{k}/{len(styles)}] {style}: {s['instances']} of our cells, router violations "
+              f"{s['route_violations']}, DRC {s['drc']}, LVS {s['lvs']}")
+    # every style's last run, this one's or an earlier one's, stays in the report
+    rows = [block.summary(st) for st in STYLES if (block.design(st, write=False).work / "summary.json").is_file()]
+    block.write_report(rows)
     print(f"wrote {block.REPORT}")
+    if failed:
+        raise GigasliceError(f"mult block: {', '.join(failed)} did not route and sign off clean")
 
 
 def cmd_pex(styles):

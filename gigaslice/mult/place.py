@@ -156,3 +156,48 @@ class Tiling:
     def utilisation(self, widths=None):
         w = widths or cell_widths()
         return sum(w[g.cell] for g in self.d.gates) * ROW / (self.width * self.height)
+
+
+def placed(def_text, where="DEF"):
+    """({instance: (x um, y um, orientation)} of every placed or fixed component, {row y um:
+    orientation}) from a DEF. A COMPONENTS section that does not read whole (its count, a
+    line that is neither a placed component nor a continuation) is an error, never a
+    shorter list."""
+    from ..errors import GigasliceError
+    unit = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", def_text, re.M)
+    sect = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    if not unit or not sect:
+        raise GigasliceError(f"{where}: no UNITS or COMPONENTS section")
+    dbu, comps = int(unit.group(1)), {}
+    for line in sect.group(2).splitlines():
+        m = re.fullmatch(r"\s*- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) \( (-?\d+) (-?\d+) \) (N|S|FN|FS) ;", line)
+        if not m:
+            raise GigasliceError(f"{where}: unread component line '{line.strip()}'")
+        comps[m.group(1)] = (int(m.group(3)) / dbu, int(m.group(4)) / dbu, m.group(5))
+    if len(comps) != int(sect.group(1)):
+        raise GigasliceError(f"{where}: COMPONENTS {sect.group(1)} but {len(comps)} read")
+    rows = {int(y) / dbu: o for y, o in re.findall(r"^ROW \S+ \S+ -?\d+ (-?\d+) (N|FS) ", def_text, re.M)}
+    return comps, rows
+
+
+def moved(tiling, comps, rows):
+    """The gates a flow did not leave where the tiling put them (comps, rows as placed()
+    reads them): away from its x or y (core origin at MARGIN_X, MARGIN_Y, to the database
+    unit), not in its row's orientation, or missing. Empty when the tiling's placement
+    survived."""
+    out = []
+    for name, (x, y, _) in sorted(tiling.pos.items()):
+        want = (round(MARGIN_X + x, 3), round(MARGIN_Y + y, 3))
+        got = comps.get(name)
+        if got is None or (round(got[0], 3), round(got[1], 3)) != want or rows.get(want[1]) != got[2]:
+            out.append(name)
+    return out
+
+
+def placement_csv(tiling, comps, rows):
+    """The placed gates as the flow left them, one line each: what the placement test reads."""
+    L = ["instance,x_um,y_um,orient,row_orient"]
+    for name in sorted(tiling.pos):
+        x, y, o = comps.get(name, (None, None, None))
+        L.append(f"{name},{x},{y},{o},{rows.get(y)}")
+    return "\n".join(L) + "\n"
