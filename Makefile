@@ -91,7 +91,7 @@ release: setup
 	$(PY) -m gigaslice release
 
 test: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=25 tests
 
 clean:
 	rm -rf build

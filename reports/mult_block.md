@@ -7,4 +7,4 @@ flow's port buffers and ties; fill cells are left out of the counts.
 
 | style | top | our instances | kit instances | die um | cell area um2 | utilisation | DRC | LVS | flow s (cores) | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lookahead | gs_mult8x8_lp | 429 | 1 | 363 x 159 | 10527 | 29 % | 0 errors | Comparison mode: PASS (netlists match). | 1816 (2) | 102 | 15 |
+| APCDP | gs_mult8x8_apcdp | 414 | 1 | 276 x 159 | 7996 | 30 % | 0 errors | Comparison mode: PASS (netlists match). | 217 (6) | 199 | 27 |

@@ -66,13 +66,13 @@ Wall time 1292 s on 8 workers.
 
 ## Energy cost of robustness
 
-Written by `python -m gigaslice robust --cost`. Before: the APCDP sizes the tuner chose before it checked corners and mismatch (params/before_robust/: the tuned APCDP sizes of commit 6a87780 (the last full tune before the corner and mismatch conditions entered gigaslice/tune.py in 84afd33), as committed at 244b254 (the same sizes with gs_slg_and2's true-rail width wnt = 0.4 that the current drawing needs, the value params/ also holds); they are the start column of reports/tuning.md, from which the robust tuner run on the dense cells searched). After: the current tuned sizes (params/). Both measured in this run on the same cell drawings and bench: energy per data set at typ (80 ns benches, the tuning report's length; each bench passed every condition), then every condition above on both (30 ns benches): the corners, 200 mismatch samples at typ and at slow, the supply sweep. These are this run's samples (seeds 1 upwards); the mismatch sections above keep the last make robust run's. The energy rows were measured again by `python -m gigaslice robust --cost-energy` (734 s on 3 workers) on today's drawings; the conditions below were not: corners, mismatch and supply are the --cost run of commit 1e7cc75, on the drawings before the cells' pins were put on the routing tracks (pins over two tracks, reports/pin_access.md).
+Written by `python -m gigaslice robust --cost`. Before: the APCDP sizes the tuner chose before it checked corners and mismatch (params/before_robust/: the tuned APCDP sizes of commit 6a87780 (the last full tune before the corner and mismatch conditions entered gigaslice/tune.py in 84afd33), as committed at 244b254 (the same sizes with gs_slg_and2's true-rail width wnt = 0.4 that the current drawing needs, the value params/ also holds); they are the start column of reports/tuning.md, from which the robust tuner run on the dense cells searched). After: the current tuned sizes (params/). Both measured in this run on the same cell drawings and bench: energy per data set at typ (80 ns benches, the tuning report's length; each bench passed every condition), then every condition above on both (30 ns benches): the corners, 200 mismatch samples at typ and at slow, the supply sweep. These are this run's samples (seeds 1 upwards); the mismatch sections above keep the last make robust run's. The energy rows were measured again by `python -m gigaslice robust --cost-energy` (244 s on 3 workers) on today's drawings; the conditions below were not: corners, mismatch and supply are the --cost run of commit 1e7cc75, on the drawings before the cells' pins were put on the routing tracks (pins over two tracks, reports/pin_access.md).
 
 | pattern | before: fJ per data set, cycle ps | after: fJ per data set, cycle ps | energy after / before - 1 |
 |---|---|---|---|
-| all-zero | 186.0, 1206 | 168.5, 1186 | -9.4% |
-| all-one | 463.0, 1103 | 447.6, 1116 | -3.3% |
-| random | 242.3, 1174 | 229.9, 1167 | -5.1% |
+| all-zero | 170.5, 1103 | 168.5, 1186 | -1.2% |
+| all-one | 439.1, 1054 | 447.6, 1116 | +1.9% |
+| random | 228.8, 1085 | 229.9, 1167 | +0.5% |
 
 | corner | before: verdict | worst margin ps | after: verdict | worst margin ps |
 |---|---|---|---|---|
