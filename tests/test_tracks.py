@@ -22,9 +22,17 @@ def test_tracks_file_is_the_tech_lefs():
 
 
 def test_every_flow_sources_the_tracks_file():
-    for config in ("block/config.mk", "mult/config.mk", "sync/config.mk", "fixture/config.mk"):
+    """Sync (kit cells) sets MAKE_TRACKS itself; the flows of our cells take it with the rest
+    of the library from block/library.mk, and none of them sets a library variable again."""
+    tracks_line = r"^export MAKE_TRACKS\s*=\s*\$\(GS_ROOT\)/views/make_tracks\.tcl$"
+    lib = (ROOT / "block/library.mk").read_text()
+    assert re.search(tracks_line, lib, re.M)
+    assert re.search(tracks_line, (ROOT / "sync/config.mk").read_text(), re.M)
+    lib_vars = set(re.findall(r"^export (\w+)", lib, re.M))
+    for config in ("block/config.mk", "mult/config.mk", "fixture/config.mk"):
         text = (ROOT / config).read_text()
-        assert re.search(r"^export MAKE_TRACKS\s*=\s*\$\(GS_ROOT\)/views/make_tracks\.tcl$", text, re.M), config
+        assert re.search(r"^include \$\(GS_ROOT\)/block/library\.mk$", text, re.M), config
+        assert not lib_vars & set(re.findall(r"^export (\w+)", text, re.M)), config
 
 
 def _planted_pitch(text, name, steps):

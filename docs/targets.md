@@ -5,16 +5,16 @@ read from that report by code (`python -m gigaslice targets` writes this file; t
 rewrites it after a full passing run and prints the rows not yet met at its end). `make release`
 refuses while any row is unmet.
 
-10 of 23 met.
+9 of 25 met.
 
 | row | figure | target | measured by | last measured | met |
 |---|---|---|---|---|---|
-| ps0-zero | energy per data set, tuned APCDP vs tuned PS0-style reference, all-zero (typ) | >= 65 % saved | make tune -> tests/cases/energy_per_cycle.csv | 71.6% (168.5 vs 592.9 fJ) | yes |
-| ps0-one | energy per data set, tuned APCDP vs tuned PS0-style reference, all-one (typ) | >= 35 % saved | make tune -> tests/cases/energy_per_cycle.csv | 25.9% (447.6 vs 604.1 fJ) | **no** |
-| ps0-random | energy per data set, tuned APCDP vs tuned PS0-style reference, random (typ) | >= 50 % saved | make tune -> tests/cases/energy_per_cycle.csv | 61.4% (229.9 vs 595.6 fJ) | yes |
-| hand-all-zero | energy per data set, tuned APCDP vs the hand-sized start, all-zero (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 25.2% (168.5 vs 225.3 fJ), cycle 1186 vs 1451 ps | yes |
-| hand-all-one | energy per data set, tuned APCDP vs the hand-sized start, all-one (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 15.1% (447.6 vs 527.0 fJ), cycle 1116 vs 1191 ps | **no** |
-| hand-random | energy per data set, tuned APCDP vs the hand-sized start, random (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 18.8% (229.9 vs 283.3 fJ), cycle 1167 vs 1375 ps | **no** |
+| ps0-zero | energy per data set, tuned APCDP vs tuned PS0-style reference, all-zero (typ) | >= 65 % saved | make tune -> tests/cases/energy_per_cycle.csv | 71.2% (168.5 vs 585.0 fJ) | yes |
+| ps0-one | energy per data set, tuned APCDP vs tuned PS0-style reference, all-one (typ) | >= 35 % saved | make tune -> tests/cases/energy_per_cycle.csv | 24.3% (447.6 vs 591.2 fJ) | **no** |
+| ps0-random | energy per data set, tuned APCDP vs tuned PS0-style reference, random (typ) | >= 50 % saved | make tune -> tests/cases/energy_per_cycle.csv | 60.8% (229.9 vs 586.7 fJ) | yes |
+| hand-all-zero | energy per data set, tuned APCDP vs the hand-sized start, all-zero (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 22.8% (168.5 vs 218.3 fJ), cycle 1186 vs 1415 ps | **no** |
+| hand-all-one | energy per data set, tuned APCDP vs the hand-sized start, all-one (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 13.8% (447.6 vs 519.0 fJ), cycle 1116 vs 1178 ps | **no** |
+| hand-random | energy per data set, tuned APCDP vs the hand-sized start, random (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 16.5% (229.9 vs 275.2 fJ), cycle 1167 vs 1346 ps | **no** |
 | area-per-fet | median area per transistor of our cells | <= the kit's median (LEF size / CDL devices) | make sim -> reports/kit_comparison.md | 1.81 um2/FET over 24 cells vs the kit's 1.63 (largest gs_cd_x4 3.85) | **no** |
 | dom-delay | gs_dom_and2 delay vs sg13g2_and2_1 at equal load (typ) | <= 1.0x | make sim -> reports/kit_comparison.md | 1.81x (165.9 vs 91.8) | **no** |
 | dom-area | gs_dom_and2 area vs sg13g2_and2_1 | <= 1.5x | make sim -> reports/kit_comparison.md | 1.40x (12.7 vs 9.07) | yes |
@@ -31,4 +31,6 @@ refuses while any row is unmet.
 | sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
 | pins-on-track | signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), and pins of the multipliers' cells with fewer than two | 0 | python -m gigaslice pincheck -> reports/pin_access.md | 1 of 125 (0 with no on-track point, 1 of the multipliers' cells with one track); the kit's cells: 267 of 283 on a track | **no** |
 | fixture-route | routing fixture of every cell: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make fixture -> reports/fixture.md | 0 violations after 4 iterations (per iteration: 190, 70, 47, 0), DRC 0 errors, LVS match: Comparison mode: PASS (netlists match). (3 per cell) | yes |
+| mult-route-apcdp | the 8x8 APCDP multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | not measured: mult_block.md: the APCDP row has 12 columns, not 14 | **no** |
+| mult-route-lookahead | the 8x8 lookahead multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | not measured: mult_block.md: no row for lookahead | **no** |
 | ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 46 min 48 s (commit 090141a, 2026-12-17), is older than the test command's last change | **no** |

@@ -64,12 +64,12 @@ The figures below were measured again (`tune --figures-only`) on the sizes this 
 
 | corner | pattern | tuned | hand | ps0-tuned | APCDP tuned saves vs hand | vs PS0 tuned |
 |---|---|---|---|---|---|---|
-| typ | all-zero | 168.5 fJ, 1186 ps | 225.3 fJ, 1451 ps | 592.9 fJ, 1465 ps | 25.2% | 71.6% |
-| typ | all-one | 447.6 fJ, 1116 ps | 527.0 fJ, 1191 ps | 604.1 fJ, 1641 ps | 15.1% | 25.9% |
-| typ | random | 229.9 fJ, 1167 ps | 283.3 fJ, 1375 ps | 595.6 fJ, 1516 ps | 18.8% | 61.4% |
-| slow | all-zero | 135.1 fJ, 1951 ps | 189.6 fJ, 2678 ps | 473.8 fJ, 2369 ps | 28.8% | 71.5% |
-| slow | all-one | 362.7 fJ, 1835 ps | 435.0 fJ, 2138 ps | 487.5 fJ, 2693 ps | 16.6% | 25.6% |
-| slow | random | 188.2 fJ, 1919 ps | 247.1 fJ, 2488 ps | 477.3 fJ, 2467 ps | 23.9% | 60.6% |
+| typ | all-zero | 168.5 fJ, 1186 ps | 218.3 fJ, 1415 ps | 585.0 fJ, 1446 ps | 22.8% | 71.2% |
+| typ | all-one | 447.6 fJ, 1116 ps | 519.0 fJ, 1178 ps | 591.2 fJ, 1610 ps | 13.8% | 24.3% |
+| typ | random | 229.9 fJ, 1167 ps | 275.2 fJ, 1346 ps | 586.7 fJ, 1493 ps | 16.4% | 60.8% |
+| slow | all-zero | 135.1 fJ, 1951 ps | 183.8 fJ, 2613 ps | 467.5 fJ, 2338 ps | 26.5% | 71.1% |
+| slow | all-one | 362.7 fJ, 1835 ps | 428.2 fJ, 2114 ps | 477.0 fJ, 2642 ps | 15.3% | 24.0% |
+| slow | random | 188.2 fJ, 1919 ps | 241.8 fJ, 2424 ps | 470.1 fJ, 2426 ps | 22.2% | 60.0% |
 
 ## Constraint slack of the tuned APCDP
 
