@@ -274,7 +274,7 @@ def run(jobs, log=print):
     summary = {
         "masters": masters((WORK / "routed.cdl").read_text()), "utilisation": utilisation(),
         "die": core_and_die(), "slack_max": worst_slack(timing, "max"), "slack_min": worst_slack(timing, "min"),
-        **checks, "cells_in_paths": ours, "t_flow": t_flow, "jobs": jobs,
+        **checks, "cells_in_paths": ours, "t_flow": t_flow, "jobs": jobs, "route_violations": route_violations(),
     }
     write_report(summary, timing)
     return summary
@@ -288,8 +288,8 @@ def write_report(s, sta):
     L = ["# Routed block: apcdp_block", "",
          "Written by `make block` (gigaslice/block.py) from the last run: block/apcdp_block.v (three APCDP",
          "stages, one dual-rail critical bit and four single-rail bits, PS0-style output completion) through",
-         "OpenROAD-flow-scripts on ihp-sg13g2 with views/ and the cells' GDS; sign-off on the merged GDS with",
-         "the kit's decks.", "",
+         "OpenROAD-flow-scripts on ihp-sg13g2 with views/, the cells' GDS and the kit's tracks (block/library.mk);",
+         "sign-off on the merged GDS with the kit's decks.", "",
          "| item | value |", "|---|---|",
          f"| die / core | {w:.1f} x {h:.1f} um / {core:.0f} um2 |",
          f"| standard-cell area, utilisation | {area:.0f} um2, {util:.0f} % |",
@@ -297,6 +297,7 @@ def write_report(s, sta):
          f"| our cells on reported paths | {', '.join(s['cells_in_paths']) or 'none'} |",
          f"| DRC (run_drc.py --no_density) | {s['drc']} errors {s['drc_by_rule'] or ''} |",
          f"| LVS (run_lvs.py --run_mode=deep, fill cells included) | {s['lvs']} |",
+         f"| detailed router's violations after each iteration | {' '.join(map(str, s['route_violations']))} |",
          f"| flow time (synthesis to final GDS, {s['jobs']} cores) | {s['t_flow']:.0f} s |",
          f"| sign-off time | DRC {s['t_drc']:.0f} s, LVS {s['t_lvs']:.0f} s |", "",
          "## Cells by master", "", "| master | count |", "|---|---|"]

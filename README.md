@@ -52,7 +52,7 @@ with `openroad` and `sta` on the PATH for the block.
 | every figure the project commits to, with its last measured value | `docs/targets.md` from `gigaslice/targets.py`; `make release` refuses while one is unmet |
 | views: LEF and Liberty (committed in `views/`), characterisation | `gigaslice/lef.py`, `gigaslice/liberty.py`, `gigaslice/charlib.py`, `docs/liberty.md` |
 | where a block router reaches each pin (drawn check, OpenROAD's pin access) | `gigaslice/access.py` |
-| routing tracks of every flow, read from the kit's tech LEF (direction, pitch, offset of each routing layer) | `gigaslice/tracks.py`, `views/make_tracks.tcl` (MAKE_TRACKS in `block/`, `mult/`, `sync/`, `fixture/` configs) |
+| routing tracks of every flow, read from the kit's tech LEF (direction, pitch, offset of each routing layer) | `gigaslice/tracks.py`, `views/make_tracks.tcl` (MAKE_TRACKS: in `block/library.mk`, which the block, multiplier and fixture configs include, and in `sync/config.mk`) |
 | pin access on the tracks: a Via1 of the kit's forms on a Metal2 track of every signal pin in every orientation (two tracks for the multipliers' cells), from the LEF, the tracks file and the tech LEF; the kit's cells measured beside | `gigaslice/pincheck.py`, `reports/pin_access.md`, `python -m gigaslice pincheck` |
 | originality XOR against the kit's cells | `gigaslice/originality.py`, `scripts/originality.py` |
 | routed block (Verilog, SDC, ORFS config; runner) | `block/`, `gigaslice/block.py`, `reports/block.md` |

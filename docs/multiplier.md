@@ -394,8 +394,14 @@ flow snaps the core to).
 The flow (`mult/config.mk`, `gigaslice/mult/block.py`) is OpenROAD-flow-scripts with the
 library's committed views: it takes the floorplan as DIE_AREA/CORE_AREA, runs the tiling's Tcl
 after its global placement (`POST_GLOBAL_PLACE_TCL`: every gate set to its tile in the
-orientation of its row), legalises (cells move by less than a micron), and routes Metal2 to
-Metal5 over the cells. This is not the slice-by-slice abutment the first delivery's array
+orientation of its row and marked FIRM, which the flow's detailed placement and mirroring leave
+where it is; its placement optimisation is off, `ENABLE_DPO = 0`), and routes Metal2 to Metal5
+over the cells on the kit's tracks (`views/make_tracks.tcl`, from the tech LEF). After the flow
+every gate's place and orientation in the final DEF is compared with the tiling (to the database
+unit; `place.moved`): a gate the flow moved stops the run, and the places are kept in
+`tests/cases/mult_placement_<style>.csv`, which the test command compares with the tiling again.
+Earlier, without FIRM and with the optimisation on, the flow moved the cells: 3 of 69
+`gs_s2d_and2` kept the offset the tiling chose. This is not the slice-by-slice abutment the first delivery's array
 uses: the multiplier's gates are of ten different widths per stage, and a column of slices
 would need the in-cell router to wire some thousand nets across the rows; OpenROAD's router
 does that wiring, our cells are dont-touch (no buffer or resize). The merged GDS is signed
