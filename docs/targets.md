@@ -5,7 +5,7 @@ read from that report by code (`python -m gigaslice targets` writes this file; t
 rewrites it after a full passing run and prints the rows not yet met at its end). `make release`
 refuses while any row is unmet.
 
-9 of 25 met.
+11 of 25 met.
 
 | row | figure | target | measured by | last measured | met |
 |---|---|---|---|---|---|
@@ -31,6 +31,6 @@ refuses while any row is unmet.
 | sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
 | pins-on-track | signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), and pins of the multipliers' cells with fewer than two | 0 | python -m gigaslice pincheck -> reports/pin_access.md | 1 of 125 (0 with no on-track point, 1 of the multipliers' cells with one track); the kit's cells: 267 of 283 on a track | **no** |
 | fixture-route | routing fixture of every cell: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make fixture -> reports/fixture.md | 0 violations after 4 iterations (per iteration: 190, 70, 47, 0), DRC 0 errors, LVS match: Comparison mode: PASS (netlists match). (3 per cell) | yes |
-| mult-route-apcdp | the 8x8 APCDP multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | not measured: mult_block.md: the APCDP row has 12 columns, not 14 | **no** |
-| mult-route-lookahead | the 8x8 lookahead multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | not measured: mult_block.md: no row for lookahead | **no** |
+| mult-route-apcdp | the 8x8 APCDP multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | 0 violations after 4 iterations (per iteration: 353, 128, 145, 0), DRC 0 errors, LVS Comparison mode: PASS (netlists match).; 414 gates on the tiling | yes |
+| mult-route-lookahead | the 8x8 lookahead multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | 0 violations after 7 iterations (per iteration: 810, 309, 260, 20, 14, 14, 0), DRC 0 errors, LVS Comparison mode: PASS (netlists match).; 429 gates on the tiling | yes |
 | ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 46 min 48 s (commit 090141a, 2026-12-17), is older than the test command's last change | **no** |

@@ -2,9 +2,15 @@
 
 Written by `make mult-block` (gigaslice/mult/block.py): each style's structural Verilog from the
 design description (gigaslice/mult/), through OpenROAD-flow-scripts on ihp-sg13g2 with views/ and
-the cells' GDS (mult/config.mk), signed off on the merged GDS with the kit's decks. Kit cells are the
-flow's port buffers and ties; fill cells are left out of the counts.
+the cells' GDS (mult/config.mk), placed as the tiling chose (gigaslice/mult/place.py: every gate
+FIRM at its tile; after the flow each gate's place and orientation in the final DEF is checked
+against the tiling and kept in tests/cases/mult_placement_<style>.csv), routed with the kit's
+tracks (views/make_tracks.tcl), signed off on the merged GDS with the kit's decks (DRC with the
+extra rules; LVS deep, ports included). Kit cells are the flow's port buffers and ties; fill
+cells are left out of the counts. Router violations are the detailed router's count after each
+of its iterations, from its log.
 
-| style | top | our instances | kit instances | die um | cell area um2 | utilisation | DRC | LVS | flow s (cores) | DRC s | LVS s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| APCDP | gs_mult8x8_apcdp | 414 | 1 | 276 x 159 | 7996 | 30 % | 0 errors | Comparison mode: PASS (netlists match). | 217 (6) | 199 | 27 |
+| style | top | our instances | kit instances | die um (aspect) | cell area um2 | utilisation | gates on the tiling | router violations per iteration | DRC | LVS | flow s (cores) | DRC s | LVS s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| APCDP | gs_mult8x8_apcdp | 414 | 1 | 276 x 159 (1.74) | 7996 | 30 % | 414 of 414 | 353 128 145 0 | 0 errors | Comparison mode: PASS (netlists match). | 236 (2) | 217 | 26 |
+| lookahead | gs_mult8x8_lp | 429 | 1 | 341 x 159 (2.15) | 12276 | 36 % | 429 of 429 | 810 309 260 20 14 14 0 | 0 errors | Comparison mode: PASS (netlists match). | 602 (2) | 277 | 36 |
