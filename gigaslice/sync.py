@@ -97,16 +97,17 @@ def unannotated(text):
 
 
 def kit_cells():
-    """{master: (transistors, total FET width um)} from the kit CDL."""
+    """{master: (transistors, total FET width in integer nm)} from the kit CDL: widths on the
+    nm grid summed as integers (float sums differ by Python version at the last digit)."""
     text = (pdk_root() / block.KIT_CDL).read_text().replace("\n+", " ")
     out = {}
     for m in re.finditer(r"^\.SUBCKT (\S+).*?^\.ENDS", text, re.M | re.S | re.I):
         fets = [ln for ln in m.group(0).splitlines() if ln.startswith("M")]
-        width = 0.0
+        width = 0
         for ln in fets:
             w = re.search(r"\bw=([\d.]+)(n|u)", ln, re.I)
             mult = re.search(r"\bm=(\d+)", ln)
-            width += float(w.group(1)) * (1e-3 if w.group(2).lower() == "n" else 1) * (int(mult.group(1)) if mult else 1)
+            width += round(float(w.group(1)) * (1 if w.group(2).lower() == "n" else 1000)) * (int(mult.group(1)) if mult else 1)
         out[m.group(1)] = (len(fets), width)
     return out
 
@@ -120,7 +121,7 @@ def counts(routed_cdl_text):
         raise GigasliceError(f"routed netlist uses masters not in the kit CDL: {unknown}")
     return {"masters": dict(sorted(by_master.items())),
             "transistors": sum(n * lib[m][0] for m, n in by_master.items()),
-            "fet_width_um": round(sum(n * lib[m][1] for m, n in by_master.items()), 2),
+            "fet_width_um": sum(n * lib[m][1] for m, n in by_master.items()) / 1000,
             "flip_flops": sum(n for m, n in by_master.items() if m in FF_MASTERS)}
 
 

@@ -61,14 +61,21 @@ def transistors(cell):
     return len(devices(cell))
 
 
+def fet_width_nm(cell):
+    """Total FET width in integer nanometres, the paper's Table IV measure: sizes sit on the
+    5 nm grid, so sums in nm are exact (float sums in um differ by Python version at the
+    last digit, sum() changed in 3.12)."""
+    return sum(round(d[2] * 1000) for d in devices(cell))
+
+
 def fet_width(cell):
-    """Total FET width (um), the paper's Table IV measure."""
-    return sum(d[2] for d in devices(cell))
+    """Total FET width (um)."""
+    return fet_width_nm(cell) / 1000
 
 
 def pin_load(cell, pin):
-    """Gate width (um) a pin drives inside the cell: the load it puts on its net."""
-    return sum(d[2] for d in devices(cell) if d[4] == pin)
+    """Gate width (um) a pin drives inside the cell: the load it puts on its net (summed in nm)."""
+    return sum(round(d[2] * 1000) for d in devices(cell) if d[4] == pin) / 1000
 
 
 def stack_depth(cell):

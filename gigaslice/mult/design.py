@@ -137,12 +137,12 @@ class Design:
         in all; synchronizing gates (SLG/SLGL outputs and cells); stages and latency."""
         per = Counter(g.cell for g in self.gates)
         rows = [{"cell": c, "instances": n, "transistors": n * cells.transistors(c),
-                 "fet_width_um": round(n * cells.fet_width(c), 2)} for c, n in sorted(per.items())]
+                 "fet_width_um": n * cells.fet_width_nm(c) / 1000} for c, n in sorted(per.items())]
         sync_cells = sum(n for c, n in per.items() if c in cells.SYNC_OUTPUTS)
         sync_outputs = sum(n * cells.SYNC_OUTPUTS[c] for c, n in per.items() if c in cells.SYNC_OUTPUTS)
         return {"design": self.name, "style": self.style,
                 "transistors": sum(r["transistors"] for r in rows),
-                "fet_width_um": round(sum(r["fet_width_um"] for r in rows), 2),
+                "fet_width_um": sum(n * cells.fet_width_nm(c) for c, n in per.items()) / 1000,
                 "slg_slgl_outputs": sync_outputs, "slg_slgl_cells": sync_cells,
                 "stages": self.stages, "latency_stages": self.stages, "gates": len(self.gates),
                 "per_cell": rows, "notes": list(self.notes)}

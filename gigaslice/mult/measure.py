@@ -214,7 +214,7 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
         paper = report.PAPER.get("APCDP" if style == "APCDP" else "LP2/2-SR")
         L += [f"## {style}", "", "| | ours | paper (65 nm, schematic) |", "|---|---|---|",
               f"| transistors | {c['transistors']} | {paper['transistors']} |",
-              f"| total FET width um | {c['fet_width_um']:.2f} | {paper['fet_width_um']} |",
+              f"| total FET width um | {c['fet_width_um']:.3f} | {paper['fet_width_um']} |",
               f"| SLG/SLGL outputs | {c['slg_slgl_outputs']} | {paper['slg'] or 'NA'} |",
               f"| stages (latency in stages) | {c['stages']} | |"]
         lay = layout.get(style)

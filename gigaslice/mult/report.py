@@ -24,7 +24,7 @@ def counts_markdown():
          "|---|---|---|---|---|---|"]
     L.append("| transistors | " + " | ".join(str(c[n]["transistors"]) for n in STYLES)
              + f" | {PAPER['APCDP']['transistors']} | {PAPER['LP2/2-SR']['transistors']} |")
-    L.append("| total FET width (um) | " + " | ".join(f"{c[n]['fet_width_um']:.2f}" for n in STYLES)
+    L.append("| total FET width (um) | " + " | ".join(f"{c[n]['fet_width_um']:.3f}" for n in STYLES)
              + f" | {PAPER['APCDP']['fet_width_um']} | {PAPER['LP2/2-SR']['fet_width_um']} |")
     L.append("| SLG/SLGL outputs (cells) | " + " | ".join(
         f"{c[n]['slg_slgl_outputs']} ({c[n]['slg_slgl_cells']})" for n in STYLES) + f" | {PAPER['APCDP']['slg']} | NA |")
@@ -38,7 +38,7 @@ def counts_markdown():
     for n in STYLES:
         L += ["", f"**{n}** by cell:", "", "| cell | instances | transistors | FET width um | stack |", "|---|---|---|---|---|"]
         for r in c[n]["per_cell"]:
-            L.append(f"| {r['cell']} | {r['instances']} | {r['transistors']} | {r['fet_width_um']:.2f} | "
+            L.append(f"| {r['cell']} | {r['instances']} | {r['transistors']} | {r['fet_width_um']:.3f} | "
                      f"{cells.stack_depth(r['cell'])} |")
     L += ["", "**Stages** (the shared schedule; APCDP gates and the PCB line load of each stage):", "",
           "| stage | partial products | half adders | full adders | skew buffers | APCDP gates | PCB load um |",
@@ -121,7 +121,7 @@ def cells_markdown(checks, spreads):
          "|---|---|---|---|---|---|---|---|---|"]
     for r in checks:
         c = r["cell"]
-        L.append(f"| {c} | {' '.join(cells.pins(c))} | {cells.transistors(c)} | {cells.fet_width(c):.2f} | "
+        L.append(f"| {c} | {' '.join(cells.pins(c))} | {cells.transistors(c)} | {cells.fet_width(c):.3f} | "
                  f"{cells.stack_depth(c)} | {r['corner']} | {r['steps']} | {len(r['mismatches'])} | "
                  f"{r['worst_disturbance']:.3f} ({r['worst_at'] if r['worst_at'] != ': ' else '-'}) |")
     L += ["", "## Delay spread over the input patterns, synchronizing beside traditional", "",

@@ -199,7 +199,7 @@ schematic sizes before tuning.
 | | APCDP (ours) | PS0-style (ours) | lookahead LP2/2-SR (ours) | paper APCDP | paper LP2/2-SR |
 |---|---|---|---|---|---|
 | transistors | 3654 | 10213 | 5915 | 7375 | 9874 |
-| total FET width (um) | 2009.10 | 5003.81 | 2960.51 | 3075.45 | 4726.35 |
+| total FET width (um) | 2009.100 | 5003.810 | 2960.510 | 3075.45 | 4726.35 |
 | SLG/SLGL outputs (cells) | 71 (71) | 56 (56) | 56 (56) | 56 | NA |
 | stages (latency in stages) | 15 (15) | 15 (15) | 15 (15) | | |
 | gate instances | 414 | 1015 | 429 | | |
@@ -209,43 +209,43 @@ schematic sizes before tuning.
 
 | cell | instances | transistors | FET width um | stack |
 |---|---|---|---|---|
-| gs_cd | 1 | 8 | 4.80 | 1 |
-| gs_cd_x2 | 9 | 72 | 107.01 | 1 |
-| gs_cd_x4 | 5 | 40 | 91.95 | 1 |
-| gs_s2d | 223 | 1338 | 654.50 | 2 |
-| gs_s2d_and2 | 69 | 483 | 237.71 | 3 |
-| gs_s2d_maj3 | 36 | 360 | 181.62 | 3 |
-| gs_slg_and2 | 1 | 17 | 8.05 | 3 |
-| gs_slg_maj3 | 12 | 252 | 137.88 | 4 |
-| gs_slg_xor3 | 48 | 912 | 498.72 | 4 |
-| gs_slgl_and2 | 2 | 36 | 18.94 | 4 |
-| gs_slgl_xor2 | 8 | 136 | 67.92 | 4 |
+| gs_cd | 1 | 8 | 4.800 | 1 |
+| gs_cd_x2 | 9 | 72 | 107.010 | 1 |
+| gs_cd_x4 | 5 | 40 | 91.950 | 1 |
+| gs_s2d | 223 | 1338 | 654.505 | 2 |
+| gs_s2d_and2 | 69 | 483 | 237.705 | 3 |
+| gs_s2d_maj3 | 36 | 360 | 181.620 | 3 |
+| gs_slg_and2 | 1 | 17 | 8.050 | 3 |
+| gs_slg_maj3 | 12 | 252 | 137.880 | 4 |
+| gs_slg_xor3 | 48 | 912 | 498.720 | 4 |
+| gs_slgl_and2 | 2 | 36 | 18.940 | 4 |
+| gs_slgl_xor2 | 8 | 136 | 67.920 | 4 |
 
 **PS0** by cell:
 
 | cell | instances | transistors | FET width um | stack |
 |---|---|---|---|---|
-| gs_buf | 15 | 60 | 37.50 | 1 |
-| gs_c2 | 20 | 240 | 118.00 | 2 |
-| gs_ctree | 182 | 2912 | 1437.80 | 2 |
-| gs_dr_and2 | 72 | 1008 | 510.48 | 3 |
-| gs_dr_buf | 223 | 2453 | 1179.67 | 2 |
-| gs_dr_maj3 | 48 | 912 | 445.92 | 3 |
-| gs_nor2 | 399 | 1596 | 718.20 | 1 |
-| gs_slg_xor2 | 8 | 120 | 57.52 | 3 |
-| gs_slg_xor3 | 48 | 912 | 498.72 | 4 |
+| gs_buf | 15 | 60 | 37.500 | 1 |
+| gs_c2 | 20 | 240 | 118.000 | 2 |
+| gs_ctree | 182 | 2912 | 1437.800 | 2 |
+| gs_dr_and2 | 72 | 1008 | 510.480 | 3 |
+| gs_dr_buf | 223 | 2453 | 1179.670 | 2 |
+| gs_dr_maj3 | 48 | 912 | 445.920 | 3 |
+| gs_nor2 | 399 | 1596 | 718.200 | 1 |
+| gs_slg_xor2 | 8 | 120 | 57.520 | 3 |
+| gs_slg_xor3 | 48 | 912 | 498.720 | 4 |
 
 **lookahead** by cell:
 
 | cell | instances | transistors | FET width um | stack |
 |---|---|---|---|---|
-| gs_dr_and2 | 72 | 1008 | 510.48 | 3 |
-| gs_dr_buf | 223 | 2453 | 1179.67 | 2 |
-| gs_dr_maj3 | 48 | 912 | 445.92 | 3 |
-| gs_lpctl | 15 | 120 | 81.00 | 2 |
-| gs_mdly | 15 | 390 | 187.20 | 4 |
-| gs_slg_xor2 | 8 | 120 | 57.52 | 3 |
-| gs_slg_xor3 | 48 | 912 | 498.72 | 4 |
+| gs_dr_and2 | 72 | 1008 | 510.480 | 3 |
+| gs_dr_buf | 223 | 2453 | 1179.670 | 2 |
+| gs_dr_maj3 | 48 | 912 | 445.920 | 3 |
+| gs_lpctl | 15 | 120 | 81.000 | 2 |
+| gs_mdly | 15 | 390 | 187.200 | 4 |
+| gs_slg_xor2 | 8 | 120 | 57.520 | 3 |
+| gs_slg_xor3 | 48 | 912 | 498.720 | 4 |
 
 **Stages** (the shared schedule; APCDP gates and the PCB line load of each stage):
 
