@@ -435,30 +435,31 @@ with a wrong or missing product writes no figure. The main job runs each paper p
 (4 warm-up sets) and 100 seeded random pairs, at typ and slow; the test command runs the four
 patterns and 8 random pairs in one run per corner.
 
-## 11. Where the layouts stand (measured this phase)
+## 11. Where the layouts stand
 
-- *Lookahead-style*: tiled, routed (OpenROAD, 2 threads, 30 min), kit DRC 0 and LVS match on
-  the merged GDS (`reports/mult_block.md`), extracted (Magic R+C, 4 min), and on the bench after
-  extraction every product right at typ and slow (`tests/cases/multiplier_energy.csv`). It has no
-  reset of its handshake: after power-up the sink took 4 invalid products (what the stages held)
-  before the first data set's. Extraction slows it a third: cycle 2.85 ns at typ against 2.16 ns
-  as a schematic, 4.71 ns at slow. Its matched delays (`gs_mdly`, four domino elements) are
-  generous: every stage's margin (bundling signal after its last data output, to the previous
-  stage's precharge) is 250 to 420 ps at typ after extraction -- they could be cut to the
-  stage's evaluation at slow plus the margin section 6 proposes, which would shorten its cycle
-  and has not been done (it needs `gs_mdly` redrawn and its views rebuilt).
-- *APCDP*: tiled and routed, but not yet clean: OpenROAD's detailed router stalls at 70 to 150
-  Metal2 spacing violations, nearly all at the pins of the small converter-form cells
-  (`gs_s2d`, `gs_s2d_and2`: five pins on 2.4 to 2.9 um, the precharge pad next to an output
-  pad) and on the stages' PCB nets that reach every one of them. Tried: the placer's global
-  placement at 25 % density (272 after five iterations), the tiling on the 3.36 um track grid
-  at offset 0 (73, then stalled in the router's guide iterations), at the offset that
-  lands most pads on a track with one and two empty sites between cells (93 to 150), Metal3 as
-  the lowest routing layer (worse: 989 after two iterations). What is left to try is in the
-  cells: pin pads of the converter-form cells placed on the Metal2 track pitch, and the PCB pad
-  away from the output pads. Until then the APCDP multiplier is measured on its schematic (the
-  kit's pre-layout estimates), and so is the lookahead style in the comparison, so that both
-  are measured alike.
+Both styles are tiled, routed with the kit's tracks and signed off on the merged GDS
+(`reports/mult_block.md`, `python -m gigaslice.mult block`, 2 cores each): every gate stays
+at its tile; the APCDP multiplier's detailed router ends clean after 4 iterations (353, 128,
+145, 0 violations; flow 236 s), the lookahead style's after 7 (810 ... 14, 0; flow 602 s);
+kit DRC 0 and LVS match on both. The APCDP die is 276 x 159 um (7996 um2 of cells), the
+lookahead's 341 x 159 um (12276 um2).
+
+Before the cells' pins were put on the routing tracks (`reports/pin_access.md`), the APCDP
+multiplier did not route: OpenROAD's detailed router stalled at 70 to 170 Metal2 spacing and
+short violations, nearly all at the pins of the small converter-form cells (`gs_s2d`,
+`gs_s2d_and2`: five pins on 2.4 to 2.9 um) and on the stages' PCB nets, whatever the
+placement (the placer's own at 25 % density, the tiling at several offsets, Metal3 as the
+lowest routing layer); the platform's installed tracks had the horizontal and vertical
+pitches the other way round from the kit's tech LEF. With the tech LEF's tracks and every
+signal pin over two Via1 spots on them, it routes in minutes.
+
+The lookahead style has no reset of its handshake: after power-up the sink took 4 invalid
+products (what the stages held) before the first data set's. Its matched delays (`gs_mdly`,
+four domino elements) are generous (section 6): they could be cut to the stage's evaluation
+at slow plus the margin section 6 proposes, which has not been done.
+
+The extracted benches of both styles are in `reports/multiplier.md` and
+`tests/cases/multiplier_energy.csv` (rows with netlist `extracted`), as far as they have run.
 
 ## 12. Open points
 
