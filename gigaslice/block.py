@@ -60,7 +60,7 @@ def _cell_gds():
 
 
 def _own_cdl():
-    """Our masters' CDL, rendered from params/ (the hand-written schematics)."""
+    """Our masters' CDL, rendered from params/ (the schematics written from the circuit)."""
     from .cli import write_cdl
     return "".join(write_cdl(c, WORK / "cdl").read_text() for c in cells.NAMES)
 

@@ -1,4 +1,4 @@
-"""Schematic-level check of a cell: its hand-written CDL (sizes filled in) simulated in
+"""Schematic-level check of a cell: its CDL written from the circuit (sizes filled in) simulated in
 ngspice against its Verilog model over the stimulus of gigaslice/stimuli.py -- every valid
 input pattern, precharge, evaluate and hold -- at the kit corners. Pre-layout: the kit's
 model wrapper adds its estimated parasitics (pre_layout=1). The extracted netlists take

@@ -118,7 +118,7 @@ def write_library(cell_list, path):
             os.unlink(tmp)
 
 
-# The slice's wiring (Metal3) and its ports; schematics/gs_slice.cdl says the same by hand.
+# The slice's wiring (Metal3) and its ports; schematics/gs_slice.cdl says the same, written from the circuit.
 SLICE_WIRES = {
     "PCB": [("gs_dom_and2", "PCB"), ("gs_s2d", "PCB"), ("gs_slg_and2", "PCB"), ("gs_slgl_and2", "PCB")],
     "PP": [("gs_dom_and2", "Y"), ("gs_s2d", "A")],

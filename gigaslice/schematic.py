@@ -1,6 +1,6 @@
-"""Hand-written CDL templates (schematics/<cell>.cdl) filled with a cell's sizes.
+"""CDL templates (schematics/<cell>.cdl), written from the circuit, filled with a cell's sizes.
 
-The topology is typed by hand from the circuit; only W/L values come from the
+The topology is written from the circuit; only W/L values come from the
 parameter set, so LVS still compares the layout against the designer's intent."""
 import math
 import re

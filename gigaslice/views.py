@@ -20,7 +20,7 @@ TRACKS_NAME = "make_tracks.tcl"   # every flow of the project sources it (MAKE_T
 
 
 def write_cdl(path):
-    text = "* gigaslice: every cell's hand-written schematic with its sizes (params/)\n"
+    text = "* gigaslice: every cell's schematic, written from the circuit, with its sizes (params/)\n"
     text += "".join(schematic.render(c, params.load(c)) for c in cells.NAMES)
     path.write_text(text)
     return path

@@ -1,4 +1,4 @@
-* gigaslice: every cell's hand-written schematic with its sizes (params/)
+* gigaslice: every cell's schematic, written from the circuit, with its sizes (params/)
 * gs_slg_and2: dual-rail synchronizing AND (APCDP SLG).
 * One pull-down path per valid input pattern, each data-data-footer:
 *   XT: A_T.B_T            XF: A_T.B_F, A_F.B_F, A_F.B_T

@@ -1,4 +1,4 @@
-"""The cells the multiplier's three styles use: pins from the hand-written CDL templates,
+"""The cells the multiplier's three styles use: pins from the CDL templates written from the circuit,
 device counts and total FET width from them filled with params/<cell>.json.
 
 NEW_CELLS are the cells this design adds to the library (gigaslice.cells.NAMES), each drawn,

@@ -55,7 +55,7 @@ def table():
                     "latency_ps": float(r["latency_ps"]), "transistors": c["transistors"],
                     "fet_width_um": c["fet_width_um"], "cell_area_um2": _float(r["cell_area_um2"]),
                     "die_um2": _float(r["die_um2"]),
-                    "netlist": "extracted (Magic R+C)" if kind == "extracted" else "schematic (hand CDL, kit estimates)",
+                    "netlist": "extracted (Magic R+C)" if kind == "extracted" else "schematic (CDL written from the circuit, kit estimates)",
                     "source": "tests/cases/multiplier_energy.csv"})
     for r in _rows(sync_report.CSV):
         if r["corner"] != "typ":

@@ -1,7 +1,7 @@
 """One design description of a multiplier: gates (cell, pin -> net, stage, bit position),
 ports and the constructed critical path, built by a pipeline style (styles.py) from the
 shared schedule (schedule.py). Everything else is generated from it: the top-level CDL
-(instances of the cells, whose own schematics stay hand-written), the structural Verilog
+(instances of the cells, whose own schematics stay written from the circuit), the structural Verilog
 built from the cell models, and the counts. The SPICE bench and the layout placement read
 the same data: Design.gates carries each gate's stage, column (bit weight) and row, and
 Design.by_stage / Design.grid give them in the order a bench or a placer walks them."""

@@ -114,7 +114,7 @@ def cells_markdown(checks, spreads):
     """checks: cellcheck results; spreads: {corner: pair rows}."""
     L = ["# The multiplier's cells at schematic level", "",
          "Written by `python -m gigaslice.mult cells` (gigaslice/cellcheck.py, gigaslice/spread.py): each cell's",
-         "hand-written CDL with its parameters, as a pre-layout ngspice netlist, against its Verilog model over",
+         "CDL, written from the circuit, with its parameters, as a pre-layout ngspice netlist, against its Verilog model over",
          "every valid pattern, precharge, evaluate and hold (gigaslice/stimuli.py). Worst held disturbance: the",
          "largest excursion of an output the model holds through a step, in VDD.", "",
          "| cell | pins | transistors | FET width um | stack | corner | steps | mismatches | worst held disturbance |",

@@ -1,7 +1,7 @@
 # The multiplier's cells at schematic level
 
 Written by `python -m gigaslice.mult cells` (gigaslice/cellcheck.py, gigaslice/spread.py): each cell's
-hand-written CDL with its parameters, as a pre-layout ngspice netlist, against its Verilog model over
+CDL, written from the circuit, with its parameters, as a pre-layout ngspice netlist, against its Verilog model over
 every valid pattern, precharge, evaluate and hold (gigaslice/stimuli.py). Worst held disturbance: the
 largest excursion of an output the model holds through a step, in VDD.
 
