@@ -26,8 +26,8 @@ refuses while any row is unmet.
 | mult-fets | transistors of the 8x8 APCDP multiplier | <= 7375 (the paper's) | make mult -> docs/multiplier.md | 3654 (design description; the paper's APCDP: 7375) | yes |
 | mult-cycle | 8x8 APCDP multiplier after extraction, every condition met (typ) | cycle <= 1 ns (1 G data sets/s) | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
 | mult-cv2 | 8x8 APCDP multiplier energy per data set, random (typ) | <= 1.5x the sum of C V^2 over switched nodes | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
-| lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 60.0% (3761.3 vs 9406.7 fJ; both schematic (hand CDL, kit estimates)) | **no** |
-| lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (hand CDL, kit estimates)) | **no** |
+| lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 60.0% (3761.3 vs 9406.7 fJ; both schematic (CDL written from the circuit, kit estimates)) | **no** |
+| lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (CDL written from the circuit, kit estimates)) | **no** |
 | sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
 | pins-on-track | signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), and pins of the multipliers' cells with fewer than two | 0 | python -m gigaslice pincheck -> reports/pin_access.md | 1 of 125 (0 with no on-track point, 1 of the multipliers' cells with one track); the kit's cells: 267 of 283 on a track | **no** |
 | fixture-route | routing fixture of every cell: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make fixture -> reports/fixture.md | 0 violations after 4 iterations (per iteration: 190, 70, 47, 0), DRC 0 errors, LVS match: Comparison mode: PASS (netlists match). (3 per cell) | yes |

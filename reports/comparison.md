@@ -11,7 +11,7 @@ products all checked right.
 |---|---|---|---|---|
 | transistors | 3654 | 5915 | 6914 | 7375 / 9874 / 9010 |
 | total FET width um | 2009 | 2961 | 5327 | 3075 / 4726 / 5065 |
-| netlist | schematic (hand CDL, kit estimates) | schematic (hand CDL, kit estimates) | routed, SPEF wire capacitance |  |
+| netlist | schematic (CDL written from the circuit, kit estimates) | schematic (CDL written from the circuit, kit estimates) | routed, SPEF wire capacitance |  |
 | cell area um2 (routed) | no clean layout yet | 10527 | 11253 |  |
 | die um2 (routed) | no clean layout yet | 57611 | 33950 |  |
 | forward latency ns | 2.82 | 6.58 | 7.50 | 0.44 / 0.37 / 1.3 |
