@@ -241,3 +241,17 @@ def test_mult_route_report_that_does_not_read_is_not_a_count(tmp_path, monkeypat
         block.REPORT.write_text(text)
     with pytest.raises(targets.NotMeasured):
         targets.mult_route("APCDP")()
+
+
+def test_extracted_deck_shunts_every_node_and_the_schematic_does_not():
+    """The extracted layout's floating nodes get ngspice's 1 TOhm shunt; the schematic deck
+    runs without it (bench.EXTRACTED_SOLVER)."""
+    style = STYLES["APCDP"]()
+    d = style.build()
+    dut = measure.RUN_DIR / "APCDP" / "schematic.spice"
+    bench.schematic_netlist(d, dut)
+    cells = {c: bench.schematic_cell(c, measure.RUN_DIR / "cells") for c in measure.SOURCE_CELLS}
+    pairs = measure.SHORT.pairs("mixed")
+    decks = {x: bench.Bench(style, d, dut, cells, extracted=x).deck(pairs, "typ", 1e-9) for x in (False, True)}
+    assert ".option rshunt=1e12" in decks[True].splitlines()
+    assert not any("rshunt" in ln for ln in decks[False].splitlines())

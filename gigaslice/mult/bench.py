@@ -42,7 +42,16 @@ PRINT = "5p"         # the print step (the waveforms are written at the solver's
 # 5008.6 against 5011.6 fJ) at 5.5 times the run time: the multiplier's nodes carry wiring and
 # several gates, and its figures are averages over many edges.
 SOLVER = ""
-ENV = "env_"         # the source's and sink's cells: hand schematics under their own names
+# An extracted layout holds nodes with no DC path: the fill cells' well pieces and metal that
+# Magic's hierarchical extraction leaves apart from their neighbours'. ngspice's operating
+# point then has a singular matrix; the lookahead style got through it by the transient
+# operating point, the APCDP multiplier did not ("timestep too small" at the initial
+# point). A 1 TOhm shunt from every node to ground (ngspice's rshunt) gives each a DC path: by estimate,
+# with half of some 60 000 nodes at 1.2 V it draws about 36 nA, 0.06 fJ of a 1.3 ns cycle
+# against some 5000 fJ per data set. Both styles' extracted benches take it (measured alike);
+# the schematics have no such node and run without.
+EXTRACTED_SOLVER = ".option rshunt=1e12"
+ENV = "env_"         # the source's and sink's cells: schematics under their own names
 
 
 def pairs_for(pattern, n, seed=SEED):
@@ -65,8 +74,8 @@ class Bench:
     """One style's bench: style is the style object (styles.py), design its built Design,
     dut the netlist file holding the design's subcircuit and every cell's."""
 
-    def __init__(self, style, design, dut, cells_nets, names=None):
-        self.style, self.d, self.dut = style, design, Path(dut)
+    def __init__(self, style, design, dut, cells_nets, names=None, extracted=False):
+        self.style, self.d, self.dut, self.extracted = style, design, Path(dut), extracted
         self.cells = cells_nets       # {cell: netlist path} of the source's and sink's cells
         self.names = names or {}      # {design net: the DUT netlist's node} where they differ
         self.sources = [p for p in design.inputs if not p.startswith("PCB") and p != "R0"]
@@ -122,6 +131,7 @@ class Bench:
         L += [".save " + " ".join(f"v({p})" for p in probes[k:k + 20]) for k in range(0, len(probes), 20)]
         L += self._sink_count(len(pairs) + 2 + self.style.bench_flush)
         L += [".save v(qdut) v(srcstep) v(sinkdone) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu", SOLVER,
+              EXTRACTED_SOLVER if self.extracted else "",
               ".control", "set wr_singlescale", "set wr_vecnames", "stop when v(sinkdone) > 0.5", "run",
               "wrdata out.dat v(qdut) v(srcstep) i(VDD) " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
         return "\n".join(L) + "\n"

@@ -73,7 +73,7 @@ def run_one(job):
     style_name, kind, corner, pattern, plan = job
     style, d, dut, names = netlist(style_name, kind)
     cells = {c: bench.schematic_cell(c, RUN_DIR / "cells") for c in SOURCE_CELLS}
-    b = bench.Bench(style, d, dut, cells, names)
+    b = bench.Bench(style, d, dut, cells, names, extracted=(kind == "extracted"))
     pairs = plan.pairs(pattern)
     tstop = bench.RESET + (len(pairs) + 8) * cycle_bound(style_name)
     run_dir = RUN_DIR / style_name / f"{kind}_{corner}_{pattern.replace('*', 'x')}"
