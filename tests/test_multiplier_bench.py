@@ -255,3 +255,27 @@ def test_extracted_deck_shunts_every_node_and_the_schematic_does_not():
     decks = {x: bench.Bench(style, d, dut, cells, extracted=x).deck(pairs, "typ", 1e-9) for x in (False, True)}
     assert ".option rshunt=1e12" in decks[True].splitlines()
     assert not any("rshunt" in ln for ln in decks[False].splitlines())
+
+
+@pytest.mark.parametrize("style_name", STYLES_RUN)
+def test_reset_holds_every_pcb_line_of_the_dut(style_name):
+    """Each stage's PCB line is held during start-up by a switch on a node the DUT has: a port
+    by its name, an internal line by ngspice's name for it inside the DUT (xdut.<net>), the net
+    present in the DUT's subcircuit. (A switch on a top-level name that is no DUT port would
+    hold nothing.)"""
+    style = STYLES[style_name]()
+    d = style.build()
+    dut = measure.RUN_DIR / style_name / "schematic.spice"
+    bench.schematic_netlist(d, dut)
+    cells = {c: bench.schematic_cell(c, measure.RUN_DIR / "cells") for c in measure.SOURCE_CELLS}
+    b = bench.Bench(style, d, dut, cells)
+    deck = b.deck(measure.SHORT.pairs("mixed"), "typ", 1e-9)
+    body = dut.read_text().lower().split(f".subckt {d.name.lower()} ", 1)[1].split(".ends", 1)[0]
+    body_nets = {t.lower() for t in body.split()}
+    ports = {p.lower() for p in b.dut_ports()}
+    held = [ln.split()[1] for ln in deck.splitlines() if ln.startswith("SRST")]
+    assert len(held) == 16
+    for n in held:
+        if n.lower() in ports:
+            continue
+        assert n.startswith("xdut.") and n[5:].lower() in body_nets, n

@@ -168,7 +168,7 @@ def cmd_bench(styles, kind, corners, short, patterns=None, report_only=False):
     bad = [p for p in pats if p not in measure.PATTERNS + ("mixed",)]
     if bad:
         raise GigasliceError(f"unknown pattern '{bad[0]}' (known: {', '.join(measure.PATTERNS)}, mixed)")
-    runs = [(s, kind, c, p, measure.SHORT if short or p == "mixed" else measure.FULL[s])
+    runs = [(s, kind, c, p, measure.SHORT if short or p == "mixed" else measure.full_plan(s, kind))
             for s in styles for c in corners for p in pats]
     runs.sort(key=lambda r: -r[4].pairs(r[3]).__len__())  # the longest first
     print(f"{len(runs)} bench runs ({', '.join(styles)}; {kind}; {', '.join(corners)}) on {jobs()} workers", flush=True)

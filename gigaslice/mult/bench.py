@@ -11,7 +11,8 @@ rises one gate after the data). The pairs come from a ring of XSPICE flip-flops 
 Sink (vsrc): the style's own last handshake element on the product (APCDP: a detector on
 P15; lookahead: the stage control on R15), so the last stage sees a consumer like another stage.
 Start: every PCB line is held low while the supplies ramp (all stages precharge, as the
-golden model's power-up does), then released.
+golden model's power-up does), then released; a line inside the DUT is reached by the name
+ngspice gives it there (xdut.<node>: an element line connects to it).
 Energy: the DUT supply's charge, integrated by the simulator (a current mirror into a
 capacitor), between PCB0 rises of the measured window."""
 import json
@@ -121,13 +122,22 @@ class Bench:
         L += pipeline.source_lines(rows, vdd)
         L += self._source_gates(ports)
         L += self._sink(ports)
-        L += [f"SRST{s} PCB{s} 0 rst 0 swrst" for s in range(LAST + 1)]
-        L += [f"C_{o} {o} 0 {sim.LOAD}" for o in self.d.outputs if not o.startswith("PCB") and o != f"R{LAST}"]
         nets = self.dut_ports()
-        L.append(f"Xdut {' '.join({'VDD': 'vdd', 'VSS': '0'}.get(n.upper(), n) for n in nets)} {self.d.name}")
         ports = {n.lower() for n in nets}
-        nodes = [self.names.get(p, p) for p in dict.fromkeys(self.probes())]
-        probes = [n if n.lower() in ports else f"xdut.{n}" for n in nodes]
+
+        def node(net):
+            """A design net as the deck reaches it: a DUT port by its name, an internal net as
+            ngspice names it inside the DUT (xdut.<node>), which an element line connects to."""
+            n = self.names.get(net, net)
+            if n.lower() in ports:
+                return n
+            if self.names and net not in self.names:   # an extracted DUT names its nets otherwise
+                raise GigasliceError(f"{self.d.name}: net {net} not in the extracted netlist's net map")
+            return f"xdut.{n}"
+        L += [f"SRST{s} {node(f'PCB{s}')} 0 rst 0 swrst" for s in range(LAST + 1)]
+        L += [f"C_{o} {o} 0 {sim.LOAD}" for o in self.d.outputs if not o.startswith("PCB") and o != f"R{LAST}"]
+        L.append(f"Xdut {' '.join({'VDD': 'vdd', 'VSS': '0'}.get(n.upper(), n) for n in nets)} {self.d.name}")
+        probes = [node(p) for p in dict.fromkeys(self.probes())]
         L += [".save " + " ".join(f"v({p})" for p in probes[k:k + 20]) for k in range(0, len(probes), 20)]
         L += self._sink_count(len(pairs) + 2 + self.style.bench_flush)
         L += [".save v(qdut) v(srcstep) v(sinkdone) i(VDD)", f".tran {PRINT} {tstop:.4e} 0 {sim.TMAX}", ".option klu", SOLVER,

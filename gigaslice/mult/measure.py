@@ -40,6 +40,14 @@ class Plan:
 # the lookahead style's extracted bench is about twice as slow a data set (its cycle is twice
 # APCDP's and it drains its start-up state first), so 24 random pairs there.
 FULL = {"APCDP": Plan(repeats=10, random_pairs=100), "lookahead": Plan(repeats=10, random_pairs=24)}
+# After extraction both styles take 24 random pairs: the extracted APCDP multiplier runs about
+# 33 s of one core per simulated ns at typ (its 00*00 run: 1196 s) at a cycle of some 3 ns, so
+# 100 pairs would be close to 3 hours a corner; the schematic keeps its 100.
+FULL_EXTRACTED = {"APCDP": Plan(repeats=10, random_pairs=24), "lookahead": Plan(repeats=10, random_pairs=24)}
+
+
+def full_plan(style, kind):
+    return (FULL_EXTRACTED if kind == "extracted" else FULL)[style]
 # The test command's: the four patterns and 8 random pairs in one run, at typ and slow for
 # APCDP; 4 random pairs and typ alone for the lookahead style, whose extracted bench at slow
 # takes close to an hour (the main job runs its slow corner on the 8 pairs)
