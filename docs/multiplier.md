@@ -420,7 +420,11 @@ between a source and a sink that play the golden model's protocol, on their own 
 - *sink*: the style's own last handshake element on the product, so stage 15 sees a consumer
   like another stage (APCDP: a detector on `P15`; lookahead: the stage control on `R15`);
 - *start*: every `PCB` line held low while the supplies ramp, then released (the golden
-  model's power-up: every stage precharged).
+  model's power-up: every stage precharged). The lines inside the DUT are reached by ngspice's
+  names for them there (`xdut.<node>`, the extracted netlist's node from the net map); until
+  this was found, the switches of PCB1 to PCB14 sat on top-level nodes no DUT port reached, so
+  only PCB0 and PCB15 were held: the schematic runs started clean all the same, the extracted
+  APCDP multiplier's first two products of 00*00 came out wrong.
 
 Measured from the waveforms: each product at the moment the sink takes it (20 ps before it
 precharges stage 15), in order, against A times B of the pairs the source held as stage 1 took
@@ -431,9 +435,13 @@ stage t_eval, t_cd, t_prech, the PS0 relation `3 t_eval + 2 t_cd + t_prech`, and
 margin: how long after the last of the stage's other outputs turned valid the previous stage
 starts to precharge (APCDP: the converters' true rails and the dual-rail sums beside the
 detected critical bit; lookahead: every gate output against its stage's bundling signal). A run
-with a wrong or missing product writes no figure. The main job runs each paper pattern 14 times
-(4 warm-up sets) and 100 seeded random pairs, at typ and slow; the test command runs the four
-patterns and 8 random pairs in one run per corner.
+with a wrong or missing product writes no figure. The main job runs each paper pattern 10 times
+(4 warm-up sets) and seeded random pairs, at typ and slow: 100 through the APCDP schematic, 24
+through the lookahead schematic and through both extracted layouts (an extracted APCDP run
+takes about 33 s of one core per simulated ns at typ); the test command runs the four patterns
+and 8 random pairs in one run per corner. An extracted netlist's deck shunts every node to
+ground with 1 TOhm (`bench.EXTRACTED_SOLVER`): without it the operating point of both extracted
+layouts failed on nodes with no DC path (fill cells' well pieces).
 
 ## 11. Where the layouts stand
 
