@@ -243,12 +243,19 @@ def lookahead_saving(pattern):
     return measure
 
 
+SAME_THROUGHPUT = 0.05   # Sync's clock within 5 % of APCDP's cycle: the row's "equal throughput"
+
+
 def below_sync():
     e, kind = _compared("random")
     if not kind.startswith("extracted"):
         raise NotMeasured(f"APCDP measured on its schematic only ({e['APCDP']:.1f} fJ against Sync's "
                           f"{e['Sync']:.1f} fJ on its routed netlist): a fair comparison waits for APCDP's layout")
     rows = {r["design"]: r for r in _rows(COMPARISON_CSV, "the comparison") if r["pattern"] == "random"}
+    cyc, clk = float(rows["APCDP"]["cycle_ps"]), float(rows["Sync"]["cycle_ps"])
+    if abs(clk - cyc) > SAME_THROUGHPUT * cyc:
+        raise NotMeasured(f"not at equal throughput: Sync's clock {clk:.0f} ps against APCDP's cycle {cyc:.0f} ps "
+                          f"({kind}); Sync runs again at APCDP's cycle (make sync, SYNC_PERIOD)")
     return e["APCDP"] / e["Sync"], (f"{e['APCDP']:.1f} vs {e['Sync']:.1f} fJ (APCDP {kind}, cycle "
                                    f"{float(rows['APCDP']['cycle_ps']):.0f} ps; Sync routed, clock "
                                    f"{float(rows['Sync']['cycle_ps']):.0f} ps)")

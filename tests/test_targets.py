@@ -21,3 +21,20 @@ def test_release_refused_while_a_row_is_unmet(monkeypatch):
     with pytest.raises(GigasliceError, match="release refused: 1 target"):
         release.release()
 
+
+
+@pytest.mark.parametrize("clock_ps,measured", [(1050.0, True), (950.0, True), (1051.0, False), (949.0, False)])
+def test_sync_row_only_at_equal_throughput(tmp_path, monkeypatch, clock_ps, measured):
+    """APCDP below Sync is judged only with Sync's clock within 5 % of APCDP's cycle, on either
+    side; just past it the row is not measured."""
+    from gigaslice import targets
+    path = tmp_path / "comparison_energy.csv"
+    path.write_text("design,pattern,energy_fJ,cycle_ps,netlist\n"
+                    "APCDP,random,5000,1000,extracted (Magic R+C)\n"
+                    f"Sync,random,9000,{clock_ps},routed\n")
+    monkeypatch.setattr(targets, "COMPARISON_CSV", path)
+    if measured:
+        assert targets.below_sync()[0] == pytest.approx(5000 / 9000)
+    else:
+        with pytest.raises(targets.NotMeasured, match="equal throughput"):
+            targets.below_sync()
