@@ -199,7 +199,7 @@ def mult_transistors():
 
 def _rows(path, what):
     if not path.is_file():
-        raise NotMeasured(f"{path.relative_to(ROOT)} missing: {what} not built yet")
+        raise NotMeasured(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} missing: {what} not built yet")
     with open(path) as f:
         return list(csv.DictReader(f))
 
@@ -210,6 +210,20 @@ def _apcdp_extracted(corner="typ"):
     if not rows:
         raise NotMeasured(f"{MULT_CSV.relative_to(ROOT)} has no extracted APCDP row at {corner}")
     return rows
+
+
+def mult_extracted_runs(corner):
+    """Runs missing of the extracted benches at a corner: both styles, every paper pattern and
+    random (tests/cases/multiplier_energy.csv holds only runs that passed)."""
+    def measure():
+        from .mult.measure import PATTERNS
+        have = {(r["style"], r["pattern"]) for r in _rows(MULT_CSV, "the multiplier bench")
+                if (r["netlist"], r["corner"]) == ("extracted", corner)}
+        want = [(s, p) for s in ("APCDP", "lookahead") for p in PATTERNS]
+        missing = [f"{s} {p}" for s, p in want if (s, p) not in have]
+        return len(missing), (f"{len(want) - len(missing)} of {len(want)} runs passed"
+                              + (f"; not run or not passed: {', '.join(missing)}" if missing else ""))
+    return measure
 
 
 def mult_cycle():
@@ -356,6 +370,9 @@ TARGETS = [
            "make mult -> docs/multiplier.md", mult_transistors, lambda v: v <= 7375),
     Target("mult-cycle", "8x8 APCDP multiplier after extraction, every condition met (typ)", "cycle <= 1 ns (1 G data sets/s)",
            "extracted multiplier bench -> tests/cases/multiplier_energy.csv", mult_cycle, lambda v: v <= 1000),
+    *[Target(f"mult-extracted-{c}", f"both multipliers' extracted benches at {c}: every paper pattern and random",
+             "every run passed (every product right)", "make mult -> tests/cases/multiplier_energy.csv",
+             mult_extracted_runs(c), lambda v: v == 0) for c in ("typ", "slow")],
     Target("mult-cv2", "8x8 APCDP multiplier energy per data set, random (typ)", "<= 1.5x the sum of C V^2 over switched nodes",
            "extracted multiplier bench -> tests/cases/multiplier_energy.csv", mult_energy_floor, lambda v: v <= 1.5),
     Target("lp-ff00", "energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ)", ">= 60.2 % saved (the paper's)",

@@ -38,3 +38,25 @@ def test_sync_row_only_at_equal_throughput(tmp_path, monkeypatch, clock_ps, meas
     else:
         with pytest.raises(targets.NotMeasured, match="equal throughput"):
             targets.below_sync()
+
+
+@pytest.mark.parametrize("drop", [None, ("APCDP", "random"), ("lookahead", "00*00")])
+def test_mult_extracted_runs_name_the_missing_one_alone(tmp_path, monkeypatch, drop):
+    """Every extracted run at typ present: met; one left out: that run alone is named; a run at
+    the other corner or on the schematic does not stand in for it; no file: not measured."""
+    from gigaslice import targets
+    from gigaslice.mult.measure import PATTERNS
+    path = tmp_path / "multiplier_energy.csv"
+    rows = [f"{s},extracted,typ,{p}" for s in ("APCDP", "lookahead") for p in PATTERNS if (s, p) != drop]
+    if drop:
+        rows += [f"{drop[0]},extracted,slow,{drop[1]}", f"{drop[0]},schematic,typ,{drop[1]}"]
+    path.write_text("style,netlist,corner,pattern\n" + "\n".join(rows) + "\n")
+    monkeypatch.setattr(targets, "MULT_CSV", path)
+    n, text = targets.mult_extracted_runs("typ")()
+    assert n == (1 if drop else 0), text
+    if drop:
+        assert text.endswith(f"not run or not passed: {drop[0]} {drop[1]}"), text
+    assert targets.mult_extracted_runs("slow")()[0] == (9 if drop else 10)
+    path.unlink()
+    with pytest.raises(targets.NotMeasured):
+        targets.mult_extracted_runs("typ")()

@@ -5,7 +5,7 @@ read from that report by code (`python -m gigaslice targets` writes this file; t
 rewrites it after a full passing run and prints the rows not yet met at its end). `make release`
 refuses while any row is unmet.
 
-11 of 25 met.
+11 of 27 met.
 
 | row | figure | target | measured by | last measured | met |
 |---|---|---|---|---|---|
@@ -25,6 +25,8 @@ refuses while any row is unmet.
 | liberty-resim | Liberty tables against a gate-driven re-simulation between table points (typ, slow) | every value within 10 % | make resim -> tests/cases/liberty_resim.csv | worst +20.7% (gs_lpctl PCB->Y fall_transition, typ, 2 fF); over 10%: 0 delays, 24 transitions of 2100 values | **no** |
 | mult-fets | transistors of the 8x8 APCDP multiplier | <= 7375 (the paper's) | make mult -> docs/multiplier.md | 3654 (design description; the paper's APCDP: 7375) | yes |
 | mult-cycle | 8x8 APCDP multiplier after extraction, every condition met (typ) | cycle <= 1 ns (1 G data sets/s) | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
+| mult-extracted-typ | both multipliers' extracted benches at typ: every paper pattern and random | every run passed (every product right) | make mult -> tests/cases/multiplier_energy.csv | 0 of 10 runs passed; not run or not passed: APCDP 00*00, APCDP ff*00, APCDP ff*0f, APCDP ff*ff, APCDP random, lookahead 00*00, lookahead ff*00, lookahead ff*0f, lookahead ff*ff, lookahead random | **no** |
+| mult-extracted-slow | both multipliers' extracted benches at slow: every paper pattern and random | every run passed (every product right) | make mult -> tests/cases/multiplier_energy.csv | 0 of 10 runs passed; not run or not passed: APCDP 00*00, APCDP ff*00, APCDP ff*0f, APCDP ff*ff, APCDP random, lookahead 00*00, lookahead ff*00, lookahead ff*0f, lookahead ff*ff, lookahead random | **no** |
 | mult-cv2 | 8x8 APCDP multiplier energy per data set, random (typ) | <= 1.5x the sum of C V^2 over switched nodes | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
 | lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 60.0% (3761.3 vs 9406.7 fJ; both schematic (CDL written from the circuit, kit estimates)) | **no** |
 | lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (CDL written from the circuit, kit estimates)) | **no** |
