@@ -2,9 +2,10 @@
 built from the design description, between the source and sink of the protocol at typ: the
 four paper patterns and eight random pairs, every product right against A times B, every
 stage's margin held. The layouts' flow, extraction and the extracted benches are the main
-job's (`make mult`, about two hours); the figures they committed
-(tests/cases/multiplier_energy.csv, tests/cases/comparison_energy.csv) are checked here for
-coming from runs that passed, and the comparison table for being theirs."""
+job's (`make mult`: each style's flow and sign-off takes minutes, an extracted bench run up to
+about an hour of one core at typ); the figures they committed (tests/cases/multiplier_energy.csv,
+tests/cases/comparison_energy.csv, tests/cases/mult_placement_<style>.csv) are checked here for
+coming from runs that passed, and the comparison table and the placement for being theirs."""
 import csv
 import json
 
