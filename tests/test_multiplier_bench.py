@@ -280,3 +280,36 @@ def test_reset_holds_every_pcb_line_of_the_dut(style_name):
         if n.lower() in ports:
             continue
         assert n.startswith("xdut.") and n[5:].lower() in body_nets, n
+
+
+def _measured(style, pattern, wrong=0, energy=5000.0, margin=200.0):
+    m = {"style": style, "netlist": "extracted", "corner": "typ", "pattern": pattern, "pairs": 24, "products": 26,
+         "wrong": wrong, "flushed": 0, "errors": [f"product 9: gave 1438, expected 2438"] * wrong,
+         "cycle_ps": 3000.0, "throughput_M_per_s": 333.3, "latency_ps": 9000.0, "margin_ps": margin,
+         "sim_s": 100, "sim_ns": 90.0, "sim_peak_MB": 500,
+         "stages": [{"stage": 1, "t_eval_ps": 1, "t_cd_ps": 1, "t_prech_ps": 1, "ps0_ps": 5, "margin_ps": margin}]}
+    if not wrong:
+        m["energy_fJ"] = energy
+    return m
+
+
+@pytest.mark.parametrize("bad", ["APCDP", "lookahead"])
+def test_a_failed_run_leaves_no_figure_and_is_listed(tmp_path, bad):
+    """Of two runs, the one with a wrong product is split off alone (either style): it writes no
+    row, takes away the earlier row of its own key, and the report lists it with its negative
+    margin; the run that passed keeps its figure."""
+    runs = [_measured("APCDP", "random", wrong=1 if bad == "APCDP" else 0, margin=-361.5 if bad == "APCDP" else 200.0),
+            _measured("lookahead", "random", wrong=1 if bad == "lookahead" else 0,
+                      margin=-12.0 if bad == "lookahead" else 200.0)]
+    ok, failed = measure.split(runs)
+    assert [m["style"] for m in failed] == [bad] and [m["style"] for m in ok] != [bad]
+    old = tmp_path / "old.csv"
+    measure.write_csv([{**_measured(bad, "random"), "energy_fJ": 1.0}, _measured(bad, "00*00")], old)
+    rows = measure.merged(ok, old, failed=failed)
+    assert {(r["style"], r["pattern"]) for r in rows} == {(bad, "00*00"), (ok[0]["style"], "random")}
+    text = measure.write_report(rows, {}, 60.0, 2, tmp_path / "r.md", failed=failed).read_text()
+    section = text.split("## Runs that did not pass", 1)[1].split("##", 1)[0]
+    assert f"| {bad} | extracted | typ | random |" in section and ("1: -361.5" if bad == "APCDP" else "1: -12.0") in section
+    assert ok[0]["style"] not in section
+    with pytest.raises(Exception, match=f"1 bench run.*{bad} extracted typ random: 1 of 26 products wrong"):
+        raise measure.failure_error(failed)

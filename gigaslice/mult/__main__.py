@@ -155,6 +155,9 @@ def _check_one(style, corners, cores):
         plan, check_corners = measure.CHECK[style]
         runs = [(style, "extracted", c, "mixed", plan) for c in check_corners if c in corners]
         res["bench"], _ = measure.run_all(runs, min(cores, len(runs)))
+        failed = measure.split(res["bench"])[1]
+        if failed:
+            raise measure.failure_error(failed)
     except GigasliceError as e:
         res["error"] = str(e)
     res["seconds"] = round(time.time() - t0)
@@ -176,7 +179,10 @@ def cmd_bench(styles, kind, corners, short, patterns=None, report_only=False):
         rows, wall = measure.last_runs(runs), 0.0
     else:
         rows, wall = measure.run_all(runs, jobs())
+    rows, failed = measure.split(rows)
     if short:
+        if failed:
+            raise measure.failure_error(failed)
         return 0
     from . import block
     # each style's signed-off layout, whatever netlist the bench ran on
@@ -187,10 +193,12 @@ def cmd_bench(styles, kind, corners, short, patterns=None, report_only=False):
         if lay:
             r.update(cell_area_um2=round(lay["cell_area_um2"]), die_um2=round(lay["die"][0] * lay["die"][1]),
                      drc_errors=lay["drc"], lvs="match" if lay["lvs_match"] else lay["lvs"])
-    rows = measure.merged(rows)
+    rows = measure.merged(rows, failed=failed)
     measure.write_csv(rows)
     measure.energy_png(rows)
-    print(f"wrote {measure.write_report(rows, layout, wall, jobs())}, {measure.CSV}, {measure.PNG}")
+    print(f"wrote {measure.write_report(rows, layout, wall, jobs(), failed=failed)}, {measure.CSV}, {measure.PNG}")
+    if failed:   # what passed is written; the command still fails
+        raise measure.failure_error(failed)
     return 0
 
 

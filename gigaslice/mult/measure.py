@@ -96,28 +96,39 @@ def run_one(job):
 
 
 def last_runs(jobs_list):
-    """The kept results of the runs named (each run's measured.json), checked as run_all checks
-    them; a run that never finished is an error."""
+    """The kept results of the runs named (each run's measured.json), passed or not (split()
+    tells them apart); a run that never finished is an error."""
     out = []
     for style, kind, corner, pattern, _ in jobs_list:
         path = RUN_DIR / style / f"{kind}_{corner}_{pattern.replace('*', 'x')}" / "measured.json"
         if not path.is_file():
             raise GigasliceError(f"{path} missing: that run has not finished")
         out.append(json.loads(path.read_text()))
-    return _passed(out)
-
-
-def _passed(out):
-    bad = [m for m in out if m["errors"] or "energy_fJ" not in m]
-    if bad:
-        m = bad[0]
-        why = m["errors"][0] if m["errors"] else f"only {m['products']} products: too few to measure"
-        raise GigasliceError(f"{m['style']} {m['netlist']} {m['corner']} {m['pattern']}: {why}")
     return out
 
 
+def why_failed(m):
+    """None for a run that passed (every product right, enough cycles to average), else why not."""
+    if m["errors"]:
+        return f"{m['wrong']} of {m['products']} products wrong ({m['errors'][0]}{', ...' if len(m['errors']) > 1 else ''})"
+    if "energy_fJ" not in m:
+        return f"only {m['products']} products: too few to measure"
+    return None
+
+
+def split(rows):
+    """(runs that passed, runs that did not): only the first become figures."""
+    return [m for m in rows if not why_failed(m)], [m for m in rows if why_failed(m)]
+
+
+def failure_error(failed):
+    m = failed[0]
+    return GigasliceError(f"{len(failed)} bench run(s) did not pass, first {m['style']} {m['netlist']} {m['corner']} "
+                          f"{m['pattern']}: {why_failed(m)}")
+
+
 def run_all(jobs_list, workers, log=print):
-    """Runs the jobs side by side; every run must have checked all its products right."""
+    """Runs the jobs side by side; each run's result, passed or not (split() tells them apart)."""
     t0, out = time.time(), []
     with ProcessPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(run_one, j) for j in jobs_list]
@@ -127,7 +138,7 @@ def run_all(jobs_list, workers, log=print):
                 f"{m['products']} products, {m['wrong']} wrong, cycle {m.get('cycle_ps')} ps, "
                 f"{m.get('energy_fJ')} fJ per data set ({m['sim_s']} s)")
             out.append(m)
-    return _passed(out), time.time() - t0
+    return out, time.time() - t0
 
 
 def workers():
@@ -143,11 +154,12 @@ COLUMNS = ["style", "netlist", "corner", "pattern", "pairs", "products", "wrong"
            "drc_errors", "lvs", "sim_s", "sim_ns", "sim_peak_MB"]
 
 
-def merged(rows, path=CSV):
-    """The committed rows this run did not measure again, then this run's rows."""
+def merged(rows, path=CSV, failed=()):
+    """The committed rows this run did not measure again, then this run's rows (a run measured
+    again that did not pass leaves no row: its earlier figure is not today's circuit's)."""
     import csv
     key = ("style", "netlist", "corner", "pattern")
-    run = {tuple(r[k] for k in key) for r in rows}
+    run = {tuple(r[k] for k in key) for r in [*rows, *failed]}
     old = [r for r in csv.DictReader(path.open())] if path.is_file() else []
     keep = [{k: _number(v) for k, v in r.items()} for r in old if tuple(r[k] for k in key) not in run]
     return keep + rows
@@ -208,15 +220,18 @@ def _summary(style_rows):
     return {r["pattern"]: r for r in style_rows}
 
 
-def write_report(rows, layout, wall_s, workers_used, path=REPORT):
-    """reports/multiplier.md from the runs (every one passed) and the routed layout's summary."""
+def write_report(rows, layout, wall_s, workers_used, path=REPORT, failed=()):
+    """reports/multiplier.md from the runs that passed, those that did not, and the routed
+    layouts' summary."""
     from . import report
     designs = {r["style"] for r in rows}
     L = ["# The 8x8 multiplier, measured", "",
-         "Written by `python -m gigaslice.mult bench` (gigaslice/mult/measure.py) from runs that all passed:",
-         "every product right against A times B, enough cycles to average. The netlist is the one named",
+         "Written by `python -m gigaslice.mult bench` (gigaslice/mult/measure.py). A figure comes only from a",
+         "run that passed: every product right against A times B, enough cycles to average; the runs that",
+         "did not are listed after the figures, with what went wrong. The netlist is the one named",
          "in each row (extracted: Magic R+C of the routed layout, reports/mult_block.md). Source and sink are",
-         "the style's own cells (hand schematics) on a separate supply; energy is the DUT supply's alone.", ""]
+         "the style's own cells (schematics written from the circuit) on a separate supply; energy is the",
+         "DUT supply's alone.", ""]
     for style in sorted(designs):
         c = STYLES[style]().build().counts()
         paper = report.PAPER.get("APCDP" if style == "APCDP" else "LP2/2-SR")
@@ -253,12 +268,24 @@ def write_report(rows, layout, wall_s, workers_used, path=REPORT):
             L += ["", f"Measured cycle {ref['cycle_ps']:.0f} ps against the largest per-stage PS0 relation "
                   f"{max(s.get('ps0_ps') or 0 for s in ref['stages']):.0f} ps."]
         L.append("")
-    sims = [r["sim_s"] for r in rows]
+    if failed:
+        L += ["## Runs that did not pass (no figure)", "",
+              "| style | netlist | corner | pattern | products | wrong | first wrong | worst margin ps | "
+              "stages with a negative margin (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+        for m in failed:
+            neg = ", ".join(f"{st['stage']}: {st['margin_ps']}" for st in m.get("stages", [])
+                            if st.get("margin_ps") is not None and st["margin_ps"] < 0)
+            L.append(f"| {m['style']} | {m['netlist']} | {m['corner']} | {m['pattern']} | {m['products']} | "
+                     f"{m['wrong']} | {m['errors'][0] if m['errors'] else why_failed(m)} | {m.get('margin_ps')} | "
+                     f"{neg or 'none'} |")
+        L.append("")
+    sims = [r["sim_s"] for r in [*rows, *failed]]
     L += ["## The bench", "",
           (f"The last run: {wall_s / 60:.1f} min wall on {workers_used} workers; " if wall_s else
            "Written from the runs' kept results (`bench --report-only`); ") + f"one run {min(sims)}..{max(sims)} s "
           f"of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run "
-          f"stops once the sink has taken every product), largest ngspice {max(r.get('sim_peak_MB') or 0 for r in rows)} MB "
+          f"stops once the sink has taken every product), largest ngspice "
+          f"{max(r.get('sim_peak_MB') or 0 for r in [*rows, *failed])} MB "
           "resident.", "",
           "Energy by pattern: build/png/multiplier_energy.png.", ""]
     path.write_text("\n".join(L))
