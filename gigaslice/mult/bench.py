@@ -49,8 +49,10 @@ SOLVER = ""
 # operating point, the APCDP multiplier did not ("timestep too small" at the initial
 # point). A 1 TOhm shunt from every node to ground (ngspice's rshunt) gives each a DC path: by estimate,
 # with half of some 60 000 nodes at 1.2 V it draws about 36 nA, 0.06 fJ of a 1.3 ns cycle
-# against some 5000 fJ per data set. Both styles' extracted benches take it (measured alike);
-# the schematics have no such node and run without.
+# against some 5000 fJ per data set. Measured on the lookahead style's extracted 00*00 run at typ
+# (it started without the shunt): 16001.96 fJ per data set without it (and before the start-up
+# hold of every PCB line), 16001.45 fJ with both, cycle 3288.6 ps either way. Both styles'
+# extracted benches take it (measured alike); the schematics have no such node and run without.
 EXTRACTED_SOLVER = ".option rshunt=1e12"
 ENV = "env_"         # the source's and sink's cells: schematics under their own names
 
