@@ -466,8 +466,19 @@ products (what the stages held) before the first data set's. Its matched delays 
 four domino elements) are generous (section 6): they could be cut to the stage's evaluation
 at slow plus the margin section 6 proposes, which has not been done.
 
-The extracted benches of both styles are in `reports/multiplier.md` and
-`tests/cases/multiplier_energy.csv` (rows with netlist `extracted`), as far as they have run.
+After extraction (Magic R+C, both styles; `python -m gigaslice.mult bench --corners typ`, 3
+workers a style; `reports/multiplier.md`, rows with netlist `extracted` in
+`tests/cases/multiplier_energy.csv`): the APCDP multiplier multiplies the four paper patterns
+right at typ, but at a cycle of 3.0 to 3.8 ns (1.3 ns as a schematic) and 5470 to 15980 fJ per
+data set (3068 to 7641 as a schematic); on random pairs it gets 4 of 26 products wrong (the
+first: 7a*4c gave 1438 for 2438), with the robustness margin negative in stages 1 to 7 (-361
+ps at stage 1, -1 to -252 ps in the others), positive in 8 to 15: after routing, some of those
+stages' non-critical outputs turn valid after the detected critical bit has already sent the
+previous stage into precharge. The constructed critical path no longer holds in the array's
+carry-save stages; the constant patterns do not show it (their converters' true rails never
+rise). What would restore it is for the tuner and the layout: a longer PCB return (buffer chain)
+in those stages, the critical bit's gates placed where their wires are the longest of the
+stage's, or its gates sized to be the stage's slowest. The slow corner was not run.
 
 ## 12. Open points
 
