@@ -227,7 +227,13 @@ def mult_extracted_runs(corner):
 
 
 def mult_cycle():
+    from .mult.measure import PATTERNS
     rows = _apcdp_extracted()
+    missing = [p for p in PATTERNS if p not in {r["pattern"] for r in rows}]
+    if missing:   # a cycle "with every condition met" needs every pattern's run to have passed
+        raise NotMeasured(f"the extracted APCDP run at typ of {', '.join(missing)} did not pass or did not run "
+                          f"(reports/multiplier.md); the runs that passed: "
+                          + ", ".join(f"{r['pattern']} {float(r['cycle_ps']):.0f} ps" for r in rows))
     cyc = max(float(r["cycle_ps"]) for r in rows)
     worst = max(rows, key=lambda r: float(r["cycle_ps"]))
     return cyc, (f"slowest cycle at typ {cyc:.0f} ps ({worst['pattern']}; {1e3 / cyc:.2f} G data sets/s), "
@@ -235,7 +241,9 @@ def mult_cycle():
 
 
 def mult_energy_floor():
-    r = next(r for r in _apcdp_extracted() if r["pattern"] == "random")
+    r = next((r for r in _apcdp_extracted() if r["pattern"] == "random"), None)
+    if r is None:
+        raise NotMeasured("no extracted APCDP random run at typ passed (reports/multiplier.md)")
     if not r.get("cv2_floor_fJ"):
         raise NotMeasured("the C V^2 floor needs every switched node's capacitance, its devices' included; the "
                           "extraction gives the wiring's alone: not built (energy measured: "
@@ -264,7 +272,8 @@ def below_sync():
     e, kind = _compared("random")
     if not kind.startswith("extracted"):
         raise NotMeasured(f"APCDP measured on its schematic only ({e['APCDP']:.1f} fJ against Sync's "
-                          f"{e['Sync']:.1f} fJ on its routed netlist): a fair comparison waits for APCDP's layout")
+                          f"{e['Sync']:.1f} fJ on its routed netlist): the comparison is on the extracted layouts once "
+                          "both styles pass every pattern at typ after extraction")
     rows = {r["design"]: r for r in _rows(COMPARISON_CSV, "the comparison") if r["pattern"] == "random"}
     cyc, clk = float(rows["APCDP"]["cycle_ps"]), float(rows["Sync"]["cycle_ps"])
     if abs(clk - cyc) > SAME_THROUGHPUT * cyc:

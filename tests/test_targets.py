@@ -1,5 +1,7 @@
 """The one list of unmet figures: docs/targets.md lists every target with the value its report
 gives now, and a release is refused while any row is unmet."""
+import re
+
 import pytest
 
 from gigaslice import targets
@@ -60,3 +62,24 @@ def test_mult_extracted_runs_name_the_missing_one_alone(tmp_path, monkeypatch, d
     path.unlink()
     with pytest.raises(targets.NotMeasured):
         targets.mult_extracted_runs("typ")()
+
+
+@pytest.mark.parametrize("drop", [None, "random", "00*00"])
+def test_mult_cycle_needs_every_extracted_pattern(tmp_path, monkeypatch, drop):
+    """The extracted APCDP cycle "with every condition met" is read only when every pattern's
+    run passed; with one missing (random, or a constant pattern) the row is not measured, and
+    the C V^2 row without a random run is not measured either."""
+    from gigaslice import targets
+    from gigaslice.mult.measure import PATTERNS
+    path = tmp_path / "multiplier_energy.csv"
+    rows = [f"APCDP,extracted,typ,{p},{3000 + k},200,5000" for k, p in enumerate(PATTERNS) if p != drop]
+    path.write_text("style,netlist,corner,pattern,cycle_ps,margin_ps,energy_fJ\n" + "\n".join(rows) + "\n")
+    monkeypatch.setattr(targets, "MULT_CSV", path)
+    if drop is None:
+        assert targets.mult_cycle()[0] == 3004
+    else:
+        with pytest.raises(targets.NotMeasured, match=f"of {re.escape(drop)} did not pass"):
+            targets.mult_cycle()
+    if drop == "random":
+        with pytest.raises(targets.NotMeasured, match="no extracted APCDP random run"):
+            targets.mult_energy_floor()

@@ -24,13 +24,13 @@ refuses while any row is unmet.
 | supply | every pipeline condition holds over the supply at typ process, 25 C | from 0.90 V to 1.32 V | make robust -> reports/robustness.json | every condition holds from 0.80 V to 1.32 V | yes |
 | liberty-resim | Liberty tables against a gate-driven re-simulation between table points (typ, slow) | every value within 10 % | make resim -> tests/cases/liberty_resim.csv | worst +20.7% (gs_lpctl PCB->Y fall_transition, typ, 2 fF); over 10%: 0 delays, 24 transitions of 2100 values | **no** |
 | mult-fets | transistors of the 8x8 APCDP multiplier | <= 7375 (the paper's) | make mult -> docs/multiplier.md | 3654 (design description; the paper's APCDP: 7375) | yes |
-| mult-cycle | 8x8 APCDP multiplier after extraction, every condition met (typ) | cycle <= 1 ns (1 G data sets/s) | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
-| mult-extracted-typ | both multipliers' extracted benches at typ: every paper pattern and random | every run passed (every product right) | make mult -> tests/cases/multiplier_energy.csv | 0 of 10 runs passed; not run or not passed: APCDP 00*00, APCDP ff*00, APCDP ff*0f, APCDP ff*ff, APCDP random, lookahead 00*00, lookahead ff*00, lookahead ff*0f, lookahead ff*ff, lookahead random | **no** |
+| mult-cycle | 8x8 APCDP multiplier after extraction, every condition met (typ) | cycle <= 1 ns (1 G data sets/s) | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: the extracted APCDP run at typ of random did not pass or did not run (reports/multiplier.md); the runs that passed: 00*00 3031 ps, ff*00 3766 ps, ff*0f 3770 ps, ff*ff 3761 ps | **no** |
+| mult-extracted-typ | both multipliers' extracted benches at typ: every paper pattern and random | every run passed (every product right) | make mult -> tests/cases/multiplier_energy.csv | 9 of 10 runs passed; not run or not passed: APCDP random | **no** |
 | mult-extracted-slow | both multipliers' extracted benches at slow: every paper pattern and random | every run passed (every product right) | make mult -> tests/cases/multiplier_energy.csv | 0 of 10 runs passed; not run or not passed: APCDP 00*00, APCDP ff*00, APCDP ff*0f, APCDP ff*ff, APCDP random, lookahead 00*00, lookahead ff*00, lookahead ff*0f, lookahead ff*ff, lookahead random | **no** |
-| mult-cv2 | 8x8 APCDP multiplier energy per data set, random (typ) | <= 1.5x the sum of C V^2 over switched nodes | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: tests/cases/multiplier_energy.csv has no extracted APCDP row at typ | **no** |
+| mult-cv2 | 8x8 APCDP multiplier energy per data set, random (typ) | <= 1.5x the sum of C V^2 over switched nodes | extracted multiplier bench -> tests/cases/multiplier_energy.csv | not measured: no extracted APCDP random run at typ passed (reports/multiplier.md) | **no** |
 | lp-ff00 | energy per data set, APCDP vs lookahead-style multiplier, ff*00 (typ) | >= 60.2 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 60.0% (3761.3 vs 9406.7 fJ; both schematic (CDL written from the circuit, kit estimates)) | **no** |
 | lp-ffff | energy per data set, APCDP vs lookahead-style multiplier, ff*ff (typ) | >= 24.5 % saved (the paper's) | comparison -> tests/cases/comparison_energy.csv | 18.8% (7640.8 vs 9413.1 fJ; both schematic (CDL written from the circuit, kit estimates)) | **no** |
-| sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): a fair comparison waits for APCDP's layout | **no** |
+| sync-random | energy per data set, APCDP vs synchronous multiplier in kit cells, random, equal throughput | APCDP below Sync | comparison -> tests/cases/comparison_energy.csv | not measured: APCDP measured on its schematic only (5097.0 fJ against Sync's 9251.9 fJ on its routed netlist): the comparison is on the extracted layouts once both styles pass every pattern at typ after extraction | **no** |
 | pins-on-track | signal pins of our cells with no Via1 access point on a Metal2 track (every orientation), and pins of the multipliers' cells with fewer than two | 0 | python -m gigaslice pincheck -> reports/pin_access.md | 1 of 125 (0 with no on-track point, 1 of the multipliers' cells with one track); the kit's cells: 267 of 283 on a track | **no** |
 | fixture-route | routing fixture of every cell: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make fixture -> reports/fixture.md | 0 violations after 4 iterations (per iteration: 190, 70, 47, 0), DRC 0 errors, LVS match: Comparison mode: PASS (netlists match). (3 per cell) | yes |
 | mult-route-apcdp | the 8x8 APCDP multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | 0 violations after 4 iterations (per iteration: 353, 128, 145, 0), DRC 0 errors, LVS Comparison mode: PASS (netlists match).; 414 gates on the tiling | yes |

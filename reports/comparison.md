@@ -12,8 +12,8 @@ products all checked right.
 | transistors | 3654 | 5915 | 6914 | 7375 / 9874 / 9010 |
 | total FET width um | 2009 | 2961 | 5327 | 3075 / 4726 / 5065 |
 | netlist | schematic (CDL written from the circuit, kit estimates) | schematic (CDL written from the circuit, kit estimates) | routed, SPEF wire capacitance |  |
-| cell area um2 (routed) | no clean layout yet | 10527 | 11253 |  |
-| die um2 (routed) | no clean layout yet | 57611 | 33950 |  |
+| cell area um2 (routed) | 7996 | 12276 | 11253 |  |
+| die um2 (routed) | 43894 | 54105 | 33950 |  |
 | forward latency ns | 2.82 | 6.58 | 7.50 | 0.44 / 0.37 / 1.3 |
 | cycle ns (random data) | 1.334 | 2.165 | 1.500 |  |
 | throughput G data sets/s | 0.75 | 0.46 | 0.67 | 4 / 5.2 / 4 (schematic) |

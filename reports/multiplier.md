@@ -1,9 +1,11 @@
 # The 8x8 multiplier, measured
 
-Written by `python -m gigaslice.mult bench` (gigaslice/mult/measure.py) from runs that all passed:
-every product right against A times B, enough cycles to average. The netlist is the one named
+Written by `python -m gigaslice.mult bench` (gigaslice/mult/measure.py). A figure comes only from a
+run that passed: every product right against A times B, enough cycles to average; the runs that
+did not are listed after the figures, with what went wrong. The netlist is the one named
 in each row (extracted: Magic R+C of the routed layout, reports/mult_block.md). Source and sink are
-the style's own cells (hand schematics) on a separate supply; energy is the DUT supply's alone.
+the style's own cells (schematics written from the circuit) on a separate supply; energy is the
+DUT supply's alone.
 
 ## APCDP
 
@@ -17,6 +19,10 @@ the style's own cells (hand schematics) on a separate supply; energy is the DUT 
 
 | netlist | corner | pattern | products checked | energy per data set fJ | cycle ps | throughput G/s | forward latency ps | worst margin ps | sim s |
 |---|---|---|---|---|---|---|---|---|---|
+| extracted | typ | 00*00 | 12 | 5470.2 | 3031 | 0.33 | 6719.8 | 202.8 | 1291 |
+| extracted | typ | ff*00 | 12 | 7777.0 | 3766 | 0.27 | 7456.9 | 202.3 | 1502 |
+| extracted | typ | ff*0f | 12 | 12509.9 | 3770 | 0.27 | 7347.4 | 201.9 | 1728 |
+| extracted | typ | ff*ff | 12 | 15979.9 | 3761 | 0.27 | 7144.4 | 218.3 | 1673 |
 | schematic | slow | 00*00 | 12 | 2402.4 | 2057 | 0.49 | 4375.8 | 277.1 | 266 |
 | schematic | slow | ff*00 | 12 | 2972.0 | 2090 | 0.48 | 4381.9 | 277.1 | 331 |
 | schematic | slow | ff*0f | 12 | 4763.3 | 2166 | 0.46 | 4475.5 | 276.8 | 326 |
@@ -62,15 +68,47 @@ Measured cycle 1334 ps against the largest per-stage PS0 relation 1436 ps.
 
 | netlist | corner | pattern | products checked | energy per data set fJ | cycle ps | throughput G/s | forward latency ps | worst margin ps | sim s |
 |---|---|---|---|---|---|---|---|---|---|
-| extracted | slow | mixed | 16 | 12250.1 | 4710 | 0.21 | 14173.2 | 394.4 | 2223 |
-| schematic | typ | 00*00 | 18 | 9399.8 | 2165 | 0.46 | 6586.4 | 195.1 | 500 |
-| schematic | typ | ff*00 | 18 | 9406.7 | 2164 | 0.46 | 6582.4 | 194.5 | 488 |
-| schematic | typ | ff*0f | 18 | 9418.0 | 2164 | 0.46 | 6581.3 | 195.1 | 494 |
-| schematic | typ | ff*ff | 18 | 9413.1 | 2164 | 0.46 | 6579.2 | 195.1 | 489 |
-| schematic | typ | random | 32 | 9462.7 | 2165 | 0.46 | 6582.2 | 194.8 | 780 |
+| extracted | typ | 00*00 | 18 | 16001.5 | 3289 | 0.30 | 8324.2 | 281.4 | 3016 |
+| extracted | typ | ff*00 | 18 | 16295.9 | 3313 | 0.30 | 8288.8 | 280.1 | 3052 |
+| extracted | typ | ff*0f | 18 | 16662.3 | 3291 | 0.30 | 8258.3 | 282.9 | 3432 |
+| extracted | typ | ff*ff | 18 | 16668.9 | 3288 | 0.30 | 8246.3 | 285.4 | 3401 |
+| extracted | typ | random | 32 | 16637.4 | 3298 | 0.30 | 8291.7 | 273.1 | 5619 |
+| schematic | typ | 00*00 | 18 | 9399.8 | 2165 | 0.46 | 6586.4 | 195.1 | 955 |
+| schematic | typ | ff*00 | 18 | 9406.7 | 2164 | 0.46 | 6582.4 | 194.5 | 776 |
+| schematic | typ | ff*0f | 18 | 9418.0 | 2164 | 0.46 | 6581.3 | 195.1 | 775 |
+| schematic | typ | ff*ff | 18 | 9413.1 | 2164 | 0.46 | 6579.2 | 195.1 | 781 |
+| schematic | typ | random | 32 | 9462.7 | 2165 | 0.46 | 6582.1 | 194.8 | 1488 |
+
+Per stage, schematic netlist, typ, random pairs: evaluation (from the later of the previous stage's handshake bit and this stage's release), detection (handshake bit to the previous stage's precharge), precharge (to spacer), the PS0 relation 3 t_eval + 2 t_cd + t_prech, and the robustness margin (the previous stage precharges this long after the last of this stage's other outputs turned valid).
+
+| stage | t_eval ps | t_cd ps | t_prech ps | PS0 relation ps | margin ps |
+|---|---|---|---|---|---|
+| 1 | 541.3 | 203.7 | 216.6 | 2247.9 | 203.4 |
+| 2 | 463.8 | 296.6 | 228.8 | 2213.4 | 296.2 |
+| 3 | 440.3 | 316.5 | 223.5 | 2177.4 | 316.1 |
+| 4 | 434.2 | 299.7 | 223.5 | 2125.5 | 299.2 |
+| 5 | 426.5 | 299.7 | 223.4 | 2102.3 | 299.3 |
+| 6 | 415.6 | 299.6 | 223.4 | 2069.4 | 299.1 |
+| 7 | 403.8 | 298.7 | 206.5 | 2015.3 | 298.5 |
+| 8 | 400.3 | 267.6 | 181.3 | 1917.4 | 267.2 |
+| 9 | 400.2 | 216.1 | 181.7 | 1814.5 | 215.7 |
+| 10 | 399.7 | 217.1 | 178.3 | 1811.6 | 216.4 |
+| 11 | 399.7 | 210.8 | 175.8 | 1796.5 | 210.2 |
+| 12 | 399.7 | 206.4 | 173.3 | 1785.2 | 205.8 |
+| 13 | 399.8 | 202.7 | 170.9 | 1775.7 | 202.5 |
+| 14 | 400.3 | 198.9 | 170.1 | 1768.8 | 198.7 |
+| 15 | 402.6 | 195.0 | 166.1 | 1763.9 | 194.8 |
+
+Measured cycle 2165 ps against the largest per-stage PS0 relation 2248 ps.
+
+## Runs that did not pass (no figure)
+
+| style | netlist | corner | pattern | products | wrong | first wrong | worst margin ps | stages with a negative margin (ps) |
+|---|---|---|---|---|---|---|---|---|
+| APCDP | extracted | typ | random | 26 | 4 | product 9: 7a*4c gave 1438, expected 2438 | -361.5 | 1: -361.5, 2: -190.9, 3: -59.9, 4: -191.1, 5: -1.0, 6: -251.9, 7: -148.8 |
 
 ## The bench
 
-The last run: 52.3 min wall on 2 workers; one run 227..2223 s of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run stops once the sink has taken every product), largest ngspice 867 MB resident.
+Written from the runs' kept results (`bench --report-only`); one run 227..5619 s of ngspice (KLU, the waveforms kept only for the handshake, the ports and the gates' outputs; a run stops once the sink has taken every product), largest ngspice 899 MB resident.
 
 Energy by pattern: build/png/multiplier_energy.png.
