@@ -20,6 +20,11 @@ make all     # set up (venvs with gdstk, numpy, scipy, matplotlib; klayout-pex),
 make test    # the test suite; .ci/run calls this on a clean clone; it ends by printing the
              # rows of docs/targets.md not yet met
 ```
+Where the main job stands: both multipliers route and sign off clean (`reports/mult_block.md`),
+but `make all` stops in `make mult` at the extracted benches: the routed APCDP multiplier gets 4
+of 26 random products wrong at typ (negative robustness margins in stages 1 to 7,
+`reports/multiplier.md`), and the slow corner after extraction has not been run
+(`docs/targets.md`, rows `mult-extracted-typ` and `mult-extracted-slow`).
 Needs `PDK_ROOT` pointing at the folder holding `ihp-sg13g2` (default `/opt/pdk`, set in the
 Makefile only), a Python 3.12 or later for klayout-pex (`scripts/kpex_python.sh` takes
 `KPEX_PYTHON`, else the first `python3`, `python3.13`, `python3.12` on the PATH, else pyenv's,
