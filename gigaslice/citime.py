@@ -21,7 +21,7 @@ STAGES = {   # shared fixture or test module -> what it runs
     "fixture sync_quick": "synchronous reference: ORFS, merged-GDS DRC and LVS, OpenSTA, two short ngspice benches",
     "test_sync": "synchronous reference: RTL against A*B, checks on the block and its benches, bad input",
     "fixture resim": "Liberty re-simulation: every arc at two points between table points, typ and slow",
-    "fixture hand": "pipeline benches of the hand-sized start",
+    "fixture hand": "pipeline benches of the first-choice sizes",
     "test_signoff": "checks on the sign-off results",
     "test_sim": "checks on the bench results",
     "test_views": "views rebuilt and compared (LEF, Liberty characterisation); LEF checks",

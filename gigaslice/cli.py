@@ -224,7 +224,7 @@ def main(argv=None):
     ap.add_argument("--vars", help="tune: comma-separated variables (default: all of the style's)")
     ap.add_argument("--popsize", type=int, default=1, help="tune: population per variable")
     ap.add_argument("--maxiter", type=int, default=5, help="tune: generations")
-    ap.add_argument("--cycle-bound", type=float, help="tune: slowest cycle allowed, ps (default: the hand-sized start's)")
+    ap.add_argument("--cycle-bound", type=float, help="tune: slowest cycle allowed, ps (default: the first-choice sizes')")
     ap.add_argument("--no-final", action="store_true", help="tune: skip slow-corner, report benches and sign-off")
     ap.add_argument("--no-apply", action="store_true", help="tune: never write params/")
     ap.add_argument("--figures-only", action="store_true",

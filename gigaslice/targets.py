@@ -356,7 +356,7 @@ TARGETS = [
     Target("ps0-random", "energy per data set, tuned APCDP vs tuned PS0-style reference, random (typ)",
            ">= 50 % saved", "make tune -> tests/cases/energy_per_cycle.csv", saving("tuned", "ps0-tuned", "random"),
            lambda v: v >= 0.50),
-    *[Target(f"hand-{p}", f"energy per data set, tuned APCDP vs the hand-sized start, {p} (typ)",
+    *[Target(f"first-{p}", f"energy per data set, tuned APCDP vs the first-choice sizes, {p} (typ)",
              ">= 25 % saved at no longer cycle", "make tune -> tests/cases/energy_per_cycle.csv",
              saving_at_no_longer_cycle(p), lambda v: v >= 0.25) for p in ("all-zero", "all-one", "random")],
     Target("area-per-fet", "median area per transistor of our cells", "<= the kit's median (LEF size / CDL devices)",

@@ -1,7 +1,7 @@
 """The tuner: post-extraction sizing of a pipeline style's precharge, footer, keeper and buffer
 widths for the least energy per data set at 1.2 V, subject to the robustness condition (APCDP),
 the PS0 cycle relation, the keeper and charge-sharing checks, the rules, a correct source and
-correct data, and a cycle-time bound (by default the style's own hand-sized start).
+correct data, and a cycle-time bound (by default the style's own first-choice sizes).
 
 Both styles are tuned the same way, each for its own least energy: APCDP (params/) and the
 PS0-style reference (params/ps0/), so the comparison is tuned against tuned.
@@ -290,7 +290,7 @@ def run(st, names=None, popsize=1, maxiter=5, jobs=2, cycle_bound=None, final=Tr
         raise GigasliceError(f"the starting {st.name} sizes fail on the bench: {why[0]}")
     hand_res = bench(hand, "typ", "random", st)
     if cycle_bound is None and verdict(hand_res, None, st):
-        raise GigasliceError(f"the hand-sized {st.name} start fails on the bench: {verdict(hand_res, None, st)[0]}")
+        raise GigasliceError(f"the first-choice sizes of {st.name} fail on the bench: {verdict(hand_res, None, st)[0]}")
     bound = cycle_bound or hand_res["cycle_ps"]
     log(f"start: energy {base_res['energy_fJ']:.1f} fJ, cycle {base_res['cycle_ps']:.0f} ps; cycle bound {bound:.0f} ps")
     binding, margin_min, sigma = robustness_plan(st, start, jobs, log) if final else ((), 0.0, None)

@@ -113,7 +113,7 @@ def write(runs, figures, report=REPORT, remeasured=False):
          "precharge; every stage's data correct and no illegal (1, 1) code while a consumer evaluates; "
          "robustness margin > 0 in every stage (APCDP; the PS0 style detects every bit); the PS0 relation "
          f"3 tEval + 2 tCD + tPrech within {PS0_TOLERANCE:.0%} of the simulated cycle; keeper and charge-sharing "
-         "checks at fast and slow (search); cycle no slower than the style's own hand-sized start (the same rule "
+         "checks at fast and slow (search); cycle no slower than the style's own first-choice sizes (the same rule "
          "for both styles); widths on the rule grid within the row's bands. Each style is tuned for its own least "
          "energy under these conditions: tuned against tuned.", ""]
     for name, (summary, tuned, start) in runs.items():

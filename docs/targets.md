@@ -12,9 +12,9 @@ refuses while any row is unmet.
 | ps0-zero | energy per data set, tuned APCDP vs tuned PS0-style reference, all-zero (typ) | >= 65 % saved | make tune -> tests/cases/energy_per_cycle.csv | 71.2% (168.5 vs 585.0 fJ) | yes |
 | ps0-one | energy per data set, tuned APCDP vs tuned PS0-style reference, all-one (typ) | >= 35 % saved | make tune -> tests/cases/energy_per_cycle.csv | 24.3% (447.6 vs 591.2 fJ) | **no** |
 | ps0-random | energy per data set, tuned APCDP vs tuned PS0-style reference, random (typ) | >= 50 % saved | make tune -> tests/cases/energy_per_cycle.csv | 60.8% (229.9 vs 586.7 fJ) | yes |
-| hand-all-zero | energy per data set, tuned APCDP vs the hand-sized start, all-zero (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 22.8% (168.5 vs 218.3 fJ), cycle 1186 vs 1415 ps | **no** |
-| hand-all-one | energy per data set, tuned APCDP vs the hand-sized start, all-one (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 13.8% (447.6 vs 519.0 fJ), cycle 1116 vs 1178 ps | **no** |
-| hand-random | energy per data set, tuned APCDP vs the hand-sized start, random (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 16.5% (229.9 vs 275.2 fJ), cycle 1167 vs 1346 ps | **no** |
+| first-all-zero | energy per data set, tuned APCDP vs the first-choice sizes, all-zero (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 22.8% (168.5 vs 218.3 fJ), cycle 1186 vs 1415 ps | **no** |
+| first-all-one | energy per data set, tuned APCDP vs the first-choice sizes, all-one (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 13.8% (447.6 vs 519.0 fJ), cycle 1116 vs 1178 ps | **no** |
+| first-random | energy per data set, tuned APCDP vs the first-choice sizes, random (typ) | >= 25 % saved at no longer cycle | make tune -> tests/cases/energy_per_cycle.csv | 16.5% (229.9 vs 275.2 fJ), cycle 1167 vs 1346 ps | **no** |
 | area-per-fet | median area per transistor of our cells | <= the kit's median (LEF size / CDL devices) | make sim -> reports/kit_comparison.md | 1.81 um2/FET over 24 cells vs the kit's 1.63 (largest gs_cd_x4 3.85) | **no** |
 | dom-delay | gs_dom_and2 delay vs sg13g2_and2_1 at equal load (typ) | <= 1.0x | make sim -> reports/kit_comparison.md | 1.81x (165.9 vs 91.8) | **no** |
 | dom-area | gs_dom_and2 area vs sg13g2_and2_1 | <= 1.5x | make sim -> reports/kit_comparison.md | 1.40x (12.7 vs 9.07) | yes |

@@ -35,7 +35,7 @@ on a clean clone, set-up of both venvs included.
 | test_tracks:  | - | - | 0 min 00 s |
 | fixture fixture_flow: routing fixture: flow (started once the cells are built), router log, merged-GDS DRC and LVS | - | - | 0 min 00 s |
 | fixture sync_quick: synchronous reference: ORFS, merged-GDS DRC and LVS, OpenSTA, two short ngspice benches | 0 min 00 s | 0 min 00 s | 0 min 00 s |
-| fixture hand: pipeline benches of the hand-sized start | 0 min 00 s | 0 min 00 s | 0 min 00 s |
+| fixture hand: pipeline benches of the first-choice sizes | 0 min 00 s | 0 min 00 s | 0 min 00 s |
 | **pytest, all stages** | 46 min 06 s | 37 min 02 s | 63 min 39 s |
 | **.ci/run total** | 46 min 48 s (within 60 min) | 37 min 57 s (within 60 min) | 64 min 28 s (OVER 60 min) |
 

@@ -4,7 +4,7 @@ Written by `make tune` (the main job). Pipeline bench: 3 self-timed stages of ex
 
 Source: a seeded sequence of 128 data sets (seed 2024) in a ring of XSPICE flip-flops with 1 ps delays, stepped when PCB_0 falls: once per data set, inside the source's precharge (checked on every bench). Search benches run 40 ns, reported figures 80 ns; the first 3 cycles are start-up and not averaged.
 
-Conditions on every candidate and every reported figure: the source steps once per data set inside its precharge; every stage's data correct and no illegal (1, 1) code while a consumer evaluates; robustness margin > 0 in every stage (APCDP; the PS0 style detects every bit); the PS0 relation 3 tEval + 2 tCD + tPrech within 10% of the simulated cycle; keeper and charge-sharing checks at fast and slow (search); cycle no slower than the style's own hand-sized start (the same rule for both styles); widths on the rule grid within the row's bands. Each style is tuned for its own least energy under these conditions: tuned against tuned.
+Conditions on every candidate and every reported figure: the source steps once per data set inside its precharge; every stage's data correct and no illegal (1, 1) code while a consumer evaluates; robustness margin > 0 in every stage (APCDP; the PS0 style detects every bit); the PS0 relation 3 tEval + 2 tCD + tPrech within 10% of the simulated cycle; keeper and charge-sharing checks at fast and slow (search); cycle no slower than the style's own first-choice sizes (the same rule for both styles); widths on the rule grid within the row's bands. Each style is tuned for its own least energy under these conditions: tuned against tuned.
 
 ## Sizes: apcdp (cycle bound 1253 ps)
 
