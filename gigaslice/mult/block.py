@@ -16,14 +16,20 @@ WORK = gds.BUILD / "mult_block"
 REPORT = ROOT / "reports" / "mult_block.md"
 
 
-def design(style, write=True):
-    """block.Design of one style; its Verilog is written beside the work folder, which the
-    flow starts afresh (write=False: only name the folders of the last run)."""
+def tiling(style):
+    """The style's design description, built, and tiled (Tiling.d is the design)."""
     if style not in STYLES:
         raise GigasliceError(f"unknown multiplier style '{style}' (known: {', '.join(STYLES)})")
-    d = STYLES[style]().build()
+    return place.Tiling(STYLES[style]().build())
+
+
+def design(style, write=True, tiles=None):
+    """block.Design of one style (tiles: its tiling, if already made); its Verilog is written
+    beside the work folder, which the flow starts afresh (write=False: only name the folders
+    of the last run)."""
+    tiles = tiles or tiling(style)
+    d = tiles.d
     verilog, placement = WORK / f"{d.name}.v", WORK / f"{d.name}_place.tcl"
-    tiles = place.Tiling(d)
     if write:
         WORK.mkdir(parents=True, exist_ok=True)
         verilog.write_text(d.verilog())
@@ -40,7 +46,8 @@ def design(style, write=True):
 def route(style, jobs, log=print, flow=True):
     """Flow and sign-off of one style: the summary dict (also kept in the work folder).
     flow=False signs off the last flow's GDS again (its flow time is read from its log)."""
-    d = design(style, write=flow)
+    tiles = tiling(style)
+    d = design(style, write=flow, tiles=tiles)
     if flow:
         try:
             t_flow = block.run_flow(d, jobs, log)
@@ -53,7 +60,6 @@ def route(style, jobs, log=print, flow=True):
             raise GigasliceError(f"{d.results() / '6_final.gds'} missing: run the flow first")
         t_flow = _flow_seconds(d)
         jobs = _flow_cores(d)
-    tiles = place.Tiling(STYLES[style]().build())
     comps, rows = place.placed((d.results() / "6_final.def").read_text(), f"{d.name} 6_final.def")
     off = place.moved(tiles, comps, rows)
     if off:
