@@ -40,10 +40,12 @@ def test_structural_verilog_against_golden_model(style, tmp_path):
 
 
 def test_golden_check_bites(tmp_path):
-    def swap_carry_rails(d):
-        g = next(g for g in d.gates if g.name == "fa4_6_c")   # the critical carry of stage 5
-        g.pins["C_T"], g.pins["C_F"] = g.pins["C_F"], g.pins["C_T"]
-    r = golden.run("APCDP", golden.PATTERNS, tmp_path, damage=swap_carry_rails)
+    # deliberate test bug, on this test's own copy of the design: the critical carry of
+    # stage 5 (fa4_6_c) with its true and false carry-in rails exchanged
+    d = STYLES["APCDP"]().build()
+    g = next(g for g in d.gates if g.name == "fa4_6_c")
+    g.pins["C_T"], g.pins["C_F"] = g.pins["C_F"], g.pins["C_T"]
+    r = golden.run("APCDP", golden.PATTERNS, tmp_path, design=d)
     assert r["errors"] and r["errors"][0].startswith("product 2: ff*0f gave"), r   # a carry of 1 needed
 
 
@@ -213,7 +215,12 @@ def test_lookahead_early_done_needs_its_hold_constraint(tmp_path):
     control delay plus the previous stage's precharge; the models' gates do not (40..60 ps
     against 30 + 20 ps), and the golden check sees the lost data: the bench detects a hold
     violation, and the default (done after the matched delay) is the safe form."""
-    from gigaslice.mult.styles import Lookahead
-    r = golden.run("lookahead", golden.PATTERNS, tmp_path, style=Lookahead(early_done=True))
+    # deliberate test bug, on this test's own copy of the design: each stage control takes
+    # its done from R<s-1> (LP2/2's early done) instead of its stage's own R<s>
+    d = STYLES["lookahead"]().build()
+    controls = [g for g in d.gates if g.cell == "gs_lpctl"]
+    assert [g.pins["R"] for g in controls] == [f"R{g.stage}" for g in controls]
+    for g in controls:
+        g.pins["R"] = f"R{g.stage - 1}"
+    r = golden.run("lookahead", golden.PATTERNS, tmp_path, design=d)
     assert r["errors"]
-    assert not Lookahead().early_done

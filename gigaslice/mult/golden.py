@@ -63,15 +63,13 @@ def testbench(style, design, vecs):
     return "\n".join(lines) + "\n"
 
 
-def run(style_name, vecs=None, run_dir=None, damage=None, style=None):
+def run(style_name, vecs=None, run_dir=None, design=None):
     """{style, vectors, products, errors, time_ns}: the structural Verilog of the style in
-    Icarus against the golden model. damage(design), if given, alters the design first
-    (tests show the check bites); style, if given, is the style object to build."""
+    Icarus against the golden model; design, if given, is the style's design as already built
+    (else it is built here)."""
     vecs = vecs if vecs is not None else vectors()
-    style = style or STYLES[style_name]()
-    design = style.build()
-    if damage:
-        damage(design)
+    style = STYLES[style_name]()
+    design = design or style.build()
     run_dir = Path(run_dir or RUN_DIR / style_name)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / f"{design.name}.v").write_text(design.verilog())

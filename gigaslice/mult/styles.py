@@ -224,17 +224,13 @@ class PS0(Traditional):
 
 
 class Lookahead(Traditional):
-    """early_done=False (default): stage s's done is its own bundling signal R<s>, raised by
-    its matched delay after its gates have evaluated; the previous stage is released as
-    soon as stage s starts to precharge (the lookahead). Cycle 3 t_md + 2 t_ctl.
-    early_done=True: LP2/2's done ahead of the function block, from R<s-1> (stage s has
-    valid inputs and is evaluating): cycle 2 t_md + 2 t_ctl, but stage s must finish
-    evaluating before its inputs reset: t_eval(s) <= t_ctl + t_prech(s-1)."""
+    """Stage s's done is its own bundling signal R<s>, raised by its matched delay after its
+    gates have evaluated; the previous stage is released as soon as stage s starts to
+    precharge (the lookahead). Cycle 3 t_md + 2 t_ctl. LP2/2's done ahead of the function
+    block, from R<s-1> (cycle 2 t_md + 2 t_ctl), would need stage s to finish evaluating
+    before its inputs reset, t_eval(s) <= t_ctl + t_prech(s-1), which the cells do not
+    keep (the golden check loses data with it: tests/test_multiplier_design.py)."""
     name, top = "lookahead", "gs_mult8x8_lp"
-
-    def __init__(self, sched=None, early_done=False):
-        super().__init__(sched)
-        self.early_done = early_done
 
     def inputs(self):
         return super().inputs() + ["R0"]
@@ -276,8 +272,7 @@ class Lookahead(Traditional):
         for s in range(1, LAST + 1):
             d.gates.append(Gate(f"MD{s}", "gs_mdly", {"A": f"R{s - 1}", "PCB": pcb(s), "Y": f"R{s}"}, s, -1,
                                 "control", "delay"))
-            done = f"R{s - 1}" if self.early_done else f"R{s}"
-            d.gates.append(Gate(f"LC{s}", "gs_lpctl", {"R": done, "PCB": pcb(s), "Y": pcb(s - 1)}, s, -1,
+            d.gates.append(Gate(f"LC{s}", "gs_lpctl", {"R": f"R{s}", "PCB": pcb(s), "Y": pcb(s - 1)}, s, -1,
                                 "control", "control"))
 
 
