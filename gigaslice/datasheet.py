@@ -1,7 +1,7 @@
 """docs/cells.md: the library's datasheet, one section per cell -- picture, function, pins,
 area, transistors, delay and energy at typ -- written by `make sim` from the cells' layouts,
 schematics, Liberty functions and the kit comparison's measurements (never typed)."""
-from . import cells, gds, kitcompare, liberty, stimuli
+from . import cells, gds, kitcompare, liberty, rules, stimuli
 from .params import ROOT
 
 DOC = ROOT / "docs" / "cells.md"
@@ -27,7 +27,7 @@ def section(name, measured):
          f"| function (evaluate phase; PCB low precharges) | `{function(name)}` |",
          f"| inputs / outputs | {', '.join(p for p in pins if p not in outs)} / {', '.join(outs)} |",
          f"| size | {w:.2f} x {h:.2f} um = {w * h:.2f} um2 ({round(w / gds.floorplan().site)} sites) |",
-         f"| transistors, total width | {len(devices)}, {sum(d[1] for d in devices):.2f} um |",
+         f"| transistors, total width | {len(devices)}, {rules.total_um(d[1] for d in devices):.3f} um |",
          f"| area per transistor | {w * h / len(devices):.2f} um2 |"]
     m = measured.get(name)
     if m:

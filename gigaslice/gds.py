@@ -14,7 +14,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import cells, params, rowcell, slice_route
+from . import cells, params, rowcell, rules, slice_route
 from . import draw
 from .errors import GigasliceError
 from .floorplan import floorplan
@@ -199,7 +199,7 @@ def build_array(slice_cell):
 
 
 def _width_of_slice(slice_cell):
-    return round(sum(_width(r.cell) for r in slice_cell.references), 4)
+    return round(rules.total_um(_width(r.cell) for r in slice_cell.references), 4)
 
 
 def build_all(out_dir=GDS_DIR, param_dir=None, progress=print, jobs=1):

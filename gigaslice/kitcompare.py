@@ -2,12 +2,13 @@
 load, input slew) at typ: area, delay, energy per operation, leakage, transistor count
 and total FET width. Ours run extracted; the kit's run from its own SPICE netlists."""
 import json
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import gds, params, pex, schematic, sim, stimuli
+from . import gds, params, pex, rules, schematic, sim, stimuli
 from .errors import GigasliceError
 from .params import ROOT
 from .rules import pdk_root
@@ -141,10 +142,10 @@ def compare_cell(cell):
     size = kit_sizes()
     top = gds.build_cell(cell)
     area = gds._width(top) * gds.floorplan().height
-    ours.update(area_um2=round(area, 2), fets=len(ours_dev), width_um=round(sum(w for _, w in ours_dev), 2),
+    ours.update(area_um2=round(area, 2), fets=len(ours_dev), width_um=rules.total_um(w for _, w in ours_dev),
                 um2_per_fet=round(area / len(ours_dev), 2))
-    kit_area = sum(size[m] for m in masters)
-    kit.update(area_um2=round(kit_area, 2), fets=len(kit_dev), width_um=round(sum(w for _, w in kit_dev), 2),
+    kit_area = math.fsum(size[m] for m in masters)
+    kit.update(area_um2=round(kit_area, 2), fets=len(kit_dev), width_um=rules.total_um(w for _, w in kit_dev),
                um2_per_fet=round(kit_area / len(kit_dev), 2), cells=" + ".join(masters))
     return {"cell": cell, "ours": ours, "kit": kit}
 

@@ -1,5 +1,7 @@
 """Liberty view per corner, named like the kit's (gigaslice_typ_1p20V_25C.lib ...), from the
 characterisation of the extracted cells. Modelling choices: docs/liberty.md."""
+import math
+
 from . import cells, charlib, gds, sim, stimuli
 
 LIB_CORNERS = {"typ": "gigaslice_typ_1p20V_25C", "slow": "gigaslice_slow_1p08V_125C",
@@ -86,7 +88,7 @@ def cell_group(char, corner):
     area = gds._width(top) * gds.floorplan().height
     leaks = char["leakage"]
     L = [f"  cell ({name}) {{", f"    area : {fmt(area)};",
-         f"    cell_leakage_power : {fmt(sum(v for _, v in leaks) / len(leaks))};"]
+         f"    cell_leakage_power : {fmt(math.fsum(v for _, v in leaks) / len(leaks))};"]
     for state, v in leaks:
         L += ["    leakage_power () {", f"      value : {fmt(v)};", f'      when : "{_when(state)}";', "    }"]
     fam = cells.family(name)

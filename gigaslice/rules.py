@@ -60,3 +60,10 @@ def r(name: str) -> float:
         return rules()[name]
     except KeyError:
         raise GigasliceError(f"rule {name} is in neither the kit's table nor the project table") from None
+
+
+def total_um(lengths) -> float:
+    """Sum of lengths (um) on the kit's nm grid, added as integer nm: a float sum() of them
+    differs at the last digit between Python 3.11 and 3.12 (3.12 compensates), and the figures
+    the project reports round on that digit."""
+    return sum(round(v * 1000) for v in lengths) / 1000

@@ -19,6 +19,7 @@ pattern X alternates with ff*00 (X, ff*00, X, ...), so every X starts from the f
 the random stream is consecutive seeded random pairs. Energy per data set = supply energy
 (VDD, clock tree included) over N clock cycles / N, counted over cycles whose six banks all
 hold stream data, one data set entering per cycle."""
+import math
 import random
 import re
 import time
@@ -109,7 +110,7 @@ def netlist(work):
         raise GigasliceError(f"SPEF nets not in the routed netlist: {missing[:3]}")
     lines += [f"Cw{k} {n(net)} 0 {c:.4e}" for k, (net, (c, _)) in enumerate(sorted(spef.items())) if c > 0]
     info = {"instances": sum(1 for ln in lines if ln.startswith("X")), "nets_with_c": len(spef),
-            "wire_c_pf": round(sum(c for c, _ in spef.values()) * 1e12, 3),
+            "wire_c_pf": round(math.fsum(c for c, _ in spef.values()) * 1e12, 3),
             "max_wire_rc_ps": round(max(rc for _, rc in spef.values()) * 1e12, 3),
             "antenna_cells": "sg13g2_antennanp" in masters}
     return lines, {p: n(p) for p in ports}, info

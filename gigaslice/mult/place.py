@@ -15,6 +15,7 @@ last stage), placed by a Tcl script the flow sources as its IO constraints."""
 import math
 import re
 
+from .. import rules
 from ..errors import GigasliceError
 from ..params import ROOT
 
@@ -200,7 +201,7 @@ class Tiling:
 
     def utilisation(self, widths=None):
         w = widths or cell_widths()
-        return sum(w[g.cell] for g in self.d.gates) * ROW / (self.width * self.height)
+        return rules.total_um(w[g.cell] for g in self.d.gates) * ROW / (self.width * self.height)
 
 
 def _def_section(def_text, name, where):

@@ -13,7 +13,7 @@ Dual-rail synchronizing AND (SLG): one pull-down path per valid input pattern, e
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.B_T.PCB); Y_F = (((A_T.B_F) + (A_F.(B_T + B_F))).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, PCB / Y_T, Y_F |
 | size | 8.16 x 3.78 um = 30.84 um2 (17 sites) |
-| transistors, total width | 17, 8.05 um |
+| transistors, total width | 17, 8.050 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 181.9 ps |
 | energy per input event at typ | 5.45 fJ |
@@ -31,7 +31,7 @@ SLG with latch enable (SLGL): the footer path passes through EN_T || EN_F, so th
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.B_T.(EN_T + EN_F).PCB); Y_F = (((A_T.B_F) + (A_F.(B_T + B_F))).(EN_T + EN_F).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, EN_T, EN_F, PCB / Y_T, Y_F |
 | size | 10.56 x 3.78 um = 39.92 um2 (22 sites) |
-| transistors, total width | 18, 9.47 um |
+| transistors, total width | 18, 9.470 um |
 | area per transistor | 2.22 um2 |
 | slowest output change at typ, 5 fF | 248.9 ps |
 | energy per input event at typ | 5.67 fJ |
@@ -49,7 +49,7 @@ Single-rail footed domino AND2 with keeper. X is the dynamic node, Y = A.B in ev
 | function (evaluate phase; PCB low precharges) | `Y = (A.B.PCB)` |
 | inputs / outputs | A, B, PCB / Y |
 | size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
-| transistors, total width | 7, 2.82 um |
+| transistors, total width | 7, 2.825 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 165.9 ps |
 | energy per input event at typ | 1.44 fJ |
@@ -67,7 +67,7 @@ Single-rail to dual-rail encoding converter (APCDP Fig. 11b): precharge gives (Y
 | function (evaluate phase; PCB low precharges) | `Y_T = (A.PCB); Y_F = !(A.PCB)` |
 | inputs / outputs | A, PCB / Y_T, Y_F |
 | size | 2.88 x 3.78 um = 10.89 um2 (6 sites) |
-| transistors, total width | 6, 2.94 um |
+| transistors, total width | 6, 2.935 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 221.2 ps |
 | energy per input event at typ | 4.87 fJ |
@@ -85,7 +85,7 @@ Completion detector: static NOR of the critical dual-rail pair, then an even cha
 | function (evaluate phase; PCB low precharges) | `Y = !(D_T + D_F)` |
 | inputs / outputs | D_T, D_F / Y |
 | size | 3.84 x 3.78 um = 14.52 um2 (8 sites) |
-| transistors, total width | 8, 4.80 um |
+| transistors, total width | 8, 4.800 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 126.2 ps |
 | energy per input event at typ | 10.54 fJ |
@@ -103,7 +103,7 @@ Two-input C-element, symmetric static form: Qn is set by A.B, reset by A'.B', an
 | function (evaluate phase; PCB low precharges) | `C-element: Q rises when A, B are all 1, falls when all are 0, holds otherwise` |
 | inputs / outputs | A, B / Q |
 | size | 3.84 x 3.78 um = 14.52 um2 (8 sites) |
-| transistors, total width | 12, 5.90 um |
+| transistors, total width | 12, 5.900 um |
 | area per transistor | 1.21 um2 |
 | slowest output change at typ, 5 fF | 129.3 ps |
 | energy per input event at typ | 5.69 fJ |
@@ -121,7 +121,7 @@ C-element tree stage: a three-input C-element (Q rises when A, B, C are all 1, f
 | function (evaluate phase; PCB low precharges) | `C-element: Q rises when A, B, C are all 1, falls when all are 0, holds otherwise` |
 | inputs / outputs | A, B, C / Q |
 | size | 6.24 x 3.78 um = 23.59 um2 (13 sites) |
-| transistors, total width | 16, 7.90 um |
+| transistors, total width | 16, 7.900 um |
 | area per transistor | 1.47 um2 |
 | slowest output change at typ, 5 fF | 187.8 ps |
 | energy per input event at typ | 4.76 fJ |
@@ -139,7 +139,7 @@ Single-rail footed domino AND2 with keeper, drive 2: gs_dom_and2's circuit with 
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | A, B, PCB / Y |
 | size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
-| transistors, total width | 7, 4.95 um |
+| transistors, total width | 7, 4.945 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 118.9 ps |
 | energy per input event at typ | 1.8 fJ |
@@ -157,7 +157,7 @@ Single-rail to dual-rail converter, drive 2: gs_s2d's circuit with an output inv
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | A, PCB / Y_T, Y_F |
 | size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
-| transistors, total width | 6, 4.02 um |
+| transistors, total width | 6, 4.020 um |
 | area per transistor | 2.12 um2 |
 | slowest output change at typ, 5 fF | 198.8 ps |
 | energy per input event at typ | 5.19 fJ |
@@ -175,7 +175,7 @@ Completion detector, drive 2: the circuit of gs_cd (schematics/gs_cd_x2.cdl shar
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | D_T, D_F / Y |
 | size | 5.76 x 3.78 um = 21.77 um2 (12 sites) |
-| transistors, total width | 8, 11.89 um |
+| transistors, total width | 8, 11.890 um |
 | area per transistor | 2.72 um2 |
 | slowest output change at typ, 5 fF | 128.1 ps |
 | energy per input event at typ | 23.36 fJ |
@@ -193,7 +193,7 @@ Completion detector, drive 4: the circuit of gs_cd (schematics/gs_cd_x4.cdl shar
 | function (evaluate phase; PCB low precharges) | `-` |
 | inputs / outputs | D_T, D_F / Y |
 | size | 8.16 x 3.78 um = 30.84 um2 (17 sites) |
-| transistors, total width | 8, 18.39 um |
+| transistors, total width | 8, 18.390 um |
 | area per transistor | 3.86 um2 |
 | slowest output change at typ, 5 fF | 159.0 ps |
 | energy per input event at typ | 36.9 fJ |
@@ -211,7 +211,7 @@ Traditional dual-rail domino AND (APCDP Fig. 2a): Y_T = A_T.B_T through a stack,
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.B_T.PCB); Y_F = ((A_F + B_F).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, PCB / Y_T, Y_F |
 | size | 7.68 x 3.78 um = 29.03 um2 (16 sites) |
-| transistors, total width | 14, 7.09 um |
+| transistors, total width | 14, 7.090 um |
 | area per transistor | 2.07 um2 |
 | slowest output change at typ, 5 fF | 126.3 ps |
 | energy per input event at typ | 4.15 fJ |
@@ -229,7 +229,7 @@ Per-bit completion detector: static NOR of a dual-rail pair, Y = NOR(D_T, D_F), 
 | function (evaluate phase; PCB low precharges) | `Y = !(D_T + D_F)` |
 | inputs / outputs | D_T, D_F / Y |
 | size | 1.92 x 3.78 um = 7.26 um2 (4 sites) |
-| transistors, total width | 4, 1.80 um |
+| transistors, total width | 4, 1.800 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 95.6 ps |
 | energy per input event at typ | 5.38 fJ |
@@ -247,7 +247,7 @@ Even inverter chain A -> Y for a precharge line (the PS0-style completion tree d
 | function (evaluate phase; PCB low precharges) | `Y = A` |
 | inputs / outputs | A / Y |
 | size | 1.92 x 3.78 um = 7.26 um2 (4 sites) |
-| transistors, total width | 4, 2.50 um |
+| transistors, total width | 4, 2.500 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 68.0 ps |
 | energy per input event at typ | 7.9 fJ |
@@ -265,7 +265,7 @@ Synchronizing dual-rail majority (SLG, depth 4): the carry of the APCDP critical
 | function (evaluate phase; PCB low precharges) | `Y_T = (((A_T.B_T.(C_T + C_F)) + (((A_T.B_F) + (A_F.B_T)).C_T)).PCB); Y_F = (((A_F.B_F.(C_T + C_F)) + (((A_T.B_F) + (A_F.B_T)).C_F)).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, C_T, C_F, PCB / Y_T, Y_F |
 | size | 12.48 x 3.78 um = 47.17 um2 (26 sites) |
-| transistors, total width | 21, 11.49 um |
+| transistors, total width | 21, 11.490 um |
 | area per transistor | 2.25 um2 |
 | slowest output change at typ, 5 fF | 209.7 ps |
 | energy per input event at typ | 4.88 fJ |
@@ -283,7 +283,7 @@ Synchronizing XOR3 (SLG), a full adder's sum.
 | function (evaluate phase; PCB low precharges) | `S_T = (((A_T.B_T.C_T) + (A_T.B_F.C_F) + (A_F.B_T.C_F) + (A_F.B_F.C_T)).PCB); S_F = (((A_T.B_T.C_F) + (A_T.B_F.C_T) + (A_F.B_T.C_T) + (A_F.B_F.C_F)).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, C_T, C_F, PCB / S_T, S_F |
 | size | 14.40 x 3.78 um = 54.43 um2 (30 sites) |
-| transistors, total width | 19, 10.39 um |
+| transistors, total width | 19, 10.390 um |
 | area per transistor | 2.86 um2 |
 | slowest output change at typ, 5 fF | 202.2 ps |
 | energy per input event at typ | 4.9 fJ |
@@ -301,7 +301,7 @@ Dual-rail XOR2 (one path per pattern, depth 3): the half adders' sum in the trad
 | function (evaluate phase; PCB low precharges) | `S_T = (((A_T.B_F) + (A_F.B_T)).PCB); S_F = (((A_T.B_T) + (A_F.B_F)).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, PCB / S_T, S_F |
 | size | 8.16 x 3.78 um = 30.84 um2 (17 sites) |
-| transistors, total width | 15, 7.19 um |
+| transistors, total width | 15, 7.190 um |
 | area per transistor | 2.06 um2 |
 | slowest output change at typ, 5 fF | 157.3 ps |
 | energy per input event at typ | 4.6 fJ |
@@ -319,7 +319,7 @@ Synchronizing XOR2 with latch enable (SLGL), a half adder's sum.
 | function (evaluate phase; PCB low precharges) | `S_T = (((A_T.B_F) + (A_F.B_T)).(EN_T + EN_F).PCB); S_F = (((A_T.B_T) + (A_F.B_F)).(EN_T + EN_F).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, EN_T, EN_F, PCB / S_T, S_F |
 | size | 12.48 x 3.78 um = 47.17 um2 (26 sites) |
-| transistors, total width | 17, 8.49 um |
+| transistors, total width | 17, 8.490 um |
 | area per transistor | 2.77 um2 |
 | slowest output change at typ, 5 fF | 254.7 ps |
 | energy per input event at typ | 4.82 fJ |
@@ -337,7 +337,7 @@ Single-rail domino AND2 whose dynamic node is the false rail (converter form).
 | function (evaluate phase; PCB low precharges) | `Y_T = (A.B.PCB); Y_F = !(A.B.PCB)` |
 | inputs / outputs | A, B, PCB / Y_T, Y_F |
 | size | 3.36 x 3.78 um = 12.70 um2 (7 sites) |
-| transistors, total width | 7, 3.45 um |
+| transistors, total width | 7, 3.445 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 250.8 ps |
 | energy per input event at typ | 2.44 fJ |
@@ -355,7 +355,7 @@ Single-rail domino majority whose dynamic node is the false rail (converter form
 | function (evaluate phase; PCB low precharges) | `Y_T = (((A.B) + (C.(A + B))).PCB); Y_F = !(((A.B) + (C.(A + B))).PCB)` |
 | inputs / outputs | A, B, C, PCB / Y_T, Y_F |
 | size | 4.80 x 3.78 um = 18.14 um2 (10 sites) |
-| transistors, total width | 10, 5.04 um |
+| transistors, total width | 10, 5.045 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 260.9 ps |
 | energy per input event at typ | 4.74 fJ |
@@ -373,7 +373,7 @@ Traditional dual-rail domino majority AB + C(A + B): the full adders' carry in t
 | function (evaluate phase; PCB low precharges) | `Y_T = (((A_T.B_T) + (C_T.(A_T + B_T))).PCB); Y_F = (((A_F.B_F) + (C_F.(A_F + B_F))).PCB)` |
 | inputs / outputs | A_T, A_F, B_T, B_F, C_T, C_F, PCB / Y_T, Y_F |
 | size | 10.56 x 3.78 um = 39.92 um2 (22 sites) |
-| transistors, total width | 19, 9.29 um |
+| transistors, total width | 19, 9.290 um |
 | area per transistor | 2.10 um2 |
 | slowest output change at typ, 5 fF | 155.9 ps |
 | energy per input event at typ | 4.62 fJ |
@@ -391,7 +391,7 @@ Dual-rail domino buffer.
 | function (evaluate phase; PCB low precharges) | `Y_T = (A_T.PCB); Y_F = (A_F.PCB)` |
 | inputs / outputs | A_T, A_F, PCB / Y_T, Y_F |
 | size | 5.28 x 3.78 um = 19.96 um2 (11 sites) |
-| transistors, total width | 11, 5.29 um |
+| transistors, total width | 11, 5.290 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 103.8 ps |
 | energy per input event at typ | 4.77 fJ |
@@ -409,7 +409,7 @@ Matched delay, a domino chain precharged together (lookahead style).
 | function (evaluate phase; PCB low precharges) | `Y = (A.PCB)` |
 | inputs / outputs | A, PCB / Y |
 | size | 12.96 x 3.78 um = 48.99 um2 (27 sites) |
-| transistors, total width | 26, 12.48 um |
+| transistors, total width | 26, 12.480 um |
 | area per transistor | 1.88 um2 |
 | slowest output change at typ, 5 fF | 475.5 ps |
 | energy per input event at typ | 11.27 fJ |
@@ -427,7 +427,7 @@ Lookahead stage control, NAND(R, PCB) and drive chain.
 | function (evaluate phase; PCB low precharges) | `Y = !(R.PCB)` |
 | inputs / outputs | R, PCB / Y |
 | size | 3.84 x 3.78 um = 14.52 um2 (8 sites) |
-| transistors, total width | 8, 5.40 um |
+| transistors, total width | 8, 5.400 um |
 | area per transistor | 1.81 um2 |
 | slowest output change at typ, 5 fF | 116.4 ps |
 | energy per input event at typ | 6.47 fJ |
