@@ -3,6 +3,7 @@
 Each full, passing run of the test suite records its own core count's entry in
 reports/ci_time.json (the run's measured figures) and re-renders the report from all
 entries, so the 2-core and the full-machine figures sit side by side."""
+import hashlib
 import json
 import os
 import subprocess
@@ -39,8 +40,26 @@ STAGES = {   # shared fixture or test module -> what it runs
 
 
 def _commit():
-    p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    """The commit the run was made on, for the reader; nothing is decided on it (a tarball or a
+    machine without git records `unknown`)."""
+    try:
+        p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return "unknown"
     return p.stdout.strip() or "unknown"
+
+
+# what the test command runs: its code, not the data it reads or the package it tests
+SUITE = ("Makefile", "requirements.txt", ".ci/run", "tests/*.py")
+
+
+def suite_digest():
+    """sha256 over the test command's files (names and contents): a recorded run is current when
+    the digest it recorded is this one, read from the files, never from the history."""
+    h = hashlib.sha256()
+    for path in sorted({p for pattern in SUITE for p in ROOT.glob(pattern)}):
+        h.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    return h.hexdigest()[:16]
 
 
 def cores():
@@ -53,7 +72,7 @@ def record(stage_seconds, pytest_seconds, total_seconds=None):
     entry = data.get(key, {})
     if stage_seconds is not None:
         entry = {"stages": {k: round(v, 1) for k, v in stage_seconds.items()}, "pytest_s": round(pytest_seconds, 1),
-                 "commit": _commit(), "date": time.strftime("%Y-%m-%d")}
+                 "commit": _commit(), "suite": suite_digest(), "date": time.strftime("%Y-%m-%d")}
     if total_seconds is not None:
         entry["total_s"] = round(total_seconds, 1)
     data[key] = entry

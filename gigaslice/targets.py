@@ -9,6 +9,7 @@ import statistics
 from dataclasses import dataclass
 from typing import Callable
 
+from . import citime
 from .params import ROOT
 
 DOC = ROOT / "docs" / "targets.md"
@@ -126,33 +127,19 @@ def dom_and2_against_kit(column, limit):
 
 def ci_two_cores():
     if not CI_TIME.is_file():
-        raise NotMeasured(f"{CI_TIME.relative_to(ROOT)} missing")
-    entry = json.loads(CI_TIME.read_text()).get("2", {})
-    if "total_s" not in entry:
-        raise NotMeasured("no 2-core run recorded")
-    t = entry["total_s"]
-    text = f"{int(t) // 60} min {int(t) % 60:02d} s (commit {entry.get('commit', '?')}, {entry.get('date', '?')})"
-    changed = _tests_changed_since(entry.get("commit"))
-    if changed:
-        # the changing commit is not named: a text that named it would go stale with every such commit
-        raise NotMeasured(f"the last 2-core run, {text}, is older than the test command's last change")
-    return t, text
-
-
-def _tests_changed_since(commit):
-    """The newest commit that changed what the test command runs (tests/, the Makefile) and
-    that does not contain `commit`; None if there is none or git cannot tell."""
-    import subprocess
-    git = ["git", "-C", str(ROOT)]
+        raise NotMeasured(f"{CI_TIME.name} missing")
     try:
-        last = subprocess.run([*git, "log", "-1", "--format=%h", "--", "tests", "Makefile", ".ci"],
-                              capture_output=True, text=True).stdout.strip()
-    except OSError:  # no git: nothing to tell
-        return None
-    if not (commit and last):
-        return None
-    known = subprocess.run([*git, "merge-base", "--is-ancestor", last, commit], capture_output=True)
-    return None if known.returncode in (0, 128) else last
+        entry = json.loads(CI_TIME.read_text()).get("2", {})
+        t = float(entry["total_s"]) if "total_s" in entry else None
+    except (ValueError, TypeError, AttributeError) as e:
+        raise NotMeasured(f"{CI_TIME.name} unreadable: {e}")
+    if t is None:
+        raise NotMeasured("no 2-core run recorded")
+    text = f"{int(t) // 60} min {int(t) % 60:02d} s (commit {entry.get('commit', '?')}, {entry.get('date', '?')})"
+    if entry.get("suite") != citime.suite_digest():
+        # judged on the files the run ran, not on the history: a tarball judges alike
+        raise NotMeasured(f"the last 2-core run, {text}, ran other test files than these ({', '.join(citime.SUITE)})")
+    return t, text
 
 
 def _robust():

@@ -83,3 +83,60 @@ def test_mult_cycle_needs_every_extracted_pattern(tmp_path, monkeypatch, drop):
     if drop == "random":
         with pytest.raises(targets.NotMeasured, match="no extracted APCDP random run"):
             targets.mult_energy_floor()
+
+
+def _ci_row():
+    return next(t for t in targets.TARGETS if t.key == "ci-2-cores")
+
+
+def _ci_time(tmp_path, monkeypatch, entries):
+    import json
+    path = tmp_path / "ci_time.json"
+    path.write_text(entries if isinstance(entries, str) else json.dumps(entries))
+    monkeypatch.setattr(targets, "CI_TIME", path)
+
+
+@pytest.mark.parametrize("two,other,met", [(3600, 9999, True), (3601, 100, False), (3599.9, 3601, True)])
+def test_ci_two_cores_at_its_limit(tmp_path, monkeypatch, two, other, met):
+    """60 min on 2 cores: at the limit met, a second past it not; the run on other cores never
+    stands in for the 2-core one, on either side."""
+    from gigaslice import citime
+    suite = citime.suite_digest()
+    _ci_time(tmp_path, monkeypatch, {"2": {"total_s": two, "suite": suite, "commit": "c", "date": "d"},
+                                     "8": {"total_s": other, "suite": suite}})
+    text, ok = _ci_row().evaluate()
+    assert ok is met and not text.startswith("not measured"), text
+
+
+@pytest.mark.parametrize("entries,why", [
+    ({"2": {"total_s": 100, "suite": "0" * 16}}, "ran other test files"),
+    ({"8": {"total_s": 100}}, "no 2-core run"),
+    ("{\"2\": {\"total_s\": 1", "unreadable"),
+    ({"2": {"total_s": "fast"}}, "unreadable"),
+    (None, "missing")])
+def test_ci_two_cores_undecided_is_unmet(tmp_path, monkeypatch, entries, why):
+    """A run of other test files, none on 2 cores, a garbled or missing record: not met."""
+    _ci_time(tmp_path, monkeypatch, entries if entries is not None else "")
+    if entries is None:
+        targets.CI_TIME.unlink()
+    text, ok = _ci_row().evaluate()
+    assert not ok and text.startswith("not measured") and why in text, text
+
+
+def test_targets_judged_alike_without_history(tmp_path):
+    """A tarball (a copy without .git, no git on the PATH) gives every row the same verdict and
+    text as this clone: no gate reads the history."""
+    import os
+    import shutil
+    import subprocess
+    from conftest import ROOT
+    skip_dirs = {".git", "build", ".venv", ".venv-kpex", "__pycache__", ".pytest_cache"}
+    copy = tmp_path / "tarball"
+    shutil.copytree(ROOT, copy, ignore=lambda d, names: [n for n in names if n in skip_dirs])
+    code = "from gigaslice import citime, targets; print(citime._commit()); print(targets.render(), end='')"
+    env = {"PATH": "", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "HOME": str(tmp_path)}
+    p = subprocess.run([str(ROOT / ".venv/bin/python"), "-c", code], cwd=copy, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr[-2000:]
+    commit, _, rendered = p.stdout.partition("\n")
+    assert commit == "unknown"
+    assert rendered == targets.render()
