@@ -173,10 +173,10 @@ def drt_pin_access(lef_path, cell, pins, run_dir, x=10.08):
     import subprocess
     from pathlib import Path
     from .errors import GigasliceError
+    from . import runs
     from .params import ROOT
     from .rules import pdk_root
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = runs.fresh(run_dir)
     nets = [f"n{k}" for k in range(len(pins))]
     conns = ", ".join(f".{p}({n})" for p, n in zip(pins, nets))
     (run_dir / "top.v").write_text(f"module top ();\n  wire {', '.join(nets)};\n  {cell} u0 ({conns});\nendmodule\n")

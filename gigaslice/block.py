@@ -4,14 +4,13 @@ our cells beside the kit's, reports/block.md; work folder build/block) and the s
 multiplier (gigaslice/sync.py), which uses the same runners."""
 import os
 import re
-import shutil
 import subprocess
 import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, gds, kit
+from . import cells, gds, kit, runs
 from .errors import GigasliceError
 from .params import ROOT
 from .rules import pdk_root
@@ -83,8 +82,7 @@ def run_flow(d, jobs, log=print):
         raise GigasliceError(f"OpenROAD-flow-scripts not found at FLOW_HOME={FLOW_HOME}")
     if d.check_inputs:
         d.check_inputs()
-    shutil.rmtree(d.work, ignore_errors=True)
-    d.work.mkdir(parents=True)
+    runs.fresh(d.work)
     env = dict(os.environ, GS_ROOT=str(ROOT), FLOW_HOME=str(FLOW_HOME), **d.env)
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={d.config}", f"WORK_HOME={d.work.resolve()}",
            f"NUM_CORES={jobs}"]

@@ -7,6 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import runs
 from .errors import GigasliceError
 from .rules import pdk_root
 
@@ -19,13 +20,6 @@ def _kit_python():
     return KIT_PYTHON
 
 
-def _fresh(run_dir):
-    run_dir = Path(run_dir)
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    return run_dir
-
-
 def run_drc(gds, top, run_dir, threads=1):
     """Kit DRC, extra rules on, no density. Returns (error count, {rule: count}, seconds).
     threads: KLayout's threads. One by default: our runs go side by side one per core, and
@@ -33,7 +27,7 @@ def run_drc(gds, top, run_dir, threads=1):
     (exit 11, a crash log, no report); such a run is repeated once, any other failure reported."""
     deck = pdk_root() / "libs.tech/klayout/tech/drc/run_drc.py"
     for attempt in (1, 2):
-        run_dir = _fresh(run_dir)
+        run_dir = runs.fresh(run_dir)
         t0 = time.time()
         with open(run_dir / "run.log", "w") as log:
             proc = subprocess.run([_kit_python(), str(deck), f"--path={gds}", f"--topcell={top}",
@@ -75,7 +69,7 @@ def run_lvs(gds, cdl, top, run_dir, deep=False):
     line decides, not the exit code. The kit's deck matches nets, not port names: a pin label
     moved onto another net still reads "PASS" (with ports like `Y Y$1`), so the extracted top
     cell's ports must also equal the schematic's, by name and count."""
-    run_dir = _fresh(run_dir)
+    run_dir = runs.fresh(run_dir)
     deck = pdk_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     args = [_kit_python(), str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}"]
     if deep:

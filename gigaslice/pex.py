@@ -1,11 +1,10 @@
 """Magic extraction with R and C of every cell and the slice, into build/pex/<cell>/."""
 import re
-import shutil
 import subprocess
 import time
 from pathlib import Path
 
-from . import gds
+from . import gds, runs
 from .errors import GigasliceError
 from .rules import pdk_root
 
@@ -36,9 +35,7 @@ def netlist_path(name, run=None):
 def extract(name, gds_path=None, out_dir=None):
     """Returns (path of the extracted netlist, seconds). Devices get pre_layout=0 so the
     kit's estimated parasitics do not count a second time on top of the extracted ones."""
-    run = Path(out_dir) if out_dir else PEX_DIR / name
-    shutil.rmtree(run, ignore_errors=True)
-    run.mkdir(parents=True)
+    run = runs.fresh(Path(out_dir) if out_dir else PEX_DIR / name)
     gds_path = Path(gds_path) if gds_path else gds.GDS_DIR / f"{name}.gds"
     if not gds_path.is_file():
         raise GigasliceError(f"{gds_path} missing: run 'make cells' first")
@@ -61,16 +58,14 @@ KPEX = Path(__import__("os").environ.get("KPEX", gds.BUILD.parent / ".venv-kpex/
 
 
 def kpex_path(name):
-    return PEX_DIR / name / "kpex" / f"{name}.kpex.spice"
+    return PEX_DIR / "kpex" / name / f"{name}.kpex.spice"
 
 
 def kpex_extract(name, cdl):
     """klayout-pex 2.5D RC extraction, the cross-check of Magic's. Returns (netlist, seconds)."""
     if not KPEX.is_file():
         raise GigasliceError(f"klayout-pex not installed at {KPEX}: run 'make setup'")
-    run = PEX_DIR / name / "kpex"
-    shutil.rmtree(run, ignore_errors=True)
-    run.mkdir(parents=True)
+    run = runs.fresh(kpex_path(name).parent)  # beside Magic's folder of the cell, not in it
     env = {**__import__("os").environ, "PDK_ROOT": str(pdk_root().parent), "PDK": "ihp-sg13g2"}
     t0 = time.time()
     with open(run / "kpex.log", "w") as log:

@@ -1,14 +1,13 @@
 """ngspice benches on extracted netlists, compared event by event with the Verilog model."""
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import gds
+from . import gds, runs
 from .errors import GigasliceError
 from .stimuli import Stimulus
 from .params import ROOT
@@ -133,8 +132,7 @@ def leakage(stim, netlist, cell, corner, run_dir):
 
 def _prepare(run_dir, text, seed=None):
     """A run folder with the kit's .spiceinit; seed picks the mismatch sample."""
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
+    runs.fresh(run_dir)
     init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
     if seed is not None:
         init += f"set rndseed={int(seed)}\n"

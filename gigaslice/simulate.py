@@ -14,6 +14,17 @@ RESULTS = gds.BUILD / "results"
 REPORT = ROOT / "reports" / "simulation.md"
 
 
+def sim_dir(cell, corner, netlist="magic"):
+    """The run folder of one worker of `make sim` (a cell at a corner on one extraction's
+    netlist): no worker's folder holds another's."""
+    return sim.SIM_DIR / cell / (corner if netlist == "magic" else f"{corner}_{netlist}")
+
+
+def pex_dirs(name):
+    """The run folders of `make pex`'s workers for one target: Magic's, and klayout-pex's for a cell."""
+    return [pex.netlist_path(name).parent] + ([pex.kpex_path(name).parent] if name in cells.NAMES else [])
+
+
 def _kpex(name):
     from .cli import write_cdl
     return pex.kpex_extract(name, write_cdl(name))
@@ -38,8 +49,9 @@ def kpex_delay(cell):
     if not net.is_file():
         raise GigasliceError(f"{net} missing: run 'make pex' first")
     stim = stimuli.for_cell(cell)
-    spice, run = sim.spice_steps(stim, net, cell, "typ", sim.SIM_DIR / cell / "typ" / "kpex")
-    errs = sim.compare(cell, "typ", stim, spice, sim.model_steps(stim, cell, sim.SIM_DIR / cell / "typ" / "model"))
+    run_dir = sim_dir(cell, "typ", "kpex")
+    spice, run = sim.spice_steps(stim, net, cell, "typ", run_dir / "func")
+    errs = sim.compare(cell, "typ", stim, spice, sim.model_steps(stim, cell, run_dir / "model"))
     return {"cell": cell, "kpex_delay_ps": round(max(t for _, _, t in sim.transition_delays(stim, run)), 1),
             "kpex_mismatches": errs}
 
@@ -49,7 +61,7 @@ def functional(cell, corner):
     if not net.is_file():
         raise GigasliceError(f"{net} missing: run 'make pex' first")
     stim = stimuli.for_cell(cell)
-    run_dir = sim.SIM_DIR / cell / corner
+    run_dir = sim_dir(cell, corner)
     spice, run = sim.spice_steps(stim, net, cell, corner, run_dir / "func")
     model = sim.model_steps(stim, cell, run_dir / "model")
     errs = sim.compare(cell, corner, stim, spice, model)

@@ -130,9 +130,9 @@ def test_targets_judged_alike_without_history(tmp_path):
     import shutil
     import subprocess
     from conftest import ROOT
-    skip_dirs = {".git", "build", ".venv", ".venv-kpex", "__pycache__", ".pytest_cache"}
+    left_out = {".git", "build", ".venv", ".venv-kpex", "__pycache__", ".pytest_cache"}
     copy = tmp_path / "tarball"
-    shutil.copytree(ROOT, copy, ignore=lambda d, names: [n for n in names if n in skip_dirs])
+    shutil.copytree(ROOT, copy, ignore=lambda d, names: [n for n in names if n in left_out])
     code = "from gigaslice import citime, targets; print(citime._commit()); print(targets.render(), end='')"
     env = {"PATH": "", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "HOME": str(tmp_path)}
     p = subprocess.run([str(ROOT / ".venv/bin/python"), "-c", code], cwd=copy, env=env, capture_output=True, text=True)

@@ -7,9 +7,8 @@ stage (PCB15 low) and releases it when that bit is a spacer again. Every product
 compared with A times B in Python, in order and in number."""
 import random
 import subprocess
-from pathlib import Path
 
-from .. import gds
+from .. import gds, runs
 from ..errors import GigasliceError
 from ..params import ROOT
 from .schedule import LAST, product
@@ -70,8 +69,7 @@ def run(style_name, vecs=None, run_dir=None, design=None):
     vecs = vecs if vecs is not None else vectors()
     style = STYLES[style_name]()
     design = design or style.build()
-    run_dir = Path(run_dir or RUN_DIR / style_name)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = runs.fresh(run_dir or RUN_DIR / style_name)
     (run_dir / f"{design.name}.v").write_text(design.verilog())
     (run_dir / "tb.v").write_text(testbench(style, design, vecs))
     models = sorted(str(p) for p in (ROOT / "models").glob("*.v"))
