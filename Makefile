@@ -9,18 +9,22 @@ export PDK := ihp-sg13g2
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup tune cells drc lvs report pictures pex sim originality views views-check pincheck resim block fixture sync targets release mult mult-block robust test clean
+.PHONY: all setup tools tune cells drc lvs report pictures pex sim originality views views-check pincheck resim block fixture sync targets release mult mult-block robust test clean
 
 all: setup tune robust cells drc lvs pex sim views resim block fixture originality pictures mult targets
 
-# klayout-pex (the cross-check of Magic's extraction) needs Python 3.12 or later:
-# scripts/kpex_python.sh picks one (KPEX_PYTHON, else PATH, else pyenv) and says which.
-setup: $(VENV)/.done .venv-kpex/.done
-$(VENV)/.done: requirements.txt
+# First the Python (3.11 to 3.13, the first python3 on the PATH), the Debian packages of the
+# toolchain installed when missing, and every tool and folder checked: one line per missing one
+# (gigaslice/toolcheck.py). klayout-pex (the cross-check of Magic's extraction) needs Python 3.12
+# or later: scripts/kpex_python.sh picks one (KPEX_PYTHON, else PATH, else pyenv) and says which.
+setup: tools $(VENV)/.done .venv-kpex/.done
+tools:
+	python3 -m gigaslice.toolcheck
+$(VENV)/.done: requirements.txt | tools
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
-.venv-kpex/.done:
+.venv-kpex/.done: | tools
 	py=$$(scripts/kpex_python.sh) && rm -rf .venv-kpex && $$py -m venv .venv-kpex
 	.venv-kpex/bin/pip install -q --disable-pip-version-check klayout-pex==0.6.12
 	touch $@

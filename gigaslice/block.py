@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, gds, kit, runs
+from . import cells, gds, kit, runs, toolcheck
 from .errors import GigasliceError
 from .params import ROOT
 from .rules import pdk_root
@@ -20,7 +20,7 @@ WORK = gds.BUILD / "block"
 CONFIG = ROOT / "block" / "config.mk"
 REPORT = ROOT / "reports" / "block.md"
 TIMING = ROOT / "reports" / "block_timing.txt"
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+FLOW_HOME = Path(toolcheck.setting("FLOW_HOME"))
 VIEWS = ROOT / "views"
 LIBS = {c: VIEWS / f"gigaslice_{c}.lib" for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")}
 

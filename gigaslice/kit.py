@@ -7,11 +7,11 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import runs
+from . import runs, toolcheck
 from .errors import GigasliceError
 from .rules import pdk_root
 
-KIT_PYTHON = os.environ.get("KIT_PYTHON", "/opt/eda/bin/python")
+KIT_PYTHON = toolcheck.setting("KIT_PYTHON")
 
 
 def _kit_python():

@@ -134,7 +134,7 @@ def test_targets_judged_alike_without_history(tmp_path):
     copy = tmp_path / "tarball"
     shutil.copytree(ROOT, copy, ignore=lambda d, names: [n for n in names if n in left_out])
     code = "from gigaslice import citime, targets; print(citime._commit()); print(targets.render(), end='')"
-    env = {"PATH": "", "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "HOME": str(tmp_path)}
+    env = {"PATH": "", "PDK_ROOT": os.environ["PDK_ROOT"], "HOME": str(tmp_path)}
     p = subprocess.run([str(ROOT / ".venv/bin/python"), "-c", code], cwd=copy, env=env, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr[-2000:]
     commit, _, rendered = p.stdout.partition("\n")
