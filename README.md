@@ -26,12 +26,16 @@ and every extracted bench `make mult` runs passes at typ and slow (every product
 as one job on a clean clone has not been run (the tuner, the robustness runs and the benches
 take hours). What is not met is in `docs/targets.md`.
 Needs `PDK_ROOT` pointing at the folder holding `ihp-sg13g2` (default `/opt/pdk`, set in the
-Makefile only), a Python 3.12 or later for klayout-pex (`scripts/kpex_python.sh` takes
-`KPEX_PYTHON`, else the first `python3`, `python3.13`, `python3.12` on the PATH, else pyenv's,
-and says which), KLayout
-with the kit's Python at `/opt/eda/bin/python` (override with `KIT_PYTHON`), and Icarus
-Verilog for the model tests, OpenROAD-flow-scripts at `FLOW_HOME` (default `/opt/orfs/flow`)
-with `openroad` and `sta` on the PATH for the block.
+Makefile only); a `python3` from 3.11 to 3.13 first on the PATH for the main venv; a Python 3.12
+or later for klayout-pex (`scripts/kpex_python.sh` takes `KPEX_PYTHON`, else the first `python3`,
+`python3.13`, `python3.12` on the PATH, else pyenv's, and says which); KLayout with the kit's
+Python at `/opt/eda/bin/python` (override with `KIT_PYTHON`); `magic`, `ngspice`, `iverilog`,
+`yosys`, `klayout`, `openroad` and `sta` on the PATH; OpenROAD-flow-scripts at `FLOW_HOME`
+(default `/opt/orfs/flow`). `make setup` (so every target, and `.ci/run`) first runs
+`gigaslice/toolcheck.py`: it names the Python it takes and refuses one outside that range,
+installs with one `apt-get update` the Debian packages of the missing tools Debian carries
+(`python3-venv`, `magic`, `ngspice`, `iverilog`, `yosys`, `klayout`; as root or through `sudo`),
+then fails with one line per tool or folder still missing, naming where it looked.
 
 ## Where things are
 | what | where |
