@@ -145,7 +145,7 @@ class CiTimer:
     def pytest_sessionfinish(self, session, exitstatus):
         from gigaslice import citime
         opts = session.config.option
-        full = not opts.keyword and not opts.markexpr and not opts.lf and \
+        full = not opts.keyword and not opts.markexpr and not getattr(opts, "lf", False) and \
             {Path(a).resolve() for a in session.config.args} == {ROOT / "tests"}
         if full and exitstatus == 0 and session.testscollected:
             citime.record(self.stage_s, time.time() - self.t0)
