@@ -23,5 +23,5 @@ export POST_SYNTH_TCL = $(GS_ROOT)/block/keep_cells.tcl
 export VIA_IN_PIN_MIN_LAYER = Metal1
 export VIA_IN_PIN_MAX_LAYER = Metal1
 
-# fill cells alone: the kit's decap cells broke Metal1 spacing in a routed gcd (TOOLCHAIN.md)
+# fill cells alone: the kit's decap cells broke Metal1 spacing in a routed gcd ("Toolchain facts for IHP SG13G2 on these machines", OpenSTA, OpenROAD)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -8,7 +8,7 @@ from .errors import GigasliceError
 
 # Values the kit's JSON table does not carry, each with the rule or source it stands for.
 PROJECT_RULES = {
-    "M2_c1": 0.05,      # M2.c1 Metal2 endcap enclosure of Via1 (sg13g2_maximal.drc)
+    "M2_c1": 0.05,      # M2.c1 Metal2 endcap enclosure of Via1 (the kit's maximal KLayout DRC deck)
     "row_height": 3.78,  # SITE CoreSite height, libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
     "site_width": 0.48,  # SITE CoreSite width, same file
     "rail_width": 0.44,  # Metal1 followpin width of the kit's rows (VDD/VSS pins in the kit LEF)

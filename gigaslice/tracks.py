@@ -1,7 +1,7 @@
 """Routing tracks read from the kit's tech LEF: every ROUTING layer's direction, pitch and
 offset, and the tracks file (OpenROAD `make_tracks`) that every flow of the project sources
 through MAKE_TRACKS. The flow's installed platform file has the horizontal and vertical
-pitches the other way round from the tech LEF (TOOLCHAIN.md, Tracks), so the project writes
+pitches the other way round from the tech LEF ("Toolchain facts for IHP SG13G2 on these machines", OpenSTA, OpenROAD), so the project writes
 its own from the LEF instead of trusting it. The cells put their pin pads on these tracks
 (rowcell.py) and the pin check (pincheck.py) reads them back from the file."""
 import re

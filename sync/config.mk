@@ -16,7 +16,7 @@ export MAKE_TRACKS = $(GS_ROOT)/views/make_tracks.tcl
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 
-# fill cells alone: the kit's decap cells broke Metal1 spacing in a routed gcd (TOOLCHAIN.md)
+# fill cells alone: the kit's decap cells broke Metal1 spacing in a routed gcd ("Toolchain facts for IHP SG13G2 on these machines", OpenSTA, OpenROAD)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The clock tree from x2/x4 buffers: 135 sinks need no x8/x16 stages (the flow's default tree

@@ -8,7 +8,7 @@ latches), in three pipeline styles that share one array and one stage schedule:
   everywhere else;
 - **PS0-style**: every bit traditional dual-rail domino, full completion detection per stage (a
   NOR per bit and a C-element tree), the reference the paper starts from (II-A);
-- **lookahead-style** (LP2/2-SR, the paper's [11] and II-B): the PS0 datapath without completion
+- **lookahead-style** (LP2/2-SR, from "The design of high-performance dynamic asynchronous pipelines: Lookahead style", which the paper cites in II-B): the PS0 datapath without completion
   detection, one bundling signal per stage through a matched delay.
 
 The one design description is Python data in `gigaslice/mult/`: `schedule.py` (the array and its
