@@ -6,6 +6,8 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# progress lines reach a log as they are printed, not when Python's buffer fills
+export PYTHONUNBUFFERED := 1
 VENV := .venv
 PY := $(VENV)/bin/python
 
