@@ -135,7 +135,8 @@ def check_liberty_sample(jobs, log=print):
 
 
 def check(jobs=2, sample=False, log=print):
-    """The views regenerated and compared with the committed ones. With `sample`, the
+    """The views regenerated and compared with the committed ones, and the committed views
+    agreeing with each other and the generators (consistency). With `sample`, the
     Liberty is checked on one freshly characterised arc per cell and corner (the whole
     characterisation takes over an hour of one core), the other views in full."""
     out = gds.BUILD / "views"
@@ -154,7 +155,75 @@ def check(jobs=2, sample=False, log=print):
             d = [f"--- {committed}", f"+++ {path}", *d] if d else []
         if d:
             diffs.append("\n".join(d[:20]))
-    return diffs
+    return diffs + committed_consistency()
+
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def cdl_ports(text):
+    """{cell: [ports in .SUBCKT order]} of a CDL text (continuation lines joined)."""
+    body = re.sub(r"\n\+", " ", text)
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT (\S+)(.*)$", body, re.M | re.I)}
+
+
+def verilog_ports(text):
+    """{module: [ports in header order]}, ANSI headers (`input A, output reg Y`) or plain lists."""
+    out = {}
+    for m in re.finditer(r"^\s*module\s+(\w+)\s*\((.*?)\)\s*;", text, re.M | re.S):
+        out[m.group(1)] = [re.sub(r"\b(input|output|inout|reg|wire|logic)\b|\[.*?\]", " ", p).split()[-1]
+                           for p in m.group(2).split(",") if p.strip()]
+    return out
+
+
+def liberty_names(text, cell):
+    """(pin names, every name the cell's related_pin, when, function and statetable mention)."""
+    start = text.find(f"  cell ({cell}) {{")
+    if start < 0:
+        return None, None
+    body = text[start:text.index("\n  }\n", start)]
+    pins = re.findall(r"^    pin \((\w+)\)", body, re.M)
+    said = re.findall(r'related_pin : "(\w+)"', body)
+    for expr in re.findall(r'(?:when|function) : "([^"]*)"', body):
+        said += re.findall(r"[A-Za-z_]\w*", expr)
+    for ins in re.findall(r'statetable \("([^"]*)"', body):
+        said += ins.split()
+    return pins, said
+
+
+def consistency(cdl, verilog, lef_text, libs):
+    """One line per disagreement between the views and the generators' PINS, per cell: the
+    .SUBCKT line and the Verilog header in PINS order (supplies last in the CDL, absent from
+    the Verilog), the LEF's and every Liberty's pins the same names, and the Liberty naming
+    no pin it does not have (related_pin, when, function, statetable). libs: {name: text}."""
+    c_ports, v_ports, l_pins = cdl_ports(cdl), verilog_ports(verilog), lef.parse_pins(lef_text)
+    out = []
+    for cell in cells.NAMES:
+        want = list(cells.module(cell).PINS)
+        sig = [p for p in want if p not in SUPPLIES]
+        if c_ports.get(cell) != want:
+            out.append(f"{cell}: CDL .SUBCKT ports {c_ports.get(cell)} against the generator's {want}")
+        if v_ports.get(cell) != sig:
+            out.append(f"{cell}: Verilog ports {v_ports.get(cell)} against the generator's {sig}")
+        if sorted(l_pins.get(cell, {})) != sorted(want):
+            out.append(f"{cell}: LEF pins {sorted(l_pins.get(cell, {}))} against the generator's {sorted(want)}")
+        for name, text in libs.items():
+            pins, said = liberty_names(text, cell)
+            if pins is None:
+                out.append(f"{cell}: not in {name}")
+                continue
+            if sorted(pins) != sorted(sig):
+                out.append(f"{cell}: {name} pins {sorted(pins)} against the generator's {sorted(sig)}")
+            stray = sorted(set(said) - set(sig) - {"IQ", "L", "H", "N"})
+            if stray:
+                out.append(f"{cell}: {name} names {stray}, not pins of the cell")
+    return out
+
+
+def committed_consistency():
+    libs = {f"{n}.lib": (VIEWS / f"{n}.lib").read_text() for n in liberty.LIB_CORNERS.values()}
+    return consistency((VIEWS / CDL_NAME).read_text(), (VIEWS / VERILOG_NAME).read_text(),
+                       (VIEWS / LEF_NAME).read_text(), libs)
 
 
 def write(jobs=2):

@@ -20,20 +20,38 @@ TOLERANCE = resim.TOLERANCE
 lib_path = resim.lib_path
 
 
-@pytest.mark.parametrize("corner", list(liberty.LIB_CORNERS))
-def test_opensta_times_every_cell(corner, tmp_path):
+def _sta(corner, lib, tmp_path):
     script = tmp_path / "sta.tcl"
-    script.write_text(f"read_liberty {KIT_LIB}/{KIT[corner]}.lib\nread_liberty {lib_path(corner)}\n"
+    script.write_text(f"read_liberty {KIT_LIB}/{KIT[corner]}.lib\nread_liberty {lib}\n"
                       f"read_verilog {ROOT / 'tests/cases/all_cells.v'}\nlink_design all_cells\n"
                       "create_clock -name vclk -period 20\nset_input_delay 0 -clock vclk [all_inputs]\n"
                       "set_output_delay 0 -clock vclk [all_outputs]\nset_load 0.01 [all_outputs]\n"
                       "report_checks -path_delay max -group_path_count 20 -fields {input_pin}\n"
                       "foreach c [get_cells U*] { report_checks -path_delay max -through $c }\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], capture_output=True, text=True)
-    text = p.stdout + p.stderr
+    return p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("corner", list(liberty.LIB_CORNERS))
+def test_opensta_times_every_cell(corner, tmp_path):
+    text = _sta(corner, lib_path(corner), tmp_path)
     assert "Error" not in text and "slack" in text, text[-3000:]
+    # a warning is a failure: a pin the Liberty lacks reads only "Warning 201 ... port not found"
+    assert not re.search(r"warning", text, re.I), [ln for ln in text.splitlines() if "arning" in ln][:5]
     used = {c for c in cells.NAMES if re.search(rf"\({c}\)", text)}
     assert used == set(cells.NAMES), sorted(set(cells.NAMES) - used)
+
+
+def test_opensta_warns_on_a_renamed_pin(tmp_path):
+    # deliberate test bug, on this test's own copy of the typ Liberty: gs_dom_and2's input B
+    # renamed B_X (its pin group only), so the netlist's B finds no port
+    text = lib_path("typ").read_text()
+    start = text.index("  cell (gs_dom_and2) {")
+    k = text.index("    pin (B) {", start)
+    copy = tmp_path / "renamed.lib"
+    copy.write_text(text[:k] + "    pin (B_X) {" + text[k + len("    pin (B) {"):])
+    out = _sta("typ", copy, tmp_path)
+    assert re.search(r"warning", out, re.I), out[-2000:]
 
 
 @pytest.mark.parametrize("corner", list(liberty.LIB_CORNERS))

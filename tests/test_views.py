@@ -4,9 +4,10 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import gdstk
+import pytest
 
 from conftest import ROOT, gigaslice
-from gigaslice import access, cells, gds, lef, views
+from gigaslice import access, cells, gds, lef, liberty, views
 from gigaslice.cli import jobs
 from gigaslice.rules import pdk_root
 
@@ -105,3 +106,52 @@ def test_openroad_reaches_every_pin(tmp_path):
     damaged = tmp_path / "walled.lef"
     damaged.write_text(text[:obs] + wall + text[obs:])
     assert access.drt_pin_access(damaged, "gs_dom_and2", _signal_pins("gs_dom_and2"), tmp_path / "walled") == "A"
+
+
+def test_views_agree_with_each_other_and_the_generators():
+    assert views.committed_consistency() == []
+
+
+def _views():
+    libs = {f"{n}.lib": (ROOT / "views" / f"{n}.lib").read_text() for n in liberty.LIB_CORNERS.values()}
+    return {"cdl": (ROOT / "views/gigaslice.cdl").read_text(), "verilog": (ROOT / "views/gigaslice.v").read_text(),
+            "lef_text": (ROOT / "views/gigaslice.lef").read_text(), "libs": libs}
+
+
+# each a deliberate test bug, made on this test's own copy of the views' text: (view, old, new,
+# the one cell and view the check must name)
+DAMAGES = {
+    "cdl ports swapped": ("cdl", ".SUBCKT gs_dom_and2 A B PCB Y VDD VSS", ".SUBCKT gs_dom_and2 B A PCB Y VDD VSS",
+                          "gs_dom_and2: CDL"),
+    "cdl output and input swapped": ("cdl", ".SUBCKT gs_slg_and2 A_T A_F B_T B_F PCB Y_T Y_F VDD VSS",
+                                     ".SUBCKT gs_slg_and2 Y_T A_F B_T B_F PCB A_T Y_F VDD VSS", "gs_slg_and2: CDL"),
+    "verilog ports swapped": ("verilog", "module gs_c2 (input A, input B, output", "module gs_c2 (input B, input A, output",
+                              "gs_c2: Verilog"),
+    "liberty pin renamed": ("lib", "    pin (B) {\n      direction : \"input\";", "    pin (B_X) {\n      direction : \"input\";",
+                            None),
+    "lef pin renamed": ("lef_text", "  PIN PCB\n", "  PIN PCBX\n", None),
+}
+
+
+@pytest.mark.parametrize("damage", list(DAMAGES))
+def test_a_view_out_of_step_is_named_alone(damage):
+    view, old, new, named = DAMAGES[damage]
+    v = _views()
+    if view == "lib":
+        name = f"{liberty.LIB_CORNERS['typ']}.lib"
+        text = v["libs"][name]
+        start = text.index("  cell (gs_dom_and2) {")
+        k = text.index(old, start)
+        v["libs"][name] = text[:k] + new + text[k + len(old):]
+        named = f"gs_dom_and2: {name}"
+    elif view == "lef_text":
+        text = v["lef_text"]
+        start = text.index("MACRO gs_lpctl")
+        k = text.index(old, start)
+        v["lef_text"] = text[:k] + new + text[k + len(old):]
+        named = "gs_lpctl: LEF"
+    else:
+        assert v[view].count(old) == 1, old
+        v[view] = v[view].replace(old, new)
+    got = views.consistency(**v)
+    assert got and all(g.startswith(named) for g in got), got   # that cell and view alone
