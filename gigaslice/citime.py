@@ -36,6 +36,8 @@ STAGES = {   # shared fixture or test module -> what it runs
     "test_models": "Verilog models",
     "test_bad_input": "bad input",
     "test_rules": "rule table",
+    "test_lvs_limits": "LVS with one device's size at the deck's limit, every cell",
+    "test_setup": "set-up's tool check on copies with a tool hidden",
 }
 
 
