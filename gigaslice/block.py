@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, gds, kit, runs, toolcheck
+from . import cells, gds, kit, runs, schematic, toolcheck
 from .errors import GigasliceError
 from .params import ROOT
 from .rules import pdk_root
@@ -132,8 +132,11 @@ def lvs_netlist(d):
     tcl(d, "openroad", f"read_db {d.results() / '6_final.odb'}\n"
         f"write_cdl -masters {{{' '.join(str(m) for m in masters)}}} -include_fillers {d.work / 'routed.cdl'}\n",
         "write_cdl")
+    routed = (d.work / "routed.cdl").read_text()
+    if ours:  # our instances by the generators' port order, so LVS reads our .SUBCKT lines by position
+        routed = schematic.in_pins_order(routed, ours, {c: cells.module(c).PINS for c in cells.NAMES})
     path = d.work / "lvs.cdl"
-    path.write_text(ours + kit_cdl.read_text() + (d.work / "routed.cdl").read_text())
+    path.write_text(ours + kit_cdl.read_text() + routed)
     return path
 
 

@@ -112,3 +112,30 @@ def devices(cell, params):
         for k in range(n):
             out.append(Device(f"{name}.{k + 1}", kind, d, g, s, wf if k < n - 1 else round(w - wf * (n - 1), 4), l))
     return out
+
+
+def cdl_ports(text):
+    """{cell: [ports in .SUBCKT order]} of a CDL text (continuation lines joined)."""
+    body = re.sub(r"\n\+", " ", text)
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT (\S+)(.*)$", body, re.M | re.I)}
+
+
+def in_pins_order(netlist, masters, pins):
+    """A netlist's instance lines of the given masters rewritten with their nets in the order
+    of pins[master] (the generators' PINS): each line's nets are named by the master's .SUBCKT
+    line in `masters` (the order a netlister such as OpenROAD's write_cdl used), then placed by
+    PINS. Against that netlist, LVS reads the masters' .SUBCKT lines by position: two ports
+    swapped there connect the instance's nets to the wrong devices and the layout no longer
+    matches. Other lines are kept."""
+    header = cdl_ports(masters)
+    out = []
+    for line in re.sub(r"\n\+", " ", netlist).splitlines():
+        words = line.split()
+        if words and words[0][:1] in "Xx" and words[-1] in pins:
+            master, nets = words[-1], words[1:-1]
+            if sorted(header.get(master, [])) != sorted(pins[master]) or len(nets) != len(pins[master]):
+                raise GigasliceError(f"{master}: .SUBCKT ports {header.get(master)} are not its pins {pins[master]}")
+            named = dict(zip(header[master], nets))
+            line = " ".join([words[0], *(named[p] for p in pins[master]), master])
+        out.append(line)
+    return "\n".join(out) + "\n"

@@ -161,12 +161,6 @@ def check(jobs=2, sample=False, log=print):
 SUPPLIES = ("VDD", "VSS")
 
 
-def cdl_ports(text):
-    """{cell: [ports in .SUBCKT order]} of a CDL text (continuation lines joined)."""
-    body = re.sub(r"\n\+", " ", text)
-    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT (\S+)(.*)$", body, re.M | re.I)}
-
-
 def verilog_ports(text):
     """{module: [ports in header order]}, ANSI headers (`input A, output reg Y`) or plain lists."""
     out = {}
@@ -196,7 +190,7 @@ def consistency(cdl, verilog, lef_text, libs):
     .SUBCKT line and the Verilog header in PINS order (supplies last in the CDL, absent from
     the Verilog), the LEF's and every Liberty's pins the same names, and the Liberty naming
     no pin it does not have (related_pin, when, function, statetable). libs: {name: text}."""
-    c_ports, v_ports, l_pins = cdl_ports(cdl), verilog_ports(verilog), lef.parse_pins(lef_text)
+    c_ports, v_ports, l_pins = schematic.cdl_ports(cdl), verilog_ports(verilog), lef.parse_pins(lef_text)
     out = []
     for cell in cells.NAMES:
         want = list(cells.module(cell).PINS)

@@ -207,3 +207,40 @@ def test_report_row_reader_refuses_a_final_that_is_not_the_last(tmp_path):
     assert fixture.reported(path)[0] == [7, 3]
     path.write_text(fixture.render(s).replace("| router violations, final | 3 |", "| router violations, final | 7 |"))
     _one_line_error(fixture.reported, path)
+
+
+def test_ports_swapped_on_a_subckt_line_fail_lvs(fixture_flow, tmp_path):
+    """The fixture's LVS reads our .SUBCKT lines by position (block.lvs_netlist puts our
+    instances' nets in the generators' PINS order). A copy of the cells' CDL with two ports
+    swapped on one cell's .SUBCKT line (its first input with its first output, roles that the
+    devices tell apart), netlisted as a flow would have with it, fails LVS: one cell at a
+    time, every cell."""
+    from concurrent.futures import ThreadPoolExecutor
+    from gigaslice import kit, schematic, stimuli
+    from gigaslice.cli import jobs
+    from gigaslice.rules import pdk_root
+    d = fixture.design(PER_CELL, write=False)
+    ours, routed = (d.work / "own_cells.cdl").read_text(), (d.work / "routed.cdl").read_text()
+    kit_cdl = (pdk_root() / block.KIT_CDL).read_text()
+    pins = {c: list(cells.module(c).PINS) for c in cells.NAMES}
+
+    def one(cell):
+        outs = stimuli.for_cell(cell).outputs
+        a = next(p for p in pins[cell] if p not in outs + ["VDD", "VSS"])
+        b = next(p for p in pins[cell] if p in outs)
+        swapped = [{a: b, b: a}.get(p, p) for p in pins[cell]]
+        line = f".SUBCKT {cell} {' '.join(pins[cell])}\n"
+        assert ours.count(line) == 1, line
+        bad = ours.replace(line, f".SUBCKT {cell} {' '.join(swapped)}\n")
+        netlisted = schematic.in_pins_order(routed, ours, {**pins, cell: swapped})  # as write_cdl would with `bad`
+        run = tmp_path / cell
+        run.mkdir()
+        ref = run / "lvs.cdl"
+        ref.write_text(f"* deliberate test bug: {cell}'s .SUBCKT line with {a} and {b} swapped\n"
+                       + bad + kit_cdl + schematic.in_pins_order(netlisted, bad, pins))
+        outcome, ok, _ = kit.run_lvs(d.results() / "6_final.gds", ref, d.name, run / "lvs", deep=True)
+        return cell, ok, outcome
+
+    with ThreadPoolExecutor(max_workers=jobs()) as ex:
+        results = list(ex.map(one, cells.NAMES))
+    assert [(c, o) for c, ok, o in results if ok] == []
