@@ -111,8 +111,9 @@ l = db.LayoutVsSchematic()
 l.read(lvsdb)
 xref = l.xref()
 top = l.netlist().top_circuit().name
+# the SPICE reader upper-cases names ("xn" reads "XN")
 found = [p.first() for c in xref.each_circuit_pair() for p in xref.each_net_pair(c)
-         if p.first() and p.second() and p.second().name == net and c.first().name == top]
+         if p.first() and p.second() and p.second().name.upper() == net.upper() and c.first().name == top]
 if not found:
     sys.exit("no layout net matches schematic net " + net)
 dbu = l.internal_layout().dbu

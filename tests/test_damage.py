@@ -3,7 +3,7 @@ import gdstk
 import pytest
 
 from conftest import ROOT
-from gigaslice import draw, gds, kit, params, rowcell, schematic
+from gigaslice import cells, draw, gds, kit, params, rowcell, schematic
 from gigaslice.rules import LAYERS, r
 
 
@@ -168,3 +168,65 @@ def test_keeperless_domino_and_fails_the_keeper_check(simulation, tmp_path):
     _, errs = dynamic.check("gs_dom_and2", "fast_hot", copy, tmp_path / "dyn")
     assert any("keeper lets X droop" in e for e in errs), errs
     assert any("output Y rises" in e for e in errs), errs
+
+
+def _inner_nets(cell):
+    """The schematic's nets that are not ports, in the order its devices name them."""
+    ports = set(cells.module(cell).PINS)
+    nets = []
+    for line in schematic.render(cell, params.load(cell)).splitlines():
+        if line.startswith("M"):
+            nets += [n for n in line.split()[1:5] if n not in ports and n not in nets]
+    return nets
+
+
+def _stray_label(cell, tmp_path):
+    """LVS of a copy of the cell with a pin label STRAY on its first inner net that has metal
+    under the label layer (found by net in the good cell's LVS database)."""
+    from gigaslice.errors import GigasliceError
+    for net in _inner_nets(cell):
+        try:
+            (x, y), _ = kit.net_shapes(ROOT / "build/lvs" / cell, ROOT / f"build/gds/{cell}.gds", net)
+            break
+        except GigasliceError:
+            continue
+    else:
+        return cell, None, "no inner net with metal under the label layer"
+    lib = gdstk.read_gds(str(ROOT / f"build/gds/{cell}.gds"))
+    # deliberate test bug, on this test's own copy: a pin label on an inner net
+    lib.top_level()[0].add(gdstk.Label("STRAY", (x, y), layer=LAYERS["Metal1.text"][0],
+                                       texttype=LAYERS["Metal1.text"][1]))
+    out = tmp_path / cell / f"{cell}.gds"
+    out.parent.mkdir()
+    lib.write_gds(str(out))
+    outcome, ok, _ = kit.run_lvs(out, ROOT / f"build/cdl/{cell}.cdl", cell, tmp_path / cell / "lvs")
+    return cell, ok, f"{net}: {outcome}"
+
+
+def test_stray_pin_label_on_an_inner_net_fails_lvs_on_every_cell(signoff, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from gigaslice.cli import jobs
+    with ThreadPoolExecutor(max_workers=jobs()) as ex:
+        results = list(ex.map(lambda c: _stray_label(c, tmp_path), cells.NAMES))
+    assert [r for r in results if r[1] is not False or "ports differ" not in r[2] or "STRAY" not in r[2]] == []
+
+
+def _garbled_lvs(cell, tmp_path):
+    data = (ROOT / f"build/gds/{cell}.gds").read_bytes()
+    out = tmp_path / f"{cell}_cut" / f"{cell}.gds"
+    out.parent.mkdir()
+    out.write_bytes(data[:len(data) // 2])   # deliberate test bug: the layout cut in half
+    try:
+        outcome, ok, _ = kit.run_lvs(out, ROOT / f"build/cdl/{cell}.cdl", cell, out.parent / "lvs")
+    except Exception as e:   # the check must stop with a one-line reason
+        return cell, str(e)
+    return cell, f"ran to an outcome: {outcome} ({ok})"
+
+
+def test_unreadable_layout_stops_lvs_on_every_cell(signoff, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from gigaslice.cli import jobs
+    with ThreadPoolExecutor(max_workers=jobs()) as ex:
+        results = list(ex.map(lambda c: _garbled_lvs(c, tmp_path), cells.NAMES))
+    bad = [(c, why) for c, why in results if not (why.startswith(f"LVS of {c} ") and "\n" not in why)]
+    assert bad == []
