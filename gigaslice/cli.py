@@ -122,7 +122,13 @@ def cmd_tune(a):
     """Tune each style asked for; a full run (both styles, final checks) then writes the figures.
     --figures-only: the reported figures measured again on the sizes in params/ (after the drawing
     code changed), beside the last full run's search summaries."""
-    from . import pipeline, tune, tune_report
+    from . import pipeline, tune, tune_report, uptodate
+    full = (a.style == "both" and not a.no_final and not a.no_apply and not a.vars and a.popsize == 1
+            and a.maxiter == 5 and a.cycle_bound is None)
+    if full and not a.figures_only and not a.again and uptodate.current("tune"):
+        print("tune: params/ holds the tuner's result for the files it reads (params/inputs.json); nothing "
+              "searched (--again searches anyway)")
+        return 0
     if a.figures_only:
         paths = {st.name: tune.TUNE_DIR / f"summary_{st.name}.json" for st in pipeline.STYLES.values()}
         figures = tune.report_figures(jobs())
@@ -141,10 +147,12 @@ def cmd_tune(a):
             raise GigasliceError(f"unknown tuning variables {unknown} for {st.name} (known: {', '.join(st.sizes)})")
         runs[st.name] = tune.run(st, names, a.popsize, a.maxiter, jobs(), a.cycle_bound, not a.no_final,
                                  not a.no_apply)
-    full = a.style == "both" and not a.no_final and not a.no_apply
     figures = tune.report_figures(jobs()) if full else []
     tune_report.write(runs, figures)
-    return 0 if all(run[0]["chosen"] for run in runs.values()) else 1
+    ok = all(run[0]["chosen"] for run in runs.values())
+    if full and ok:
+        uptodate.record("tune")
+    return 0 if ok else 1
 
 
 def cmd_sync(a):
@@ -234,6 +242,9 @@ def main(argv=None):
     ap.add_argument("--no-flow", action="store_true",
                     help="fixture: sign off the last flow (of the same --per-cell) again, no new flow")
     ap.add_argument("--samples", type=int, default=200, help="robust: mismatch samples per corner")
+    ap.add_argument("--again", action="store_true",
+                    help="tune, robust: run even when params/inputs.json says the committed result is the run on "
+                         "today's files")
     ap.add_argument("--cost", action="store_true",
                     help="robust: only the energy cost of robustness: params/before_robust/ against params/, "
                          "energy at typ and every condition of the run on both (--samples per mismatch corner); its section of "
@@ -322,11 +333,19 @@ def main(argv=None):
                     + f"; the sizes before miss {len(robust.missed(c, 'before'))} conditions, after "
                     f"{len(robust.missed(c, 'after'))}; {c['seconds']:.0f} s; see reports/robustness.md")
                 return 0
+            from . import uptodate
+            if a.samples == 200 and not a.again and uptodate.current("robust"):
+                print("robust: reports/robustness.md is the run on the files it reads (params/inputs.json); "
+                      "nothing run (--again runs it anyway)")
+                return 0
             corners, mc, sweep = robust.run(jobs(), a.samples)
             print(f"robust: {sum(not r['why'] for r in corners)} of {len(corners)} corners pass; mismatch failures "
                   + ", ".join(f"{c} {robust.mc_summary(v)['failures']}/{len(v)}" for c, v in mc.items())
                   + f"; lowest supply {robust.lowest_supply(sweep)} V; see reports/robustness.md")
-            return 0 if all(not r["why"] for r in corners) else 1
+            ok = all(not r["why"] for r in corners)
+            if ok and a.samples == 200:
+                uptodate.record("robust")
+            return 0 if ok else 1
         if a.command == "sync":
             return cmd_sync(a)
         if a.command == "pincheck":

@@ -287,6 +287,14 @@ def liberty_resim():
         f"{over['rise_tr'] + over['fall_tr']} transitions of {len(rows)} values")
 
 
+def main_job_current():
+    """Steps of the main job whose committed results are the run on today's files."""
+    from . import uptodate
+    stale = [s for s in uptodate.STEPS if not uptodate.current(s)]
+    return len(stale), ("tune and robust: the committed results are the runs on these files" if not stale else
+                        f"stale: {', '.join(stale)} (a file they read changed; make tune / make robust, or --again)")
+
+
 def pins_off_track():
     """Failing pins of the pin-access check, as reports/pin_access.md states them."""
     from .errors import GigasliceError
@@ -388,6 +396,9 @@ TARGETS = [
     *[Target(f"mult-route-{st.lower()}", f"the 8x8 {st} multiplier routed: router violations, kit DRC, LVS",
              "0 violations, DRC 0, LVS match", "make mult-block -> reports/mult_block.md", mult_route(st),
              lambda v: v == 0) for st in ("APCDP", "lookahead")],
+    Target("main-job-current", "the tuner's sizes and the robustness report are the runs on today's files",
+           "0 stale", "params/inputs.json against the files they read (gigaslice/uptodate.py)", main_job_current,
+           lambda v: v == 0),
     Target("ci-2-cores", "CI (.ci/run on a clean clone) on 2 cores", "<= 60 min",
            "make test -> reports/ci_time.json", ci_two_cores, lambda v: v <= 3600),
 ]

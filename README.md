@@ -8,7 +8,9 @@ library for the IHP SG13G2 open kit.
 ```
 make all     # set up (venvs with gdstk, numpy, scipy, matplotlib; klayout-pex), run the tuner
              # (APCDP sizes for the least energy per data set, written to params/, and the
-             # PS0-style reference's, params/ps0/; figures in tests/cases/), then generate
+             # PS0-style reference's, params/ps0/; figures in tests/cases/) and the robustness
+             # runs, each only when a file it reads changed since its committed run
+             # (params/inputs.json; `--again` runs them anyway), then generate
              # every cell, the slice and the array, run the kit's DRC and LVS, extract and
              # simulate them, rebuild the views and route a block and a fixture of every
              # cell with them (OpenROAD-flow-scripts, then the kit's DRC and LVS on the
