@@ -182,16 +182,23 @@ def _inner_nets(cell):
 
 def _stray_label(cell, tmp_path):
     """LVS of a copy of the cell with a pin label STRAY on its first inner net that has metal
-    under the label layer (found by net in the good cell's LVS database)."""
+    under the label layer (found by net in the good cell's LVS database). A cell whose every
+    inner net lies in diffusion alone (gs_nor2, gs_s2d, gs_s2d_x2, gs_s2d_and2: a label there
+    attaches to nothing) gets it on its first input's metal instead, a second name on a pin."""
     from gigaslice.errors import GigasliceError
+    lvs, layout = ROOT / "build/lvs" / cell, ROOT / f"build/gds/{cell}.gds"
+    why = []
     for net in _inner_nets(cell):
         try:
-            (x, y), _ = kit.net_shapes(ROOT / "build/lvs" / cell, ROOT / f"build/gds/{cell}.gds", net)
+            (x, y), _ = kit.net_shapes(lvs, layout, net)
             break
-        except GigasliceError:
-            continue
+        except GigasliceError as e:
+            why.append(str(e))
     else:
-        return cell, None, "no inner net with metal under the label layer"
+        if not why or not all(w.endswith("has no shape on the text layer's metal") for w in why):
+            return cell, None, f"inner nets not found: {why}"
+        net = cells.module(cell).PINS[0]
+        (x, y), _ = kit.net_shapes(lvs, layout, net)
     lib = gdstk.read_gds(str(ROOT / f"build/gds/{cell}.gds"))
     # deliberate test bug, on this test's own copy: a pin label on an inner net
     lib.top_level()[0].add(gdstk.Label("STRAY", (x, y), layer=LAYERS["Metal1.text"][0],
