@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, gds, pex, sim
+from . import cells, gds, leakage, pex, sim
 from .errors import GigasliceError
 from .kitcompare import kit_spice
 from .rules import pdk_root
@@ -385,7 +385,7 @@ def leakage_by_state(cell, netlist, corner, run_dir):
     """[(state dict, pW)] for every input state the cell's bench visits."""
     from . import stimuli
     seen = {}
-    for vals, p in sim.held_power(stimuli.for_cell(cell), netlist, cell, corner, run_dir):
+    for vals, p in leakage.held_power(stimuli.for_cell(cell), netlist, cell, corner, run_dir):
         seen.setdefault(tuple(sorted(vals.items())), []).append(p * 1e12)
     return [(dict(k), float(np.mean(v))) for k, v in seen.items()]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gds, params, pex, rules, schematic, sim, stimuli
+from . import gds, leakage, params, pex, rules, schematic, sim, stimuli
 from .errors import GigasliceError
 from .params import ROOT
 from .rules import pdk_root
@@ -124,7 +124,7 @@ def measure(stim, netlist, subckt, run_dir):
     power = -run.ivdd * run.vdd
     energy = float(np.trapezoid(power, run.time))
     ops = sum(1 for k in range(1, len(stim.steps)) if stim.steps[k][1] != stim.steps[k - 1][1])
-    leak = sim.leakage(stim, netlist, subckt, CORNER, Path(run_dir) / "leak")
+    leak = leakage.leakage(stim, netlist, subckt, CORNER, Path(run_dir) / "leak")
     d = [t for _, _, t in sim.transition_delays(stim, run)]
     return {"delay_ps": round(max(d), 1), "energy_fJ_per_op": round(energy / ops * 1e15, 2),
             "leakage_nW": round(leak * 1e9, 3)}

@@ -9,7 +9,6 @@ import numpy as np
 
 from . import gds, runs
 from .errors import GigasliceError
-from .stimuli import Stimulus
 from .params import ROOT
 from .rules import pdk_root
 
@@ -102,32 +101,6 @@ def deck(netlist, cell, corner, sources, probes, tstop, connect=None, extra="", 
         lines += [".control", *control, ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
-
-LEAK_HOLD = 20e-9  # each input state is held this long before its static power is read
-
-
-
-def held_power(stim, netlist, cell, corner, run_dir):
-    """[(input values, static supply power W)] for each step of the stimulus, each held
-    LEAK_HOLD and read over its last nanosecond, so held states keep the value the sequence
-    gave them (a DC operating point may land on a C-element's metastable point)."""
-    steps = [(label, vals, LEAK_HOLD) for label, vals, *_ in stim.steps]
-    held = Stimulus(stim.inputs, stim.outputs, steps)
-    # settled states: coarse steps, and Gear integration so the supply current does not ring
-    _, run = spice_steps(held, netlist, cell, corner, run_dir, tmax="100p", extra=".option method=gear")
-    starts, end = step_times(steps)
-    power = -run.ivdd * run.vdd
-    out = []
-    for (_, vals, _), t in zip(steps, starts[1:] + [end]):
-        w = (run.time > t - 1e-9) & (run.time < t - 0.1e-9)
-        out.append((vals, float(power[w].mean())))
-    return out
-
-
-def leakage(stim, netlist, cell, corner, run_dir):
-    """Mean static supply power (W) over the stimulus' input states."""
-    return float(np.mean([p for _, p in held_power(stim, netlist, cell, corner, run_dir)]))
 
 
 def _prepare(run_dir, text, seed=None):
