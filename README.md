@@ -24,9 +24,13 @@ make test    # the test suite; .ci/run calls this on a clean clone; it ends by p
 ```
 Where the main job stands: both multipliers route and sign off clean (`reports/mult_block.md`),
 and every extracted bench `make mult` runs passes at typ and slow (every product right;
-`reports/multiplier.md`), each run stage by stage with `python -m gigaslice.mult`; `make all`
-as one job on a clean clone has not been run (the tuner, the robustness runs and the benches
-take hours). What is not met is in `docs/targets.md`.
+`reports/multiplier.md`), each run stage by stage with `python -m gigaslice.mult`. `make all` as one job on a clean
+clone of d38d147 (empty HOME, the system's Python 3.13.5, 6 cores, shared with a CI run for its last 40 min)
+passed in 2 h 45 min: tune
+and robust were current and skipped, every other step ran, the Liberty came out byte for byte
+as committed, and the multipliers' routing, sign-off and 20 extracted benches gave the committed
+figures (their run times and the flow's cores, in `reports/mult_block.md`, are that run's).
+What is not met is in `docs/targets.md`.
 Needs `PDK_ROOT` pointing at the folder holding `ihp-sg13g2` (default `/opt/pdk`, set in the
 Makefile only); a `python3` from 3.11 to 3.13 first on the PATH for the main venv; a Python 3.12
 or later for klayout-pex (`scripts/kpex_python.sh` takes `KPEX_PYTHON`, else the first `python3`,

@@ -12,5 +12,5 @@ of its iterations, from its log.
 
 | style | top | our instances | kit instances | die um (aspect) | cell area um2 | utilisation | gates on the tiling | router violations per iteration | DRC | LVS | flow s (cores) | DRC s | LVS s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| APCDP | gs_mult8x8_apcdp | 414 | 0 | 284 x 159 (1.79) | 7989 | 29 % | 414 of 414 | 285 87 95 2 2 0 | 0 errors | Comparison mode: PASS (netlists match). | 102 (4) | 110 | 14 |
-| lookahead | gs_mult8x8_lp | 429 | 0 | 337 x 159 (2.13) | 12269 | 36 % | 429 of 429 | 463 209 180 1 0 | 0 errors | Comparison mode: PASS (netlists match). | 84 (3) | 120 | 15 |
+| APCDP | gs_mult8x8_apcdp | 414 | 0 | 284 x 159 (1.79) | 7989 | 29 % | 414 of 414 | 285 87 95 2 2 0 | 0 errors | Comparison mode: PASS (netlists match). | 141 (6) | 150 | 18 |
+| lookahead | gs_mult8x8_lp | 429 | 0 | 337 x 159 (2.13) | 12269 | 36 % | 429 of 429 | 463 209 180 1 0 | 0 errors | Comparison mode: PASS (netlists match). | 107 (6) | 153 | 23 |
