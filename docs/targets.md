@@ -36,4 +36,4 @@ refuses while any row is unmet.
 | mult-route-apcdp | the 8x8 APCDP multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | 0 violations after 6 iterations (per iteration: 285, 87, 95, 2, 2, 0), DRC 0 errors, LVS Comparison mode: PASS (netlists match).; 414 gates on the tiling | yes |
 | mult-route-lookahead | the 8x8 lookahead multiplier routed: router violations, kit DRC, LVS | 0 violations, DRC 0, LVS match | make mult-block -> reports/mult_block.md | 0 violations after 5 iterations (per iteration: 463, 209, 180, 1, 0), DRC 0 errors, LVS Comparison mode: PASS (netlists match).; 429 gates on the tiling | yes |
 | main-job-current | the tuner's sizes and the robustness report are the runs on today's files | 0 stale | params/inputs.json against the files they read (gigaslice/uptodate.py) | tune and robust: the committed results are the runs on these files | yes |
-| ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | not measured: the last 2-core run, 69 min 14 s (commit 995a6e8, 2026-12-18), ran other test files than these (Makefile, requirements.txt, .ci/run, tests/*.py) | **no** |
+| ci-2-cores | CI (.ci/run on a clean clone) on 2 cores | <= 60 min | make test -> reports/ci_time.json | 78 min 18 s (commit dcc31d5, 2026-12-18) | **no** |
