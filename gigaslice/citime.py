@@ -3,7 +3,6 @@
 Each full, passing run of the test suite records its own core count's entry in
 reports/ci_time.json (the run's measured figures) and re-renders the report from all
 entries, so the 2-core and the full-machine figures sit side by side."""
-import hashlib
 import json
 import os
 import subprocess
@@ -58,10 +57,8 @@ SUITE = ("Makefile", "requirements.txt", ".ci/run", "tests/*.py")
 def suite_digest():
     """sha256 over the test command's files (names and contents): a recorded run is current when
     the digest it recorded is this one, read from the files, never from the history."""
-    h = hashlib.sha256()
-    for path in sorted({p for pattern in SUITE for p in ROOT.glob(pattern)}):
-        h.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
-    return h.hexdigest()[:16]
+    from .uptodate import digest_of
+    return digest_of({p for pattern in SUITE for p in ROOT.glob(pattern)}, ROOT)
 
 
 def cores():

@@ -32,11 +32,16 @@ def files(step):
     return found
 
 
-def digest(step):
+def digest_of(paths, root):
+    """sha256 over files' names (relative to root) and contents, in name order."""
     h = hashlib.sha256()
-    for p in files(step):
-        h.update(p.relative_to(ROOT).as_posix().encode() + b"\0" + p.read_bytes() + b"\0")
+    for p in sorted(paths):
+        h.update(p.relative_to(root).as_posix().encode() + b"\0" + p.read_bytes() + b"\0")
     return h.hexdigest()[:16]
+
+
+def digest(step):
+    return digest_of(files(step), ROOT)
 
 
 def recorded():

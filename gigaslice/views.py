@@ -214,10 +214,15 @@ def consistency(cdl, verilog, lef_text, libs):
     return out
 
 
+def committed_views():
+    """The committed views' texts, as consistency() takes them."""
+    return {"cdl": (VIEWS / CDL_NAME).read_text(), "verilog": (VIEWS / VERILOG_NAME).read_text(),
+            "lef_text": (VIEWS / LEF_NAME).read_text(),
+            "libs": {f"{n}.lib": (VIEWS / f"{n}.lib").read_text() for n in liberty.LIB_CORNERS.values()}}
+
+
 def committed_consistency():
-    libs = {f"{n}.lib": (VIEWS / f"{n}.lib").read_text() for n in liberty.LIB_CORNERS.values()}
-    return consistency((VIEWS / CDL_NAME).read_text(), (VIEWS / VERILOG_NAME).read_text(),
-                       (VIEWS / LEF_NAME).read_text(), libs)
+    return consistency(**committed_views())
 
 
 def write(jobs=2):
